@@ -1,0 +1,164 @@
+#!/usr/bin/env python3
+# ==============================================================================
+# cal.py    calibration transient, then small-signal benches at its code
+# ==============================================================================
+
+import argparse
+import os
+import re
+import subprocess
+import sys
+from pathlib import Path
+
+sys.path.insert(0, str(Path(__file__).resolve().parent))
+import measure  # noqa: E402
+
+ROOT = Path(__file__).resolve().parent.parent
+BENCHES = ROOT / "benches"
+
+VDDL_BUDGET_A = 1.25e-3
+TOLERANCE = 0.20
+BAND = (3.4e9, 4.5e9)
+TONE_HZ = 4.0e9
+NOISE_GROUPS = {
+    "l3": r"^\w\.xdut\.xl3\.",
+    "m1": r"^\w\.xdut\.xcore\.xm1\.",
+    "m2": r"^\w\.xdut\.xcore\.xm2\.",
+    "loads": r"^\w\.xdut\.(xl1|xl2|xcore\.xr1|xtrim)\.",
+}
+ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
+                    r"^\s*\.?meas\w*\s.*failed!|no such vector|cannot open|singular matrix")
+
+
+# ------------------------------------------------------------------------------
+# Decks
+# ------------------------------------------------------------------------------
+
+def setting(name):
+    value = os.environ.get(name)
+    if not value:
+        raise measure.MeasureError(f"{name} is not set; run this through signoff")
+    return value
+
+
+def compose(template, header, netlist, params):
+    """A runnable deck: the kit and cells that signoff gives, the top level, the bench and its overrides."""
+    lines = (BENCHES / template).read_text().split("\n")
+    body = []
+    for line in lines[1:]:
+        match = re.match(r"(?i)\s*\.include\s+(\S+)", line)
+        if match:
+            body.append(f'.include "{(BENCHES / match[1]).resolve()}"')
+        elif line.strip().lower() != ".end":
+            body.append(line)
+    text = [lines[0], f'.include "{header}"', f'.include "{netlist}"', f'.include "{ROOT / "circuits/sahbal.spice"}"', *body]
+    text += [f".param {name}={value}" for name, value in params.items()]
+    return "\n".join(text + [".end", ""])
+
+
+def simulate(name, text, folder):
+    deck, log = folder / f"{name}.sp", folder / f"{name}.log"
+    deck.write_text(text)
+    done = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder,
+                          stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
+    output = log.read_text(errors="replace") if log.exists() else ""
+    bad = ERRORS.search(output + done.stdout)
+    if done.returncode or bad:
+        reason = bad[0].strip() if bad else f"exit {done.returncode}"
+        raise measure.MeasureError(f"ngspice {name}: {reason}; see {log}")
+    return output
+
+
+def operating_point(name, log):
+    """RFIN must sit at 0 V and VDDL draw its budget, or the small-signal figures mean nothing."""
+    rfin = measure.printed(log, "v(rfin)")
+    supply = -measure.printed(log, "i(vddl)")
+    if abs(rfin) > 1e-3:
+        raise measure.MeasureError(f"{name}: RFIN at {rfin:.4g} V, not 0 V")
+    if abs(supply / VDDL_BUDGET_A - 1) > TOLERANCE:
+        raise measure.MeasureError(f"{name}: VDDL draws {supply * 1e3:.3f} mA, outside 20% of {VDDL_BUDGET_A * 1e3:.2f} mA")
+    return supply
+
+
+# ------------------------------------------------------------------------------
+# Small-signal figures at one code
+# ------------------------------------------------------------------------------
+
+def code_params(code):
+    if not 0 <= code <= 31:
+        raise measure.MeasureError(f"trim code {code} out of range")
+    return {f"b{bit}": (code >> bit) & 1 for bit in range(5)}
+
+
+def small_signal(code, header, netlist, folder):
+    figures = {}
+    params = code_params(code)
+
+    log = simulate("ac", compose("ac.sp", header, netlist, params), folder)
+    figures["op_vddl_ma"] = operating_point("ac", log) * 1e3
+    ac = measure.plot(measure.read_raw(folder / "ac.raw"), "AC")
+    frequency = [value.real for value in measure.vector(ac, "frequency")]
+    rfin, outp, outn, vx = (measure.vector(ac, name) for name in ("v(rfin)", "v(outp)", "v(outn)", "v(xdut.vx)"))
+    gain = [measure.db20((p - n) / i) for p, n, i in zip(outp, outn, rfin)]
+    figures["gain_min_db"] = measure.worst(gain, "min")
+    figures["gain_4g_db"] = measure.at_frequency(frequency, gain, TONE_HZ)
+    balance = [measure.db20((p - x) / (n - x)) for p, n, x in zip(outp, outn, vx)]
+    figures["ac_imbalance_db"] = measure.at_frequency(frequency, balance, TONE_HZ)
+
+    log = simulate("sp", compose("sp.sp", header, netlist, params), folder)
+    operating_point("sp", log)
+    sp = measure.plot(measure.read_raw(folder / "sp.raw"), "S")
+    figures["s11_max_db"] = measure.worst([measure.db20(value) for value in measure.vector(sp, "s_1_1")], "max")
+
+    log = simulate("noise", compose("noise.sp", header, netlist, params), folder)
+    operating_point("noise", log)
+    noise = measure.plot(measure.read_raw(folder / "noise.raw"), "Noise Spectral")
+    frequency = measure.vector(noise, "frequency")
+    inoise, onoise = measure.vector(noise, "inoise_spectrum"), measure.vector(noise, "onoise_spectrum")
+    figure = [measure.noise_figure_db(value) for value in inoise]
+    figures["nf_max_db"] = measure.worst(figure, "max")
+    figures["nf_3g4_db"] = measure.at_frequency(frequency, figure, BAND[0])
+    low = frequency.index(measure.at_frequency(frequency, frequency, BAND[0]))
+    source = 4 * measure.BOLTZMANN * measure.T_REFERENCE * 50.0 * (onoise[low] / inoise[low]) ** 2
+    totals = measure.device_totals(noise)
+    shares = measure.noise_shares(totals, low, NOISE_GROUPS, source)
+    excess = 10 ** (figures["nf_3g4_db"] / 10) - 1
+    if abs(sum(shares.values()) / excess - 1) > 0.02:
+        raise measure.MeasureError(f"noise shares add to {sum(shares.values()):.3f}, not F - 1 = {excess:.3f}")
+    for name, share in shares.items():
+        figures[f"share_{name}"] = share
+    resistors = measure.noise_shares(totals, low, {"rppd": r"xcore\.xr1\.", "coil": r"\.xl[12]\.r1$"}, source)
+    for name in ("rppd", "coil"):
+        if resistors[name] <= 0:
+            raise measure.MeasureError(f"the {name} resistors make no noise")
+        figures[f"share_{name}"] = resistors[name]
+    return figures
+
+
+# ------------------------------------------------------------------------------
+# Main
+# ------------------------------------------------------------------------------
+
+def main():
+    parser = argparse.ArgumentParser(description="sahbal calibration and small-signal benches")
+    parser.add_argument("--code", type=int, help="skip the calibration and measure at this trim code")
+    arguments = parser.parse_args()
+    header, netlist = setting("SIGNOFF_HEADER"), setting("SIGNOFF_NETLIST")
+    folder = Path(setting("SIGNOFF_DIR"))
+
+    figures = {}
+    code = arguments.code
+    if code is None:
+        raise measure.MeasureError("the calibration transient is not built yet")
+    figures["code"] = code
+    figures |= small_signal(code, header, netlist, folder)
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+
+
+if __name__ == "__main__":
+    try:
+        main()
+    except measure.MeasureError as error:
+        print(f"Error: {error}", file=sys.stderr)
+        sys.exit(1)

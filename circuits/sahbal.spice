@@ -1,0 +1,55 @@
+* ==============================================================================
+* sahbal.spice    sahbal top level: LNA, trim loop and mixer loads
+* ==============================================================================
+* Leaf blocks come from their own files, which the decks include ahead of this one.
+
+.subckt sahbal rfin outp outn vddl vdda vss trim0 trim1 trim2 trim3 trim4
++ sel_a sel_b det_en cmp_clk cmp
+
+* ------------------------------------------------------------------------------
+* Signal path
+* ------------------------------------------------------------------------------
+XCORE   rfin src outp outn vx vg2 irep vddl vss  lna_core
+XTRIM   outn vx t0 t1 t2 t3 t4 vss             trim_array
+XDECAP  vx vss                                  decap
+
+* off-core coils, Q of 10
+XL3     vddl src   coil l=1.2n
+XL1     outp vx    coil l=2.8n
+XL2     vx   outn  coil l=2.6n
+
+* mixer input
+XMIXP   outp vss   cap_cmim w=10u l=10u
+XMIXN   outn vss   cap_cmim w=10u l=10u
+
+* ------------------------------------------------------------------------------
+* Bias and shared-node servo
+* ------------------------------------------------------------------------------
+XBIAS   vdda vss irep nb pb                     bias
+XVREF   vddl vss vref                           vref
+XOTA    vx vref vg2 pb vdda vss                 ota
+
+* ------------------------------------------------------------------------------
+* Balance detection
+* ------------------------------------------------------------------------------
+XSWAP   outp outn da db sa sb vss               swap
+XDETA   da deta en pb vdda vss                  envdet
+XDETB   db detb en pb vdda vss                  envdet
+* A detector's output falls as its amplitude rises, so A goes to inn and
+* q is high when detector A sees the larger amplitude.
+XCMP    detb deta ck q vdda vss                 strongarm
+
+* ------------------------------------------------------------------------------
+* Controller pins
+* ------------------------------------------------------------------------------
+XBT0    t0  trim0   vdda vss  sg13g2_buf_1
+XBT1    t1  trim1   vdda vss  sg13g2_buf_1
+XBT2    t2  trim2   vdda vss  sg13g2_buf_1
+XBT3    t3  trim3   vdda vss  sg13g2_buf_1
+XBT4    t4  trim4   vdda vss  sg13g2_buf_1
+XBSA    sa  sel_a   vdda vss  sg13g2_buf_1
+XBSB    sb  sel_b   vdda vss  sg13g2_buf_1
+XBEN    en  det_en  vdda vss  sg13g2_buf_1
+XBCK    ck  cmp_clk vdda vss  sg13g2_buf_1
+XBQ     cmp q       vdda vss  sg13g2_buf_1
+.ends sahbal

@@ -1,0 +1,59 @@
+* ==============================================================================
+* trim_array.spice    5-bit binary conductance trim on OUTN
+* ==============================================================================
+
+.subckt trim_array outn vx t0 t1 t2 t3 t4 vss
+
+* bit 0
+XU0     outn  vx  t0  vss  trim_unit
+
+* bit 1
+XU1     outn  vx  t1  vss  trim_unit
+XU2     outn  vx  t1  vss  trim_unit
+
+* bit 2
+XU3     outn  vx  t2  vss  trim_unit
+XU4     outn  vx  t2  vss  trim_unit
+XU5     outn  vx  t2  vss  trim_unit
+XU6     outn  vx  t2  vss  trim_unit
+
+* bit 3
+XU7     outn  vx  t3  vss  trim_unit
+XU8     outn  vx  t3  vss  trim_unit
+XU9     outn  vx  t3  vss  trim_unit
+XU10    outn  vx  t3  vss  trim_unit
+XU11    outn  vx  t3  vss  trim_unit
+XU12    outn  vx  t3  vss  trim_unit
+XU13    outn  vx  t3  vss  trim_unit
+XU14    outn  vx  t3  vss  trim_unit
+
+* bit 4
+XU15    outn  vx  t4  vss  trim_unit
+XU16    outn  vx  t4  vss  trim_unit
+XU17    outn  vx  t4  vss  trim_unit
+XU18    outn  vx  t4  vss  trim_unit
+XU19    outn  vx  t4  vss  trim_unit
+XU20    outn  vx  t4  vss  trim_unit
+XU21    outn  vx  t4  vss  trim_unit
+XU22    outn  vx  t4  vss  trim_unit
+XU23    outn  vx  t4  vss  trim_unit
+XU24    outn  vx  t4  vss  trim_unit
+XU25    outn  vx  t4  vss  trim_unit
+XU26    outn  vx  t4  vss  trim_unit
+XU27    outn  vx  t4  vss  trim_unit
+XU28    outn  vx  t4  vss  trim_unit
+XU29    outn  vx  t4  vss  trim_unit
+XU30    outn  vx  t4  vss  trim_unit
+.ends trim_array
+
+* ------------------------------------------------------------------------------
+* One unit
+* ------------------------------------------------------------------------------
+* The switch sits at the VX end, so an open unit leaves only the resistor's own
+* capacitance on OUTN and the code moves OUTN's load little.
+
+.subckt trim_unit outn vx gate vss
+XR      outn  mid   vss   rppd w=0.5u l=11u
+* Ron 15 to 20% of the unit at tt, 3x at ss_cold
+XSW     mid   gate  vx    vss   sg13_lv_nmos w=3u l=0.13u ng=1
+.ends trim_unit
