@@ -53,7 +53,7 @@ XU30    outn  vx  t4  vss  trim_unit
 * capacitance on OUTN and the code moves OUTN's load little.
 
 .subckt trim_unit outn vx gate vss
-XR      outn  mid   vss   rppd w=0.5u l=11u
-* Ron 15 to 20% of the unit at tt, 3x at ss_cold
-XSW     mid   gate  vx    vss   sg13_lv_nmos w=3u l=0.13u ng=1
+XR      mid   vx    vss   rppd w=0.5u l=11u
+* Ron about 1 kohm at tt, 15% of the unit, and 3 kohm at ss_cold
+XSW     outn  gate  mid   vss   sg13_lv_nmos w=2u l=0.13u ng=1
 .ends trim_unit
