@@ -1,0 +1,115 @@
+bias block: sink current, unit copies, supply current and start-up
+
+.param tdda=0 tddl=0 tramp=1u tstop=30u
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+vdda  vdda  0 dc {vdda} pwl(0 0 {tdda+10n} 0 {tdda+10n+tramp} {vdda})
+vddl  vddl  0 dc {vdd}  pwl(0 0 {tddl+10n} 0 {tddl+10n+tramp} {vdd})
+vunit vunit 0 {vdda}
+
+* ------------------------------------------------------------------------------
+* Bias cell, replica load and forcing source
+* ------------------------------------------------------------------------------
+xbias vdda 0 irep nb pb bias
+vsink irepn irep 0
+xrep  irepn irepn vddl vddl sg13_lv_pmos w=30u l=0.13u ng=6
+vforce force 0 0.12
+rforce force irepn 1e12
+
+* unit copies at mid-rail
+xpu  dpu pb vunit vunit sg13_lv_pmos w=2u l=1u ng=1
+vpu  dpu mid 0
+xnu  dnu nb 0 0 sg13_lv_nmos w=1u l=1u ng=1
+vnu  mid dnu 0
+vmid mid 0 {vdda/2}
+
+.control
+* operating point with the replica load
+op
+let irep_ua = i(vsink)*1e6
+let pb_unit_ua = i(vpu)*1e6
+let nb_unit_ua = i(vnu)*1e6
+let idd_bias_ua = -i(vdda)*1e6
+let irep_v = v(irepn)
+print irep_ua pb_unit_ua nb_unit_ua idd_bias_ua irep_v
+let vdda_v = v(vdda)*0.9
+let vddl_v = v(vddl)*0.9
+set vdda90 = $&vdda_v
+set vddl90 = $&vddl_v
+
+* irep node forced to 0.12 V and 0.4 V
+alter rforce 1m
+op
+let irep_low_ua = i(vsink)*1e6
+print irep_low_ua
+alter vforce 0.4
+op
+let irep_high_ua = i(vsink)*1e6
+print irep_high_ua
+alter rforce 1e12
+
+* ------------------------------------------------------------------------------
+* Start-up from 0 V
+* ------------------------------------------------------------------------------
+* settle: from the later rail reaching 90 % until irep stays within 2 % of
+* its final value, zero if it settled before that rail did
+
+* both rails on a 1 us ramp
+tran 10n 20u
+let ifinal = i(vsink)[length(i(vsink))-1]
+let err = abs(i(vsink)-ifinal)/abs(ifinal)
+meas tran t90 when v(vdda)=$vdda90 rise=1
+meas tran tin when err=0.02 cross=last
+let settle_us = (tin-t90+abs(tin-t90))*0.5e6
+print settle_us
+
+* vdda first, vddl 5 us later
+alterparam tddl=5u
+reset
+tran 10n 25u
+let ifinal = i(vsink)[length(i(vsink))-1]
+let err = abs(i(vsink)-ifinal)/abs(ifinal)
+meas tran t90 when v(vddl)=$vddl90 rise=1
+meas tran tin when err=0.02 cross=last
+let settle_vdda_first_us = (tin-t90+abs(tin-t90))*0.5e6
+print settle_vdda_first_us
+
+* vddl first, vdda 5 us later
+alterparam tddl=0
+alterparam tdda=5u
+reset
+tran 10n 25u
+let ifinal = i(vsink)[length(i(vsink))-1]
+let err = abs(i(vsink)-ifinal)/abs(ifinal)
+meas tran t90 when v(vdda)=$vdda90 rise=1
+meas tran tin when err=0.02 cross=last
+let settle_vddl_first_us = (tin-t90+abs(tin-t90))*0.5e6
+print settle_vddl_first_us
+
+* 100 us ramps, vdda first then vddl first
+alterparam tramp=100u
+alterparam tdda=0
+alterparam tddl=50u
+reset
+tran 20n 170u
+let ifinal = i(vsink)[length(i(vsink))-1]
+let err = abs(i(vsink)-ifinal)/abs(ifinal)
+meas tran t90 when v(vddl)=$vddl90 rise=1
+meas tran tin when err=0.02 cross=last
+let settle_slow_vdda_first_us = (tin-t90+abs(tin-t90))*0.5e6
+print settle_slow_vdda_first_us
+
+alterparam tdda=50u
+alterparam tddl=0
+reset
+tran 20n 170u
+let ifinal = i(vsink)[length(i(vsink))-1]
+let err = abs(i(vsink)-ifinal)/abs(ifinal)
+meas tran t90 when v(vdda)=$vdda90 rise=1
+meas tran tin when err=0.02 cross=last
+let settle_slow_vddl_first_us = (tin-t90+abs(tin-t90))*0.5e6
+print settle_slow_vddl_first_us
+.endc
+.end
