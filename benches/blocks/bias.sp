@@ -1,6 +1,9 @@
 bias block: sink current, unit copies, supply current and start-up
+* ==============================================================================
+* bias.sp    constant-gm cell into the replica load, and its start-up
+* ==============================================================================
 
-.param tdda=0 tddl=0 tramp=1u tstop=30u
+.param tdda=0 tddl=0 tramp=1u
 
 * ------------------------------------------------------------------------------
 * Supplies
@@ -33,7 +36,8 @@ let pb_unit_ua = i(vpu)*1e6
 let nb_unit_ua = i(vnu)*1e6
 let idd_bias_ua = -i(vdda)*1e6
 let irep_v = v(irepn)
-print irep_ua pb_unit_ua nb_unit_ua idd_bias_ua irep_v
+let kick_mv = v(xbias.kick)*1e3
+print irep_ua pb_unit_ua nb_unit_ua idd_bias_ua irep_v kick_mv
 let vdda_v = v(vdda)*0.9
 let vddl_v = v(vddl)*0.9
 set vdda90 = $&vdda_v
@@ -44,10 +48,12 @@ alter rforce 1m
 op
 let irep_low_ua = i(vsink)*1e6
 print irep_low_ua
+set irep_low_s = $&irep_low_ua
 alter vforce 0.4
 op
 let irep_high_ua = i(vsink)*1e6
-print irep_high_ua
+let irep_low_err_pct = ($irep_low_s/irep_high_ua-1)*100
+print irep_high_ua irep_low_err_pct
 alter rforce 1e12
 
 * ------------------------------------------------------------------------------
