@@ -8,7 +8,7 @@
 * Split tail with source degeneration
 * ------------------------------------------------------------------------------
 * The resistor between the two tail nodes carries no DC current, so it sets
-* gm near 2/R without costing headroom at 1.08 V.
+* gm just under 2/R without costing headroom at 1.08 V.
 xta    sa   pb   vdda vdda sg13_lv_pmos w=6u  l=1u ng=3   $ three pb units a side for slew at 1.08 V
 xtb    sb   pb   vdda vdda sg13_lv_pmos w=6u  l=1u ng=3
 xrd    sa   sb   vss       rppd w=0.5u l=18u b=9          $ 96 k, gm near 18 uS
@@ -24,6 +24,6 @@ xlo    out  ad   vss  vss  sg13_lv_nmos w=8u  l=8u ng=2
 * ------------------------------------------------------------------------------
 * Dominant pole
 * ------------------------------------------------------------------------------
-xcf    out  vss  cap_cmim w=115u l=115u                  $ 20 pF
+xcf    out  vss  cap_cmim w=122.5u l=122.5u              $ 22.5 pF, 20 pF at bcs
 
 .ends ota
