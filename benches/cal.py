@@ -20,6 +20,11 @@ VDDL_BUDGET_A = 1.25e-3
 TOLERANCE = 0.20
 BAND = (3.4e9, 4.5e9)
 TONE_HZ = 4.0e9
+RELEASE_S = 50e-9
+UNTRIMMED_WINDOW_S = (25e-9, 45e-9)
+SETTLE_AFTER_DONE_S = 20e-9
+WINDOW_S = 20e-9
+CONTROLLER = ROOT / "build/cosim/sahbal_cal_cosim.so"
 NOISE_GROUPS = {
     "l3": r"^\w\.xdut\.xl3\.",
     "m1": r"^\w\.xdut\.xcore\.xm1\.",
@@ -136,6 +141,65 @@ def small_signal(code, header, netlist, folder):
 
 
 # ------------------------------------------------------------------------------
+# Calibration transient
+# ------------------------------------------------------------------------------
+
+def calibration(header, netlist, folder):
+    if not CONTROLLER.exists():
+        raise measure.MeasureError(f"{CONTROLLER} is missing; run make cosim first")
+    link = folder / "controller.so"
+    link.unlink(missing_ok=True)
+    link.symlink_to(CONTROLLER)
+    log = simulate("cal", compose("cal.sp", header, netlist, {}), folder)
+    operating_point("cal", log)
+    supply_high = float(os.environ["SIGNOFF_VDDA"])
+
+    run = measure.plot(measure.read_raw(folder / "cal.raw"), "Transient")
+    time = measure.vector(run, "time")
+    signal = {name: measure.vector(run, name) for name in
+              ("v(rfin)", "v(outp)", "v(outn)", "v(xdut.vx)", "v(clk)", "v(rst_n)", "v(done)")}
+    level = 0.5 * supply_high
+    before = time.index(next(moment for moment in time if moment >= UNTRIMMED_WINDOW_S[0]))
+    held = [measure.vector(run, name)[before] > level for name in ("v(trim2)", "v(trim3)", "v(det_en)")]
+    held += [measure.vector(run, name)[before] < level for name in ("v(trim0)", "v(trim1)", "v(trim4)")]
+    if not all(held):
+        raise measure.MeasureError("reset does not hold code 12 with the detectors on before release")
+    figures = {"done_cycles": measure.done_cycles(time, signal["v(clk)"], signal["v(rst_n)"], signal["v(done)"], level)}
+    finished = [moment for moment in measure.crossings(time, signal["v(done)"], level) if moment > RELEASE_S][0]
+    start = finished + SETTLE_AFTER_DONE_S
+
+    def tone(name, window):
+        return measure.phasor(time, signal[name], TONE_HZ, *window)
+
+    def balance(window):
+        vx = tone("v(xdut.vx)", window)
+        return measure.db20((tone("v(outp)", window) - vx) / (tone("v(outn)", window) - vx))
+
+    window = (start, start + WINDOW_S)
+    figures["tone_gain_db"] = measure.db20((tone("v(outp)", window) - tone("v(outn)", window)) / tone("v(rfin)", window))
+    figures["tone_imbalance_db"] = balance(window)
+    figures["untrimmed_db"] = balance(UNTRIMMED_WINDOW_S)
+
+    supply = {rail: measure.average(time, measure.vector(run, f"i({rail})"), *window) for rail in ("vddl", "vdda")}
+    figures["power_mw"] = -1e3 * (supply["vddl"] * float(os.environ["SIGNOFF_VDD"]) + supply["vdda"] * float(os.environ["SIGNOFF_VDDA"]))
+
+    bits = [measure.vector(run, f"v(trim{bit})") for bit in range(5)]
+    at_end = [values[time.index(next(moment for moment in time if moment >= window[1]))] for values in bits]
+    code = sum(1 << bit for bit, value in enumerate(at_end) if value > level)
+    if any(level * 0.4 < value < level * 1.6 for value in at_end):
+        raise measure.MeasureError(f"a trim pin sits between levels at the end: {at_end}")
+    figures["code"] = code
+
+    steps = re.search(r"(?im)^\s*transient timepoints\s*=\s*(\d+)", log)
+    seconds = re.search(r"(?im)^\s*total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)", log)
+    if not (steps and seconds):
+        raise measure.MeasureError("the transient log gives no step count or analysis time")
+    figures["tran_points"] = int(steps[1])
+    figures["tran_cpu_s"] = float(seconds[1])
+    return code, figures
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
@@ -149,9 +213,11 @@ def main():
     figures = {}
     code = arguments.code
     if code is None:
-        raise measure.MeasureError("the calibration transient is not built yet")
+        code, figures = calibration(header, netlist, folder)
     figures["code"] = code
     figures |= small_signal(code, header, netlist, folder)
+    if "tone_imbalance_db" in figures:
+        figures["imbalance_db"] = max(abs(figures["tone_imbalance_db"]), abs(figures["ac_imbalance_db"]))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
 

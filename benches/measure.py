@@ -201,3 +201,16 @@ def done_cycles(times, clock, reset_n, done, level):
     if not edges:
         raise MeasureError("no clock edge between reset release and done")
     return len(edges)
+
+
+def settle_time(times, values, final, tolerance, start):
+    """Time from start until values last leave final by more than tolerance; 0 if they never do after start."""
+    if not times or times[-1] <= start:
+        raise MeasureError(f"the run ends before {start:g} s")
+    last = start
+    for time, value in zip(times, values):
+        if time >= start and abs(value - final) > tolerance:
+            last = time
+    if last >= times[-1]:
+        raise MeasureError("the signal has not settled by the end of the run")
+    return last - start

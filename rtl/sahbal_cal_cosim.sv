@@ -11,16 +11,26 @@ module sahbal_cal_cosim (
     output logic [9:0] pins_out
 );
 
+  logic [9:0] core_out;
+
   sahbal_cal controller (
       .clk    (pins_in[2]),
       .rst_n  (pins_in[1]),
       .cmp    (pins_in[0]),
-      .trim   (pins_out[9:5]),
-      .sel_a  (pins_out[4]),
-      .sel_b  (pins_out[3]),
-      .det_en (pins_out[2]),
-      .cmp_clk(pins_out[1]),
-      .done   (pins_out[0])
+      .trim   (core_out[9:5]),
+      .sel_a  (core_out[4]),
+      .sel_b  (core_out[3]),
+      .det_en (core_out[2]),
+      .cmp_clk(core_out[1]),
+      .done   (core_out[0])
   );
+
+  // A reset that is low from time zero has no falling edge in the compiled
+  // model, so the asynchronous reset would act only at the first clock edge. The reset
+  // values are forced here while rst_n is low, as the flops give them in
+  // silicon, so the operating point already has code 12 and the detectors on.
+  localparam logic [9:0] RESET_PINS = {5'd12, 1'b1, 1'b0, 1'b1, 1'b0, 1'b0};
+
+  assign pins_out = pins_in[1] ? core_out : RESET_PINS;
 
 endmodule

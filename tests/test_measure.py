@@ -259,3 +259,21 @@ def test_pad_noise_figure_through_ngspice(tmp_path):
     noise = measure.plot(measure.read_raw(tmp_path / "pad_noise.raw"), "Noise Spectral")
     figures = [measure.noise_figure_db(value) for value in measure.vector(noise, "inoise_spectrum")]
     assert figures == pytest.approx([6.02] * 3, abs=0.03)
+
+
+def test_settle_time():
+    times = [index * 1e-6 for index in range(20)]
+    values = [1.0 if index < 5 else (1.1 if index == 9 else 0.5) for index in range(20)]
+    assert measure.settle_time(times, values, 0.5, 0.01, 2e-6) == pytest.approx(7e-6)
+    assert measure.settle_time(times, [0.5] * 20, 0.5, 0.01, 2e-6) == 0
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(times, values[:19] + [2.0], 0.5, 0.01, 2e-6)
+    with pytest.raises(measure.MeasureError):
+        measure.settle_time(times, values, 0.5, 0.01, 30e-6)
+
+
+def test_intercept():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import iip3
+    assert iip3.intercept_dbm(0.1, 0.001, -30) == pytest.approx(-10.0)
+    assert iip3.intercept_dbm(0.001, 0.1, -30) == pytest.approx(-50.0)

@@ -1,0 +1,50 @@
+# ==============================================================================
+# Makefile    sahbal builds, benches and tests
+# ==============================================================================
+
+CONFIG   := signoff/sahbal.toml
+CORNER   ?= tt
+PYTHON   ?= python3
+
+corner_tt := tt
+corner_ss := ss_cold
+corner_ff := ff_hot
+corner_sf := sf_hot
+corner_fs := fs_cold
+LOCKED    := $(or $(corner_$(CORNER)),$(CORNER))
+
+include rtl/cosim.mk
+include tests/logic/logic.mk
+
+.PHONY: all typ cal blocks unit test clean
+
+all: cosim
+
+# ------------------------------------------------------------------------------
+# Benches
+# ------------------------------------------------------------------------------
+
+typ: cosim
+	signoff sim $(CONFIG) typ --corner tt --samples 0
+
+cal: cosim
+	signoff sim $(CONFIG) cal --corner $(LOCKED) --samples 0
+
+blocks:
+	signoff sim $(CONFIG) trim detector --corner $(LOCKED) --samples 0
+
+# ------------------------------------------------------------------------------
+# Tests
+# ------------------------------------------------------------------------------
+
+unit:
+	$(PYTHON) -m pytest -q tests
+
+test: cosim unit
+	for config in signoff/*.toml; do \
+	  case $$config in *.limits.toml) continue ;; esac; \
+	  signoff run $$config || exit 1; \
+	done
+
+clean:
+	rm -rf build

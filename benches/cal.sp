@@ -1,0 +1,60 @@
+sahbal calibration transient with the controller co-simulated
+* ==============================================================================
+* cal.sp    calibration transient, controller in d_cosim
+* ==============================================================================
+* The run starts from the operating point with reset asserted (code 12,
+* detectors on), releases reset at 50 ns and runs past done for the tone window.
+
+.param tone_dbm=-25
+
+* ------------------------------------------------------------------------------
+* Supplies and stimulus
+* ------------------------------------------------------------------------------
+VDDL    vddl     0        dc {vdd}
+VDDA    vdda     0        dc {vdda}
+
+* -25 dBm available from 50 ohm: EMF peak sqrt(8 R P)
+VS      emf      0        dc 0 sin(0 {sqrt(8*50*10**((tone_dbm-30)/10))} 4e9)
+RS      emf      rfin     50
+CPAD    rfin     0        100f
+
+* 25 MHz clock and reset, 1 ns edges through 50 ohm
+VCLK    clk_src  0        pulse(0 {vdda} 19.5n 1n 1n 19n 40n)
+RCLK    clk_src  clk      50
+CCLK    clk      0        50f
+VRST    rst_src  0        pwl(0 0 49.5n 0 50.5n {vdda})
+RRST    rst_src  rst_n    50
+CRST    rst_n    0        50f
+
+* ------------------------------------------------------------------------------
+* Controller
+* ------------------------------------------------------------------------------
+ABRIN   [clk rst_n cmp] [dclk drst dcmp] to_digital
+ACAL    [dclk drst dcmp] [dt4 dt3 dt2 dt1 dt0 dsa dsb den dck ddone] controller
+ABROUT  [dt4 dt3 dt2 dt1 dt0 dsa dsb den dck ddone]
++       [trim4 trim3 trim2 trim1 trim0 sel_a sel_b det_en cmp_clk done] to_analog
+
+* XSPICE delays default to 1 ns, far from a flop's; these are set to kit-like values
+.model controller  d_cosim    simulation="./controller.so" delay=200p
+.model to_digital  adc_bridge in_low={0.3*vdda} in_high={0.7*vdda} rise_delay=50p fall_delay=50p
+.model to_analog   dac_bridge out_low=0 out_high={vdda} out_undef={vdda/2} input_load=1f
++                  t_rise=100p t_fall=100p
+
+* ------------------------------------------------------------------------------
+* DUT
+* ------------------------------------------------------------------------------
+XDUT    rfin outp outn vddl vdda 0 trim0 trim1 trim2 trim3 trim4
++       sel_a sel_b det_en cmp_clk cmp sahbal
+
+.save v(rfin) v(outp) v(outn) v(xdut.vx) v(clk) v(rst_n) v(done)
++     v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(det_en) i(vddl) i(vdda)
+
+.control
+op
+print v(rfin) i(vddl) i(vdda)
+tran 1p 1.14u 0 10p
+rusage time traniter tranpoints
+set filetype=ascii
+write cal.raw
+.endc
+.end
