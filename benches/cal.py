@@ -16,8 +16,10 @@ import measure  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 
-VDDL_BUDGET_A = 1.25e-3
+REPLICA_UNITS = 25
+VREF_A = 4e-6
 TOLERANCE = 0.20
+SERVO_TOLERANCE_V = 0.02
 BAND = (3.4e9, 4.5e9)
 TONE_HZ = 4.0e9
 RELEASE_S = 50e-9
@@ -75,13 +77,21 @@ def simulate(name, text, folder):
 
 
 def operating_point(name, log):
-    """RFIN must sit at 0 V and VDDL draw its budget, or the small-signal figures mean nothing."""
+    """RFIN at 0 V, VX at half the rail and VDDL drawing what the replica asks for, or no figure means anything.
+
+    The constant-gm bias moves the current by tens of percent over corners, so the budget is the
+    replica's own current times the 24 units of M1 and the replica itself, plus the reference divider."""
     rfin = measure.printed(log, "v(rfin)")
+    vx = measure.printed(log, "v(xdut.vx)")
     supply = -measure.printed(log, "i(vddl)")
+    budget = REPLICA_UNITS * abs(measure.printed(log, "@n.xdut.xcore.xmrep.nsg13_lv_pmos[ids]")) + VREF_A
+    rail = float(setting("SIGNOFF_VDD"))
     if abs(rfin) > 1e-3:
         raise measure.MeasureError(f"{name}: RFIN at {rfin:.4g} V, not 0 V")
-    if abs(supply / VDDL_BUDGET_A - 1) > TOLERANCE:
-        raise measure.MeasureError(f"{name}: VDDL draws {supply * 1e3:.3f} mA, outside 20% of {VDDL_BUDGET_A * 1e3:.2f} mA")
+    if abs(vx - rail / 2) > SERVO_TOLERANCE_V:
+        raise measure.MeasureError(f"{name}: VX at {vx:.4f} V, not half of {rail} V")
+    if abs(supply / budget - 1) > TOLERANCE:
+        raise measure.MeasureError(f"{name}: VDDL draws {supply * 1e3:.3f} mA, outside 20% of {budget * 1e3:.3f} mA")
     return supply
 
 
