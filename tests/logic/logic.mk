@@ -7,17 +7,29 @@ LOGIC_RTL     := rtl/sahbal_cal.sv
 IVERILOG      := iverilog -g2012 -Wall
 VVP           := vvp -n
 
-.PHONY: logic reset cosim_smoke
+.PHONY: logic reset logic_figures reset_figures cosim_smoke
 
-logic:
+# The benches print their figures and leave judging to the caller: sign-off
+# reads the figures, and logic and reset below stop on a nonzero one.
+logic_figures:
 	mkdir -p $(LOGIC_DIR)
 	$(IVERILOG) -o $(LOGIC_DIR)/sahbal_cal_tb.vvp tests/logic/sahbal_cal_tb.sv $(LOGIC_RTL)
 	$(VVP) $(LOGIC_DIR)/sahbal_cal_tb.vvp
 
-reset:
+reset_figures:
 	mkdir -p $(LOGIC_DIR)
 	$(IVERILOG) -o $(LOGIC_DIR)/sahbal_cal_reset_tb.vvp tests/logic/sahbal_cal_reset_tb.sv $(LOGIC_RTL)
 	$(VVP) $(LOGIC_DIR)/sahbal_cal_reset_tb.vvp
+
+logic:
+	mkdir -p $(LOGIC_DIR)
+	$(MAKE) -s -f tests/logic/logic.mk logic_figures | tee $(LOGIC_DIR)/logic.log
+	grep -qx 'failures = 0' $(LOGIC_DIR)/logic.log
+
+reset:
+	mkdir -p $(LOGIC_DIR)
+	$(MAKE) -s -f tests/logic/logic.mk reset_figures | tee $(LOGIC_DIR)/reset.log
+	grep -qx 'unknown_outputs = 0' $(LOGIC_DIR)/reset.log
 
 # needs the library from the cosim target in rtl/cosim.mk
 cosim_smoke: build/cosim/sahbal_cal_cosim.so

@@ -1,0 +1,56 @@
+.. ==============================================================================
+.. failures.rst    design failures met while building sahbal
+.. ==============================================================================
+
+sahbal design failures
+======================
+
+Each note gives what failed, its cause and the fix. Figures are from the schematic unless a note says
+otherwise.
+
+1 LNA core
+----------
+
+1.1 Noise figure of 6.4 dB at the hot corners
+   The first sizing (M2 600 um, Cc 5 pF, L3 1.0 nH) gave 5.7 dB at tt and 6.4 dB at ff_hot and sf_hot,
+   with ideal bias and servo. M2 made F - 1 of 1.6, of which induced gate noise was a quarter, and Cc
+   passed only 85% of the input to its gate. Cc was raised to 10 pF, M2 narrowed to 450 um and L3 set
+   for the lowest figure that keeps S11 within its row.
+
+1.2 More current made the noise worse
+   Raising the stack to 1.6 mA with M2 at 900 um raised M2's share to 1.9, because the wider M2 loaded
+   the input with its gate capacitance. The current stayed near 1.2 mA at tt.
+
+1.3 No room for the fixed OUTN shunt
+   M2's output resistance (about 600 ohm) and L2's loss (650 ohm) already make the 21 units of G0 that the
+   trim law needs. A fixed shunt R2f could only shrink the trim range, so it was left out.
+
+1.4 M1 carried 22% less than its replica at ss_cold
+   The RF decks' operating-point check stopped at ss_cold. At L = 0.13 um the channel-length modulation
+   between the diode replica (0.52 V) and M1 (0.36 V) was too large. M1, the replica and M2 went to
+   L = 0.15 um, which keeps the error within 20% at every corner.
+
+1.5 S11 of -6.96 dB at ff_hot
+   The input turned capacitive toward 4.5 GHz, where Re(Zin) fell to 26 ohm. L3 was lowered to 1.1 nH
+   and Cdc raised to 8.4 pF, which gave -7.65 dB at ff_hot and 0.4 dB more noise at 3.4 GHz.
+
+2 Trim array
+------------
+
+2.1 Open units leaked at 4 GHz
+   With the switch at the VX end, each open unit still passed 32 uS through its resistor into the
+   switch's capacitance, and OUTN's capacitance moved 70 fF over the codes. The switch went to the OUTN
+   end, which left 5 uS per open unit and 35 fF of movement.
+
+3 Benches
+---------
+
+3.1 ngspice's S-parameter analysis needs two ports
+   ``sp`` stopped with one port. A second port of 1 Mohm on OUTP, AC-coupled, is added in the deck.
+
+3.2 The co-simulated controller does not act at DC
+   d_cosim leaves its outputs low in the operating point, and an asynchronous reset that is low from
+   time zero acts only at the first clock edge. The wrapper forces the reset values while rst_n is low,
+   so code 12 and the detectors are on from the first time step. The operating point itself is still
+   solved with the controller's pins low, and the 50 ns before release let the detectors and tanks
+   settle.
