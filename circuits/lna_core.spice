@@ -38,7 +38,7 @@ XM2     outn  g2    vss   vss   sg13_lv_nmos w=450u l=0.15u ng=90
 * ------------------------------------------------------------------------------
 * 460 ohm with the coil's loss and M1's output resistance gives about 200 ohm,
 * sized for balance at code 12 at tt
-XR1     outp  vx    vss   rppd w=2u l=2.4u
+XR1     outp  vx    vss   rppd w=2u l=3.3u
 * OUTN has no fixed shunt: M2's output resistance and L2's loss already
 * make the 21 units of G0 that the trim law needs, and the trim array adds the rest.
 

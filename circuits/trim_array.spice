@@ -4,6 +4,16 @@
 
 .subckt trim_array outn vx t0 t1 t2 t3 t4 vss
 
+* gate decoupling
+* The switch gates couple OUTN's swing onto each bit line, in proportion to the
+* units on it, and a kit buffer is no RF ground. 216 fF on every line keeps the
+* binary weights at 4.5 GHz.
+XCD0    t0    vss  cap_cmim w=12u l=12u
+XCD1    t1    vss  cap_cmim w=12u l=12u
+XCD2    t2    vss  cap_cmim w=12u l=12u
+XCD3    t3    vss  cap_cmim w=12u l=12u
+XCD4    t4    vss  cap_cmim w=12u l=12u
+
 * bit 0
 XU0     outn  vx  t0  vss  trim_unit
 
