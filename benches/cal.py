@@ -233,8 +233,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except measure.MeasureError as error:
-        print(f"Error: {error}", file=sys.stderr)
-        sys.exit(1)
+    measure.run(main)

@@ -214,3 +214,12 @@ def settle_time(times, values, final, tolerance, start):
     if last >= times[-1]:
         raise MeasureError("the signal has not settled by the end of the run")
     return last - start
+
+
+def run(main):
+    """Run a bench script's main; a failed measurement or a missing setting prints an error and exits 1."""
+    try:
+        main()
+    except (MeasureError, KeyError) as error:
+        print(f"Error: {error}")
+        raise SystemExit(1) from None

@@ -41,8 +41,4 @@ def main():
 
 
 if __name__ == "__main__":
-    try:
-        main()
-    except (measure.MeasureError, KeyError) as error:
-        print(f"Error: {error}")
-        sys.exit(1)
+    measure.run(main)

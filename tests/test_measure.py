@@ -277,3 +277,13 @@ def test_intercept():
     import iip3
     assert iip3.intercept_dbm(0.1, 0.001, -30) == pytest.approx(-10.0)
     assert iip3.intercept_dbm(0.001, 0.1, -30) == pytest.approx(-50.0)
+
+
+def test_run_turns_failures_into_exit_status(capsys):
+    def broken():
+        measure.read_raw("/nonexistent/run.raw")
+
+    with pytest.raises(SystemExit) as stopped:
+        measure.run(broken)
+    assert stopped.value.code == 1
+    assert capsys.readouterr().out.startswith("Error: cannot read")
