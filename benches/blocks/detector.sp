@@ -1,0 +1,194 @@
+detector path: swap, envelope detector pair and StrongARM
+* ==============================================================================
+* detector.sp    detector pair and comparator block testbench
+* ==============================================================================
+
+.param arf    = 0.05
+.param fc     = 4g
+.param rtank  = 190
+.param ctank  = 0.47p
+.param ltank  = {1/((2*3.14159265*fc)**2*0.5p)}
+.param emf    = 1.05
+.param db1    = {10**(0.5/20)}
+.param step   = {10**(2.5/20)}
+.param tseek  = 2400n
+.param kseek  = 1.5e7
+.param tauk   = 246n
+
+.csparam fc_c    = {fc}
+
+* ------------------------------------------------------------------------------
+* Supplies
+* ------------------------------------------------------------------------------
+vdda    vdda_buf 0      {vdda}
+vdet    vdda_det 0      {vdda}
+vdc     vmid     0      {vdd/2}
+
+* ------------------------------------------------------------------------------
+* LNA outputs, antiphase tones on tuned tanks
+* ------------------------------------------------------------------------------
+* Each tank is 0.5 pF with the detector path, resonates at 4 GHz and sits at
+* half the LNA rail. The detector path takes about 5% of the tone, so the
+* sources are raised by emf and the amplitudes named below are those at outp
+* and outn.
+
+* amplitude of A: start, slope levels, settling steps, swap
+vsched  sched    0      pwl(
++ 0        {arf}
++ 480n     {arf}         481n     {0.045/db1}
++ 600n     {0.045/db1}   601n     {0.045*db1}
++ 720n     {0.045*db1}   721n     {0.050/db1}
++ 840n     {0.050/db1}   841n     {0.050*db1}
++ 960n     {0.050*db1}   961n     {0.056/db1}
++ 1080n    {0.056/db1}   1081n    {0.056*db1}
++ 1200n    {0.056*db1}   1201n    {arf}
++ 1360n    {arf}         1361n    {arf*step}
++ 1600n    {arf*step}    1601n    {arf}
++ 1840n    {arf}         1841n    {arf*step}
++ 2240n    {arf*step}    2241n    {arf} )
+
+* offset search: A moves in dB toward the comparator's trip point, up while q
+* is low and down while it is high, 0.6 dB at first and 0.85 times less each
+* clock. Parameters in braces go in parentheses, because ngspice pastes their
+* text into a B-source expression.
+vgo     go       0      pwl(0 0 {tseek} 0 {tseek+1n} 1)
+cseek   seek     0      1
+rseek   seek     0      1e12
+bseek   0        seek   i = v(go)*({kseek})*exp(-(time-({tseek}))/({tauk}))*(1 - 2*v(q)/({vdda}))
+bampa   ampa     0      v = (1-v(go))*v(sched) + v(go)*({arf})*pow(10, v(seek)/20)
+
+bsrcp   srcp     0      v = ({vdd})/2 + ({emf})*v(ampa)*sin(2*3.14159265*({fc})*time)
+bsrcn   srcn     0      v = ({vdd})/2 - ({emf}*{arf})*sin(2*3.14159265*({fc})*time)
+rsp     srcp     outp   {rtank}
+rsn     srcn     outn   {rtank}
+lp      outp     vmid   {ltank}
+ln      outn     vmid   {ltank}
+cp      outp     0      {ctank}
+cn      outn     0      {ctank}
+vsenp   outp     swp    0
+vsenn   outn     swn    0
+
+* ------------------------------------------------------------------------------
+* Logic drive through kit buffers
+* ------------------------------------------------------------------------------
+vclk    clkin    0      pulse(0 {vdda} 20n 1n 1n 19n 40n)
+ven     enin     0      pwl(0 0 5n 0 6n {vdda})
+* swap at 2000 ns and back at 2240 ns, break before make
+vsela   selain   0      pwl(0 0 200n 0 201n {vdda} 2000n {vdda} 2001n 0 2242n 0 2243n {vdda})
+vselb   selbin   0      pwl(0 0 2002n 0 2003n {vdda} 2240n {vdda} 2241n 0)
+xbclk   clk      clkin   vdda_buf 0 sg13g2_buf_1
+xben    en       enin    vdda_buf 0 sg13g2_buf_1
+xbsa    sel_a    selain  vdda_buf 0 sg13g2_buf_1
+xbsb    sel_b    selbin  vdda_buf 0 sg13g2_buf_1
+xbq     qbuf     q       vdda_buf 0 sg13g2_buf_1
+
+* ------------------------------------------------------------------------------
+* Bias stand-in
+* ------------------------------------------------------------------------------
+xmpb    pb       pb      vdda_buf vdda_buf sg13_lv_pmos w=2u l=1u ng=1
+ipb     pb       0       2u
+
+* ------------------------------------------------------------------------------
+* Detector path
+* ------------------------------------------------------------------------------
+xsw     swp  swn  da db sel_a sel_b 0      swap
+xdeta   da   deta en pb vdda_det 0         envdet
+xdetb   db   detb en pb vdda_det 0         envdet
+xcmp    detb deta clk q vdda_det 0         strongarm
+
+.control
+save v(deta) v(detb) v(q) v(seek) i(vdet) v(outp) v(outn) i(vsenp) i(vsenn)
+tran 10p 4000n 0 10p
+
+* ------------------------------------------------------------------------------
+* Load on each LNA output at 4 GHz, switches off and on
+* ------------------------------------------------------------------------------
+let wc   = 2*pi*fc_c
+let cosw = cos(wc*time)
+let sinw = sin(wc*time)
+let vpc  = v(outp)*cosw
+let vps  = v(outp)*sinw
+let ipc  = i(vsenp)*cosw
+let ips  = i(vsenp)*sinw
+let vnc  = v(outn)*cosw
+let vns  = v(outn)*sinw
+let inc  = i(vsenn)*cosw
+let ins  = i(vsenn)*sinw
+meas tran vpc_off integ vpc from=140n to=180n
+meas tran vps_off integ vps from=140n to=180n
+meas tran ipc_off integ ipc from=140n to=180n
+meas tran ips_off integ ips from=140n to=180n
+meas tran vnc_off integ vnc from=140n to=180n
+meas tran vns_off integ vns from=140n to=180n
+meas tran inc_off integ inc from=140n to=180n
+meas tran ins_off integ ins from=140n to=180n
+meas tran vpc_on  integ vpc from=440n to=480n
+meas tran vps_on  integ vps from=440n to=480n
+meas tran ipc_on  integ ipc from=440n to=480n
+meas tran ips_on  integ ips from=440n to=480n
+meas tran vnc_on  integ vnc from=440n to=480n
+meas tran vns_on  integ vns from=440n to=480n
+meas tran inc_on  integ inc from=440n to=480n
+meas tran ins_on  integ ins from=440n to=480n
+* C = Im(I/V)/w with the phasors V = c - j s
+let load_p_off_ff = (ipc_off*vps_off - ips_off*vpc_off)/(vpc_off^2 + vps_off^2)/wc*1e15
+let load_n_off_ff = (inc_off*vns_off - ins_off*vnc_off)/(vnc_off^2 + vns_off^2)/wc*1e15
+let load_p_on_ff  = (ipc_on*vps_on - ips_on*vpc_on)/(vpc_on^2 + vps_on^2)/wc*1e15
+let load_n_on_ff  = (inc_on*vns_on - ins_on*vnc_on)/(vnc_on^2 + vns_on^2)/wc*1e15
+let outp_peak_mv  = 2*sqrt(vpc_on^2 + vps_on^2)/40e-9*1000
+let outn_peak_mv  = 2*sqrt(vnc_on^2 + vns_on^2)/40e-9*1000
+
+* ------------------------------------------------------------------------------
+* Operating point and current
+* ------------------------------------------------------------------------------
+meas tran vdeta_start avg v(deta) from=440n to=480n
+meas tran vdetb_start avg v(detb) from=440n to=480n
+meas tran idet        avg i(vdet) from=480n to=1200n
+let out_cm_v       = (vdeta_start + vdetb_start)/2
+let pair_offset_mv = (vdeta_start - vdetb_start)*1000
+let idd_det_ua     = -idet*1e6
+
+* ------------------------------------------------------------------------------
+* Slope over 1 dB about 45, 50 and 56 mV peak
+* ------------------------------------------------------------------------------
+let diff = v(deta) - v(detb)
+meas tran d45lo avg diff from=560n  to=600n
+meas tran d45hi avg diff from=680n  to=720n
+meas tran d50lo avg diff from=800n  to=840n
+meas tran d50hi avg diff from=920n  to=960n
+meas tran d56lo avg diff from=1040n to=1080n
+meas tran d56hi avg diff from=1160n to=1200n
+let slope_45_mv_per_db = (d45lo - d45hi)*1000
+let slope_50_mv_per_db = (d50lo - d50hi)*1000
+let slope_56_mv_per_db = (d56lo - d56hi)*1000
+
+* ------------------------------------------------------------------------------
+* Settling 55 ns after 2.5 dB steps and after the swap
+* ------------------------------------------------------------------------------
+* each is taken over 4 RF cycles against the same window 160 ns later
+meas tran dup55   avg diff from=1414.5n to=1415.5n
+meas tran dupend  avg diff from=1574.5n to=1575.5n
+meas tran ddn55   avg diff from=1654.5n to=1655.5n
+meas tran ddnend  avg diff from=1814.5n to=1815.5n
+meas tran dsw55   avg diff from=2054.5n to=2055.5n
+meas tran dswend  avg diff from=2214.5n to=2215.5n
+let settle_up_mv   = abs(dup55 - dupend)*1000
+let settle_down_mv = abs(ddn55 - ddnend)*1000
+let settle_mv      = max(settle_up_mv, settle_down_mv)
+let settle_swap_mv = abs(dsw55 - dswend)*1000
+
+* ------------------------------------------------------------------------------
+* Offset from the search
+* ------------------------------------------------------------------------------
+meas tran trip_db avg v(seek) from=3680n to=4000n
+meas tran dither_db pp v(seek) from=3680n to=4000n
+let offset_mv = slope_50_mv_per_db*trip_db
+
+print load_p_off_ff load_n_off_ff load_p_on_ff load_n_on_ff outp_peak_mv outn_peak_mv
+print out_cm_v pair_offset_mv idd_det_ua
+print slope_45_mv_per_db slope_50_mv_per_db slope_56_mv_per_db
+print settle_up_mv settle_down_mv settle_mv settle_swap_mv
+print trip_db dither_db offset_mv
+.endc
+
+.end

@@ -1,0 +1,50 @@
+* ==============================================================================
+* envdet.spice    PMOS source-follower envelope detector
+* ==============================================================================
+
+.subckt envdet in out en pb vdda vss
+
+* ------------------------------------------------------------------------------
+* Input coupling and gate bias
+* ------------------------------------------------------------------------------
+* 300 fF, fifteen times the follower gate, so the load seen from in is about
+* the gate alone
+xcc     in     gate   cap_cmim  w=14.1u l=14.1u
+* 9.8 kohm to vss, 3 ns with the coupling cap
+xrb     gate   vss    vss       rppd      w=0.5u l=19u
+
+* ------------------------------------------------------------------------------
+* Follower
+* ------------------------------------------------------------------------------
+* Body on source in its own n-well, so the output moves by n times more than
+* with the body on vss. W/L of 33 keeps 1 uA near weak inversion for slope,
+* and W stays small because the overlaps set most of the input load.
+xmf     vss    gate   out    out    sg13_lv_pmos  w=10u  l=0.3u  ng=2
+
+* ------------------------------------------------------------------------------
+* Current source, 1 uA from the pb unit
+* ------------------------------------------------------------------------------
+* two strings of four series units, 16 um2 in all for matching
+xmu1    n1     pb     src    vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
+xmu2    n2     pb     n1     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
+xmu3    n3     pb     n2     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
+xmu4    out    pb     n3     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
+xmu5    n5     pb     src    vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
+xmu6    n6     pb     n5     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
+xmu7    n7     pb     n6     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
+xmu8    out    pb     n7     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
+
+* ------------------------------------------------------------------------------
+* Enable
+* ------------------------------------------------------------------------------
+xmin    enb    en     vdda   vdda   sg13_lv_pmos  w=0.5u l=0.13u ng=1
+xnin    enb    en     vss    vss    sg13_lv_nmos  w=0.3u l=0.13u ng=1
+xmsw    src    enb    vdda   vdda   sg13_lv_pmos  w=2u   l=0.13u ng=1
+
+* ------------------------------------------------------------------------------
+* Hold
+* ------------------------------------------------------------------------------
+* 100 fF, with the comparator's input about 0.2 pF, tau near 11 ns at 1 uA
+xch     out    vss    cap_cmim  w=8.2u  l=8.2u
+
+.ends envdet
