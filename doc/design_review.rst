@@ -8,8 +8,9 @@ sahbal design review
 1 Findings
 ----------
 
-The plan was read against the specification by reviewers who had no part in it, in two rounds. Each
-finding below names the failing case, its severity, the fix that the design carries and the run or test
+The plan was checked against the specification in two rounds, by working concrete cases through it
+(headroom, range, stability and start-up at the worst corner, and the logic's sequences). Each finding
+below names the failing case, its severity, the fix that the design carries and the run or test
 that covers it. A finding whose covering part is not built yet says so and stands in the pending list.
 
 .. list-table:: Findings of the plan review
@@ -27,8 +28,9 @@ that covers it. A finding whose covering part is not built yet says so and stand
      - high
      - Typical corner balanced at code 12, reset code 12. In the circuit M2's output resistance and L2's
        loss already make G0, so OUTN has no fixed shunt resistor.
-     - Block deck ``trim`` (all 32 codes at 3.4, 4.0 and 4.5 GHz); the ``typ`` bench at codes 0, 12 and 31;
-       the controller bench's clipped cases. Corner runs of the trim deck are not made yet.
+     - Block deck ``trim`` (all 32 codes at 3.4, 4.0 and 4.5 GHz, tt); the ``cal`` bench's imbalance
+       before and after trim at every corner; the controller bench's clipped cases. The trim deck has not
+       been run at the other corners.
    * - 2
      - The arithmetic mean of the two pass codes weakens OUTN by 0.13 to 0.48 dB.
      - high
@@ -82,10 +84,10 @@ that covers it. A finding whose covering part is not built yet says so and stand
      - The first tt run's step count and CPU time are recorded in the README.
      - ``cal`` prints ``tran_points`` and ``tran_cpu_s``.
 
-2 Second review
----------------
+2 Second round
+--------------
 
-A second reading of the plan found four more cases. The table gives what became of each.
+The second round found four more cases. The table gives what became of each.
 
 .. list-table:: Cases of the second review
    :header-rows: 1

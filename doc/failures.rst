@@ -42,13 +42,46 @@ otherwise.
    switch's capacitance, and OUTN's capacitance moved 70 fF over the codes. The switch went to the OUTN
    end, which left 5 uS per open unit and 35 fF of movement.
 
-3 Benches
+2.2 Binary weights broke at 4.5 GHz
+   The switch gates couple OUTN's swing onto each bit line in proportion to the units on it, and a kit
+   buffer is no ground at 4 GHz. Bit 4 weighed 16.9 units and bit 3 8.9, and the conductance fell by
+   39 uS from code 15 to 16 at 4.5 GHz. A 216 fF cap_cmim on each bit line made every step 151 to 154 uS.
+   The on-switches' gate capacitance now loads OUTN, so its capacitance moves 82 fF over the codes, and
+   R1 was raised to 460 ohm to balance code 12 again.
+
+3 Bias and servo
+----------------
+
+3.1 The irep sink lost current at 0.12 V
+   A plain NMOS sink lost 12 to 20% at 0.12 V even at L = 8 um. A small amplifier now holds the
+   reference drain at the irep node.
+
+3.2 The bias current followed VDDA
+   The unmatched NMOS pair of the beta multiplier moved irep by 9.5% for 10% of VDDA. Self-biased
+   cascodes cut this to about 2%.
+
+3.3 OTA slew at the slow corners
+   A 4 uA tail into 20 pF slewed at 0.15 to 0.2 V/us at ss_cold. The tail went to 12 uA, the load mirror
+   to 8u/8u, and Cf to 22.5 pF so that it is still 20 pF at the low capacitance corner.
+
+4 Controller
+------------
+
+4.1 vlnggen and SystemVerilog sources
+   ``ngspice vlnggen`` names its library after the first argument that ends in .v, and exits 0 when
+   Verilator fails. The wrapper is linked in under a .v name and the make rule tests for the library.
+
+4.2 A comment read as a pragma
+   Verilator took a comment that began with its own name as a pragma and stopped. The comment was
+   reworded.
+
+5 Benches
 ---------
 
-3.1 ngspice's S-parameter analysis needs two ports
+5.1 ngspice's S-parameter analysis needs two ports
    ``sp`` stopped with one port. A second port of 1 Mohm on OUTP, AC-coupled, is added in the deck.
 
-3.2 The co-simulated controller does not act at DC
+5.2 The co-simulated controller does not act at DC
    d_cosim leaves its outputs low in the operating point, and an asynchronous reset that is low from
    time zero acts only at the first clock edge. The wrapper forces the reset values while rst_n is low,
    so code 12 and the detectors are on from the first time step. The operating point itself is still
