@@ -31,7 +31,7 @@ cal: cosim
 	signoff sim $(CONFIG) cal --corner $(LOCKED) --samples 0
 
 blocks:
-	signoff sim $(CONFIG) trim detector --corner $(LOCKED) --samples 0
+	signoff sim $(CONFIG) trim detector comparator bias ota --corner $(LOCKED) --samples 0 -j 2
 
 # ------------------------------------------------------------------------------
 # Tests
