@@ -21,6 +21,10 @@ sets a 5-bit trim on OUTN's load so that the outputs balance.
  OUTP, OUTN: 150 fF mixer load each; swap --> envdet A, envdet B --> strongarm --> sahbal_cal (SystemVerilog)
 ```
 
+The blocks are one file each in `circuits/`, and the top `sahbal.spice` joins them. lna_core has the port
+src besides those of the plan, because the off-core input coil L3 brings VDDL to M1's source there. OUTN
+has no fixed shunt resistor: M2's output resistance and L2's loss already make the trim law's G0.
+
 ## 1 Results
 
 The table below is copied from signoff's `spec/table.md` by `tools/readme_table.py`. Each figure names its
@@ -70,6 +74,9 @@ the reported imbalance is the larger of the tone's and the AC result at the cali
 | ff_hot | 0.16 | 12 | -0.14 | 0.01 | 26 | 18.06 |
 | sf_hot | -0.02 | 15 | 0.14 | 0.35 | 26 | 17.47 |
 | fs_cold | -0.14 | 13 | -0.03 | 0.04 | 26 | 17.58 |
+
+Power counts both rails of the transistor circuit after done, with the tone on. The controller runs in
+d_cosim, so its own logic power is not simulated, only the kit buffers on its pins.
 
 The tt transient took 267,843 time points and 964 s of analysis time on one thread, while the other
 calibration runs and two block simulations shared the eight cores. Run by itself in an earlier revision
