@@ -107,7 +107,8 @@ law is monotonic.
 
 The detector deck (`benches/blocks/detector.sp`, swap, two detectors and the comparator fed from ideal
 4 GHz tanks) was run at each corner without mismatch. The slope is that of the difference of the two
-detector outputs per dB on one input. The 20-seed offset run is not finished.
+detector outputs per dB on one input. Of its 20-seed offset run at tt only the first six seeds have
+finished: -3.88, 3.55, -1.19, 0.88, 4.66 and -0.20 mV, a sigma of 3.1 mV against the plan's 2 mV.
 
 | Corner | Slope 45 mV (mV/dB) | Slope 50 mV (mV/dB) | Slope 56 mV (mV/dB) | Offset (mV) | Settle 55 ns after 2.5 dB (mV) | Load off / on (fF) | Current (uA) |
 |---|---|---|---|---|---|---|---|
