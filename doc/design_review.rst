@@ -40,7 +40,8 @@ that covers it. A finding whose covering part is not built yet says so and stand
      - A follower with its body on VSS gives under 2.6 mV/dB at 50 mV.
      - high
      - Each detector sees the whole swing through a PMOS follower with its body on its source.
-     - Block deck ``detector`` (slope at 45, 50 and 56 mV, offset over 20 seeds), at tt.
+     - Block deck ``detector``: slope at 45, 50 and 56 mV at every corner, 1.2 to 2.8 mV/dB, which misses
+       the 2.5 mV/dB budget at 45 and 50 mV; 6 of the 20 offset seeds run, sigma 3.1 mV against 2 mV.
    * - 4
      - A trim switch at the VX end leaves the unit's inner node on OUTN through the resistor, so an open
        unit still passes current at 4 GHz.
