@@ -28,10 +28,10 @@ SETTLE_AFTER_DONE_S = 20e-9
 WINDOW_S = 20e-9
 CONTROLLER = ROOT / "build/cosim/sahbal_cal_cosim.so"
 NOISE_GROUPS = {
-    "l3": r"^\w\.xdut\.xl3\.",
-    "m1": r"^\w\.xdut\.xcore\.xm1\.",
-    "m2": r"^\w\.xdut\.xcore\.xm2\.",
-    "loads": r"^\w\.xdut\.(xl1|xl2|xcore\.xr1|xtrim)\.",
+    "l3": r"^\w\.xdut\.xrf\.xl3\.",
+    "m1": r"^\w\.xdut\.xrf\.xcore\.xm1\.",
+    "m2": r"^\w\.xdut\.xrf\.xcore\.xm2\.",
+    "loads": r"^\w\.xdut\.xrf\.(xl1|xl2|xcore\.xr1|xtrim)\.",
 }
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
                     r"^\s*\.?meas\w*\s.*failed!|no such vector|cannot open|singular matrix")
@@ -84,7 +84,7 @@ def operating_point(name, log):
     rfin = measure.printed(log, "v(rfin)")
     vx = measure.printed(log, "v(xdut.vx)")
     supply = -measure.printed(log, "i(vddl)")
-    budget = REPLICA_UNITS * abs(measure.printed(log, "@n.xdut.xcore.xmrep.nsg13_lv_pmos[ids]")) + VREF_A
+    budget = REPLICA_UNITS * abs(measure.printed(log, "@n.xdut.xrf.xcore.xmrep.nsg13_lv_pmos[ids]")) + VREF_A
     rail = float(setting("SIGNOFF_VDD"))
     if abs(rfin) > 1e-3:
         raise measure.MeasureError(f"{name}: RFIN at {rfin:.4g} V, not 0 V")

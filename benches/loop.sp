@@ -18,15 +18,9 @@ VT2     t2      0      dc {vdda}
 VT3     t3      0      dc {vdda}
 VT4     t4      0      dc 0
 
-* signal path as in the top level
-XCORE   rfin src outp outn vx vg2 irep vddl 0  lna_core
-XTRIM   outn vx t0 t1 t2 t3 t4 0               trim_array
-XDECAP  vx 0                                   decap
-XL3     vddl src   coil l=1.2n
-XL1     outp vx    coil l=2.8n
-XL2     vx   outn  coil l=2.6n
-XMIXP   outp 0     cap_cmim w=10u l=10u
-XMIXN   outn 0     cap_cmim w=10u l=10u
+* signal path of the top level
+.include ../circuits/sahbal.spice
+XRF     rfin outp outn vx vg2 irep t0 t1 t2 t3 t4 vddl 0  sahbal_rf
 
 * bias and servo
 XBIAS   vdda 0 irep nb pb                      bias

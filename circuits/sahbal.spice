@@ -2,13 +2,10 @@
 * sahbal.spice    sahbal top level: LNA, trim loop and mixer loads
 * ==============================================================================
 * Leaf blocks come from their own files, which the decks include ahead of this one.
+* The signal path is a subcircuit of its own so that the loop benches can
+* break the servo between it and the OTA.
 
-.subckt sahbal rfin outp outn vddl vdda vss trim0 trim1 trim2 trim3 trim4
-+ sel_a sel_b det_en cmp_clk cmp
-
-* ------------------------------------------------------------------------------
-* Signal path
-* ------------------------------------------------------------------------------
+.subckt sahbal_rf rfin outp outn vx vg2 irep t0 t1 t2 t3 t4 vddl vss
 XCORE   rfin src outp outn vx vg2 irep vddl vss  lna_core
 XTRIM   outn vx t0 t1 t2 t3 t4 vss             trim_array
 XDECAP  vx vss                                  decap
@@ -21,6 +18,16 @@ XL2     vx   outn  coil l=2.6n
 * mixer input
 XMIXP   outp vss   cap_cmim w=10u l=10u
 XMIXN   outn vss   cap_cmim w=10u l=10u
+
+.ends sahbal_rf
+
+.subckt sahbal rfin outp outn vddl vdda vss trim0 trim1 trim2 trim3 trim4
++ sel_a sel_b det_en cmp_clk cmp
+
+* ------------------------------------------------------------------------------
+* Signal path
+* ------------------------------------------------------------------------------
+XRF     rfin outp outn vx vg2 irep t0 t1 t2 t3 t4 vddl vss  sahbal_rf
 
 * ------------------------------------------------------------------------------
 * Bias and shared-node servo

@@ -14,7 +14,7 @@ import measure  # noqa: E402
 
 def log(rfin=0.0, vx=0.4, vddl=-1.25e-3, replica=-50e-6):
     return (f"v(rfin) = {rfin}\nv(xdut.vx) = {vx}\ni(vddl) = {vddl}\ni(vdda) = -2e-5\n"
-            f"@n.xdut.xcore.xmrep.nsg13_lv_pmos[ids] = {replica}\n")
+            f"@n.xdut.xrf.xcore.xmrep.nsg13_lv_pmos[ids] = {replica}\n")
 
 
 @pytest.fixture(autouse=True)
