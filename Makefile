@@ -3,6 +3,8 @@
 # ==============================================================================
 
 CONFIG   := signoff/sahbal.toml
+CROSSING := benches/crossings/sahbal.toml
+JOBS     ?= 6
 CORNER   ?= tt
 PYTHON   ?= python3
 
@@ -16,7 +18,7 @@ LOCKED    := $(or $(corner_$(CORNER)),$(CORNER))
 include rtl/cosim.mk
 include tests/logic/logic.mk
 
-.PHONY: all typ cal blocks unit test clean
+.PHONY: all typ cal blocks crossings mismatch unit test clean
 
 all: cosim
 
@@ -32,6 +34,27 @@ cal: cosim
 
 blocks:
 	signoff sim $(CONFIG) trim detector comparator bias ota --corner $(LOCKED) --samples 0 -j 2
+
+# ------------------------------------------------------------------------------
+# Recorded sweeps, outside CI
+# ------------------------------------------------------------------------------
+# Each run that fails is kept in the table as failed, so the sweep goes on.
+
+CROSSING_FIGURES := --figure typ=gain_min_db,nf_max_db,s11_max_db,ac_imbalance_db,op_vddl_ma \
+                    --figure loop=phase_margin_deg --figure startup=settle_us
+
+crossings: cosim
+	for corner in ss_cold ff_hot ss_bcs ff_wcs; do \
+	  signoff sim $(CROSSING) typ loop startup --corner $$corner --samples 0 -j $(JOBS) \
+	    --at temp=0,85 --at vdd=0.72,0.88 --at vdda=1.08,1.32 --out build/crossings/$$corner; \
+	done; \
+	$(PYTHON) tools/sweep_table.py build/crossings/* $(CROSSING_FIGURES) > build/crossings/table.md
+
+MISMATCH_FIGURES := --figure cal=imbalance_db,tone_imbalance_db,ac_imbalance_db,untrimmed_db,code,pass1_code,pass2_code
+
+mismatch: cosim
+	signoff sim $(CONFIG) cal --corner tt,ss_cold,sf_hot --samples 5 -j $(JOBS) --out build/mismatch; \
+	$(PYTHON) tools/sweep_table.py build/mismatch $(MISMATCH_FIGURES) > build/mismatch/table.md
 
 # ------------------------------------------------------------------------------
 # Tests

@@ -16,7 +16,7 @@ import measure  # noqa: E402
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
 
-REPLICA_UNITS = 25
+REPLICA_UNITS = 33
 VREF_A = 4e-6
 TOLERANCE = 0.20
 SERVO_TOLERANCE_V = 0.02
@@ -26,6 +26,8 @@ RELEASE_S = 50e-9
 UNTRIMMED_WINDOW_S = (25e-9, 45e-9)
 SETTLE_AFTER_DONE_S = 20e-9
 WINDOW_S = 20e-9
+VX_SPAN_S = 1e-9
+VX_TOLERANCE_V = 2e-3
 CONTROLLER = ROOT / "build/cosim/sahbal_cal_cosim.so"
 NOISE_GROUPS = {
     "l3": r"^\w\.xdut\.xrf\.xl3\.",
@@ -160,8 +162,10 @@ def calibration(header, netlist, folder):
     link = folder / "controller.so"
     link.unlink(missing_ok=True)
     link.symlink_to(CONTROLLER)
-    log = simulate("cal", compose("cal.sp", header, netlist, {}), folder)
+    tone = os.environ.get("SAHBAL_TONE_DBM")
+    log = simulate("cal", compose("cal.sp", header, netlist, {"tone_dbm": float(tone)} if tone else {}), folder)
     operating_point("cal", log)
+    settled = measure.printed(log, "v(xdut.vx)")
     supply_high = float(os.environ["SIGNOFF_VDDA"])
 
     run = measure.plot(measure.read_raw(folder / "cal.raw"), "Transient")
@@ -177,6 +181,11 @@ def calibration(header, netlist, folder):
     figures = {"done_cycles": measure.done_cycles(time, signal["v(clk)"], signal["v(rst_n)"], signal["v(done)"], level)}
     finished = [moment for moment in measure.crossings(time, signal["v(done)"], level) if moment > RELEASE_S][0]
     start = finished + SETTLE_AFTER_DONE_S
+    released = measure.crossings(time, signal["v(rst_n)"], level)[0]
+    swaps = [moment for moment in measure.crossings(time, measure.vector(run, "v(sel_a)"), level, rising=False)
+             if moment > released]
+    if not swaps:
+        raise measure.MeasureError("the swap never follows reset release")
 
     def tone(name, window):
         return measure.phasor(time, signal[name], TONE_HZ, *window)
@@ -186,6 +195,8 @@ def calibration(header, netlist, folder):
         return measure.db20((tone("v(outp)", window) - vx) / (tone("v(outn)", window) - vx))
 
     window = (start, start + WINDOW_S)
+    figures["vx_pass1_mv"] = 1e3 * measure.excursion(time, signal["v(xdut.vx)"], released, swaps[0], settled, VX_SPAN_S)
+    figures["vx_window_mv"] = 1e3 * measure.excursion(time, signal["v(xdut.vx)"], *window, settled, VX_SPAN_S)
     figures["tone_gain_db"] = measure.db20((tone("v(outp)", window) - tone("v(outn)", window)) / tone("v(rfin)", window))
     figures["tone_imbalance_db"] = balance(window)
     figures["untrimmed_db"] = balance(UNTRIMMED_WINDOW_S)
@@ -199,6 +210,8 @@ def calibration(header, netlist, folder):
     if any(level * 0.4 < value < level * 1.6 for value in at_end):
         raise measure.MeasureError(f"a trim pin sits between levels at the end: {at_end}")
     figures["code"] = code
+    figures["pass1_code"], figures["pass2_code"] = pass_codes(time, bits, measure.vector(run, "v(cmp)"), swaps[0],
+                                                              finished, level)
 
     steps = re.search(r"(?im)^\s*transient timepoints\s*=\s*(\d+)", log)
     seconds = re.search(r"(?im)^\s*total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)", log)
@@ -207,6 +220,35 @@ def calibration(header, netlist, folder):
     figures["tran_points"] = int(steps[1])
     figures["tran_cpu_s"] = float(seconds[1])
     return code, figures
+
+
+def sample(time, values, moment):
+    """The value at the last time point before moment."""
+    before = [index for index, point in enumerate(time) if point < moment]
+    if not before:
+        raise measure.MeasureError(f"the run starts after {moment:g} s")
+    return values[before[-1]]
+
+
+def pass_codes(time, bits, decision, swap, finished, level, lead=2e-9):
+    """Each pass's code from the pins: pass 1 keeps its last trial bit when the comparator is low at the swap
+    edge, and pass 2's code stands on the pins for the clock cycle before done."""
+    def code_at(moment):
+        levels = [sample(time, values, moment) for values in bits]
+        return sum(1 << bit for bit, value in enumerate(levels) if value > level)
+
+    trial = code_at(swap - lead)
+    if not trial & 1:
+        raise measure.MeasureError(f"the last trial code of pass 1, {trial}, does not try bit 0")
+    first = trial if sample(time, decision, swap - lead) < level else trial & ~1
+    return first, code_at(finished - lead)
+
+
+def check_shared_node(figures):
+    """Both passes must see one circuit, and the result must be read on a settled one."""
+    for name in ("vx_pass1_mv", "vx_window_mv"):
+        if figures[name] > VX_TOLERANCE_V * 1e3:
+            raise measure.MeasureError(f"VX moves {figures[name]:.2f} mV from its settled value ({name})")
 
 
 # ------------------------------------------------------------------------------
@@ -230,6 +272,8 @@ def main():
         figures["imbalance_db"] = max(abs(figures["tone_imbalance_db"]), abs(figures["ac_imbalance_db"]))
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
+    if "vx_pass1_mv" in figures:
+        check_shared_node(figures)
 
 
 if __name__ == "__main__":

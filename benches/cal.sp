@@ -34,6 +34,11 @@ ACAL    [dclk drst dcmp] [dt4 dt3 dt2 dt1 dt0 dsa dsb den dck ddone] controller
 ABROUT  [dt4 dt3 dt2 dt1 dt0 dsa dsb den dck ddone]
 +       [trim4 trim3 trim2 trim1 trim0 sel_a sel_b det_en cmp_clk done] to_analog
 
+* The co-simulated controller does not act at DC, so its pins are held at
+* the reset state while the operating point is solved.
+.ic v(trim0)=0 v(trim1)=0 v(trim2)={vdda} v(trim3)={vdda} v(trim4)=0
+.ic v(sel_a)={vdda} v(sel_b)=0 v(det_en)={vdda} v(cmp_clk)=0 v(done)=0
+
 * XSPICE delays default to 1 ns, far from a flop's; these are set to kit-like values
 .model controller  d_cosim    simulation="./controller.so" delay=200p
 .model to_digital  adc_bridge in_low={0.3*vdda} in_high={0.7*vdda} rise_delay=50p fall_delay=50p
@@ -47,7 +52,7 @@ XDUT    rfin outp outn vddl vdda 0 trim0 trim1 trim2 trim3 trim4
 +       sel_a sel_b det_en cmp_clk cmp sahbal
 
 .save v(rfin) v(outp) v(outn) v(xdut.vx) v(clk) v(rst_n) v(done)
-+     v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(det_en) i(vddl) i(vdda)
++     v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(det_en) v(sel_a) v(cmp) i(vddl) i(vdda)
 +     @n.xdut.xrf.xcore.xmrep.nsg13_lv_pmos[ids]
 
 .control

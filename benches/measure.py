@@ -179,6 +179,15 @@ def average(times, values, start, stop):
     return area / (pairs[-1][0] - pairs[0][0])
 
 
+def excursion(times, values, start, stop, reference, span):
+    """Largest distance of the mean over each span from reference, which ignores ripple at the tone."""
+    if span <= 0 or stop - start < span:
+        raise MeasureError(f"no span of {span:g} s fits from {start:g} to {stop:g} s")
+    count = math.floor((stop - start) / span + 1e-9)
+    means = [average(times, values, start + k * span, start + (k + 1) * span) for k in range(count)]
+    return max(abs(mean - reference) for mean in means)
+
+
 def crossings(times, values, level, rising=True):
     """Times at which values cross level in one sense, interpolated."""
     found = []

@@ -12,7 +12,7 @@ import cal  # noqa: E402
 import measure  # noqa: E402
 
 
-def log(rfin=0.0, vx=0.4, vddl=-1.25e-3, replica=-50e-6):
+def log(rfin=0.0, vx=0.4, vddl=-1.5e-3, replica=-45e-6):
     return (f"v(rfin) = {rfin}\nv(xdut.vx) = {vx}\ni(vddl) = {vddl}\ni(vdda) = -2e-5\n"
             f"@n.xdut.xrf.xcore.xmrep.nsg13_lv_pmos[ids] = {replica}\n")
 
@@ -23,8 +23,8 @@ def rail(monkeypatch):
 
 
 def test_operating_point_accepts_the_replica_budget():
-    assert cal.operating_point("ac", log()) == pytest.approx(1.25e-3)
-    assert cal.operating_point("ac", log(vddl=-1.05e-3)) == pytest.approx(1.05e-3)
+    assert cal.operating_point("ac", log()) == pytest.approx(1.5e-3)
+    assert cal.operating_point("ac", log(vddl=-1.3e-3)) == pytest.approx(1.3e-3)
 
 
 @pytest.mark.parametrize("wrong", [
@@ -49,3 +49,28 @@ def test_code_pins():
     assert cal.code_params(17) == {"b0": 1, "b1": 0, "b2": 0, "b3": 0, "b4": 1}
     with pytest.raises(measure.MeasureError):
         cal.code_params(32)
+
+
+def test_shared_node_check_takes_either_window():
+    cal.check_shared_node({"vx_pass1_mv": 1.9, "vx_window_mv": 0.2})
+    for figures in ({"vx_pass1_mv": 2.1, "vx_window_mv": 0.2}, {"vx_pass1_mv": 0.2, "vx_window_mv": 2.1}):
+        with pytest.raises(measure.MeasureError):
+            cal.check_shared_node(figures)
+
+
+def test_pass_codes_read_from_the_pins():
+    time = [k * 1e-9 for k in range(100)]
+    # trial code 13 (bit 0 tried) up to the swap at 40 ns, pass 2 code 18 from 80 ns, done at 90 ns
+    codes = [13 if t < 40e-9 else 16 if t < 80e-9 else 18 if t < 90e-9 else 15 for t in time]
+    bits = [[1.2 * ((code >> bit) & 1) for code in codes] for bit in range(5)]
+    low = [0.0] * 100
+    high = [1.2] * 100
+    assert cal.pass_codes(time, bits, low, 40e-9, 90e-9, 0.6) == (13, 18)
+    assert cal.pass_codes(time, bits, high, 40e-9, 90e-9, 0.6) == (12, 18)
+
+
+def test_pass_codes_refuse_a_trial_without_bit_zero():
+    time = [k * 1e-9 for k in range(100)]
+    bits = [[1.2 * ((12 >> bit) & 1)] * 100 for bit in range(5)]
+    with pytest.raises(measure.MeasureError):
+        cal.pass_codes(time, bits, [0.0] * 100, 40e-9, 90e-9, 0.6)

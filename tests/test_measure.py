@@ -227,6 +227,24 @@ def clock_run(release=50e-9, done_after_edge=25, period=40e-9, step=1e-9):
     return times, clock, reset_n, done
 
 
+def test_excursion_ignores_ripple_and_finds_a_step():
+    times = [k * 1e-12 for k in range(20001)]
+    ripple = [0.4 + 0.01 * math.sin(2 * math.pi * 4e9 * time) for time in times]
+    assert measure.excursion(times, ripple, 0, 20e-9, 0.4, 1e-9) == pytest.approx(0, abs=2e-5)
+    step = [value + (0.005 if time > 12e-9 else 0) for time, value in zip(times, ripple)]
+    assert measure.excursion(times, step, 0, 20e-9, 0.4, 1e-9) == pytest.approx(0.005, rel=1e-3)
+    dip = [value - (0.003 if 4e-9 < time < 6e-9 else 0) for time, value in zip(times, ripple)]
+    assert measure.excursion(times, dip, 0, 20e-9, 0.4, 1e-9) == pytest.approx(0.003, rel=1e-3)
+
+
+def test_excursion_refuses_a_window_it_cannot_fill():
+    times = [k * 1e-9 for k in range(11)]
+    with pytest.raises(measure.MeasureError):
+        measure.excursion(times, [0.4] * 11, 0, 0.5e-9, 0.4, 1e-9)
+    with pytest.raises(measure.MeasureError):
+        measure.excursion(times, [0.4] * 11, 5e-9, 20e-9, 0.4, 1e-9)
+
+
 def test_done_cycles_counts_edges_after_release():
     assert measure.done_cycles(*clock_run(done_after_edge=25), 0.6) == 25
     assert measure.done_cycles(*clock_run(done_after_edge=7), 0.6) == 7
@@ -277,6 +295,57 @@ def test_intercept():
     import iip3
     assert iip3.intercept_dbm(0.1, 0.001, -30) == pytest.approx(-10.0)
     assert iip3.intercept_dbm(0.001, 0.1, -30) == pytest.approx(-50.0)
+
+
+def two_tone(level_dbm, iip3_low_dbm, iip3_high_dbm, gain=10.0):
+    """Amplitudes of an ideal third-order amplifier at one available level, one intercept a side."""
+    source = 10 ** ((level_dbm - 30) / 20)
+    found = {"input": source, "low": gain * source, "high": gain * source}
+    for side, intercept in (("im_low", iip3_low_dbm), ("im_high", iip3_high_dbm)):
+        found[side] = gain * source * 10 ** (-(intercept - level_dbm) / 10)
+    return found
+
+
+def iip3_module():
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "benches"))
+    import iip3
+    return iip3
+
+
+FLOOR = {"input": 0.0, "low": 1e-9, "high": 1e-9, "im_low": 1e-9, "im_high": 1e-9}
+
+
+@pytest.mark.parametrize("sides", [(0.0, 4.0), (4.0, 0.0)])
+def test_two_level_intercept_takes_the_worse_side(sides):
+    iip3 = iip3_module()
+    figures, problems = iip3.intercept(two_tone(-25, *sides), two_tone(-15, *sides), FLOOR, (-25, -15))
+    assert problems == []
+    assert figures["iip3_dbm"] == pytest.approx(0.0, abs=1e-6)
+    assert figures["im_low_slope"] == pytest.approx(3.0)
+    assert figures["im_high_slope"] == pytest.approx(3.0)
+    assert figures["im3_dbc"] == pytest.approx(-50.0)
+
+
+def test_two_level_intercept_refuses_a_product_not_third_order():
+    iip3 = iip3_module()
+    low, high = two_tone(-25, 0.0, 0.0), two_tone(-15, 0.0, 0.0)
+    high["im_high"] = low["im_high"] * 10 ** (12 / 20)
+    problems = iip3.intercept(low, high, FLOOR, (-25, -15))[1]
+    assert len(problems) == 1 and "im_high rises 1.20 dB per dB, not third order" in problems[0]
+
+
+def test_two_level_intercept_refuses_a_product_near_the_floor():
+    iip3 = iip3_module()
+    low, high = two_tone(-25, 0.0, 0.0), two_tone(-15, 0.0, 0.0)
+    floor = dict(FLOOR, im_low=low["im_low"] / 5)
+    problems = iip3.intercept(low, high, floor, (-25, -15))[1]
+    assert len(problems) == 1 and "im_low stands 14.0 dB above the floor" in problems[0]
+
+
+def test_two_level_intercept_checks_the_level_step():
+    iip3 = iip3_module()
+    with pytest.raises(measure.MeasureError, match="input rose"):
+        iip3.intercept(two_tone(-25, 0.0, 0.0), two_tone(-5, 0.0, 0.0), FLOOR, (-25, -15))
 
 
 def test_run_turns_failures_into_exit_status(capsys):
