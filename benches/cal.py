@@ -165,7 +165,7 @@ def calibration(header, netlist, folder):
     tone = os.environ.get("SAHBAL_TONE_DBM")
     log = simulate("cal", compose("cal.sp", header, netlist, {"tone_dbm": float(tone)} if tone else {}), folder)
     operating_point("cal", log)
-    settled = measure.printed(log, "v(xdut.vx)")
+    settled = measure.printed(log, "vx_settled")
     supply_high = float(os.environ["SIGNOFF_VDDA"])
 
     run = measure.plot(measure.read_raw(folder / "cal.raw"), "Transient")

@@ -32,12 +32,23 @@ CRST    rst_n    0        50f
 ABRIN   [clk rst_n cmp] [dclk drst dcmp] to_digital
 ACAL    [dclk drst dcmp] [dt4 dt3 dt2 dt1 dt0 dsa dsb den dck ddone] controller
 ABROUT  [dt4 dt3 dt2 dt1 dt0 dsa dsb den dck ddone]
-+       [trim4 trim3 trim2 trim1 trim0 sel_a sel_b det_en cmp_clk done] to_analog
++       [ptrim4 ptrim3 ptrim2 ptrim1 ptrim0 psel_a psel_b pdet_en pcmp_clk done] to_analog
 
-* The co-simulated controller does not act at DC, so its pins are held at
-* the reset state while the operating point is solved.
+* The co-simulated controller does not act at DC, and its bridges sit at 0 V
+* until its first output 200 ps into the run. The pins are driven through a
+* logic output's 50 ohm, so that the operating point can be solved with them
+* held at the reset state.
+RT4     ptrim4   trim4    50
+RT3     ptrim3   trim3    50
+RT2     ptrim2   trim2    50
+RT1     ptrim1   trim1    50
+RT0     ptrim0   trim0    50
+RSA     psel_a   sel_a    50
+RSB     psel_b   sel_b    50
+REN     pdet_en  det_en   50
+RCK     pcmp_clk cmp_clk  50
 .ic v(trim0)=0 v(trim1)=0 v(trim2)={vdda} v(trim3)={vdda} v(trim4)=0
-.ic v(sel_a)={vdda} v(sel_b)=0 v(det_en)={vdda} v(cmp_clk)=0 v(done)=0
+.ic v(sel_a)={vdda} v(sel_b)=0 v(det_en)={vdda} v(cmp_clk)=0
 
 * XSPICE delays default to 1 ns, far from a flop's; these are set to kit-like values
 .model controller  d_cosim    simulation="./controller.so" delay=200p
@@ -59,6 +70,8 @@ XDUT    rfin outp outn vddl vdda 0 trim0 trim1 trim2 trim3 trim4
 op
 print v(rfin) v(xdut.vx) i(vddl) i(vdda) @n.xdut.xrf.xcore.xmrep.nsg13_lv_pmos[ids]
 tran 1p 1.14u 0 10p
+let vx_settled = v(xdut.vx)[0]
+print vx_settled
 rusage time traniter tranpoints
 set filetype=ascii
 write cal.raw

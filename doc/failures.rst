@@ -34,6 +34,25 @@ otherwise.
    The input turned capacitive toward 4.5 GHz, where Re(Zin) fell to 26 ohm. L3 was lowered to 1.1 nH
    and Cdc raised to 8.4 pF, which gave -7.65 dB at ff_hot and 0.4 dB more noise at 3.4 GHz.
 
+1.6 S11 of -6.49 dB at ff_hot once the MIM bottom plates were counted
+   The kit's cap_cmim model has no bottom plate. Metal5 over substrate adds about 51 fF under Cdc and
+   56 fF under Cc, and M1's source routes about 40 fF; all three load src, since both capacitors are
+   large enough to tie their plates together at 4 GHz. With these in the schematic in place of 30 fF,
+   S11 at ff_hot rose to -6.49 dB at 4.5 GHz and NF at sf_hot to 5.65 dB. Lowering L3 to 0.98 nH and
+   retuning the tanks gave -7.85 dB at ff_hot but 6.04 dB at sf_hot. The cure was less capacitance at
+   the input for the same gm, as in 1.7.
+
+1.7 Noise figure of 5.5 dB or less at the worst corner
+   Cause: M2 carried 60% of F - 1, and at 1.15 mA with 450 um its gm was only that of M1 (n = 1.0, not
+   1.2 to 1.5), while its gate capacitance narrowed the input match. Forty sizings were tried with the
+   tanks, L3 and R1 retuned at tt for each (centre 3.95 to 4.15 GHz, S11 equal at both band edges,
+   balance at code 12): more current alone (1.4 mA, same devices) left the worst NF at 6.03 dB; a wider M2
+   made it worse (6.4 to 6.9 dB); a narrower M2 with more current made it better. The design now runs
+   1.46 mA at tt (M1 480 um as 32 units of the 15 um replica) with M2 at 270 um and L = 0.13 um, and the
+   tanks centred at 4.0 GHz. Schematic, code 12: worst NF 5.43 dB (sf_hot), worst S11 -9.5 dB, least
+   gain 17.2 dB, gain ripple 1.7 dB, NF at tt 5.00 dB. This is the first of the attempts at the stretch
+   noise figure row.
+
 2 Trim array
 ------------
 
