@@ -5,25 +5,24 @@
 .subckt ota inp inn out pb vdda vss
 
 * ------------------------------------------------------------------------------
-* Split tail with source degeneration
+* Tail
 * ------------------------------------------------------------------------------
-* The resistor between the two tail nodes carries no DC current, so it sets
-* gm just under 2/R without costing headroom at 1.08 V.
-xta    sa   pb   vdda vdda sg13_lv_pmos w=6u  l=1u ng=3   $ three pb units a side for slew at 1.08 V
-xtb    sb   pb   vdda vdda sg13_lv_pmos w=6u  l=1u ng=3
-xrd    sa   sb   vss       rppd w=0.5u l=18u b=9          $ 96 k, gm near 18 uS
+xtail  tail pb   vdda vdda sg13_lv_pmos w=6u  l=1u ng=3   $ three pb units, 6 uA
 
 * ------------------------------------------------------------------------------
 * Input pair and mirror
 * ------------------------------------------------------------------------------
-xip    ad   inp  sa   sa   sg13_lv_pmos w=10u l=1u ng=2   $ weak inversion, body on source for headroom
-xin    out  inn  sb   sb   sg13_lv_pmos w=10u l=1u ng=2
-xld    ad   ad   vss  vss  sg13_lv_nmos w=8u  l=8u ng=2   $ long for output resistance and offset
-xlo    out  ad   vss  vss  sg13_lv_nmos w=8u  l=8u ng=2
+* The pair sits at the edge of weak inversion. A shorter or wider device raises
+* gm per uA, which costs slew at the same loop bandwidth, and a longer one runs
+* the tail out of headroom at 1.08 V with the inputs at 0.36 V.
+xip    ad   inp  tail tail sg13_lv_pmos w=4u  l=1u ng=1   $ gm near 38 uS at 3 uA
+xin    out  inn  tail tail sg13_lv_pmos w=4u  l=1u ng=1
+xld    ad   ad   vss  vss  sg13_lv_nmos w=4u  l=2u ng=1   $ short, so its pole stays far above the loop's crossing
+xlo    out  ad   vss  vss  sg13_lv_nmos w=4u  l=2u ng=1
 
 * ------------------------------------------------------------------------------
 * Dominant pole
 * ------------------------------------------------------------------------------
-xcf    out  vss  cap_cmim w=122.5u l=122.5u              $ 22.5 pF, 20 pF at bcs
+xcf    out  vss  cap_cmim w=141u l=141u                  $ 30 pF
 
 .ends ota
