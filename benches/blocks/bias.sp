@@ -1,6 +1,6 @@
 bias block: sink current, unit copies, supply current and start-up
 * ==============================================================================
-* bias.sp    constant-gm cell into the replica load, and its start-up
+* bias.sp    constant-gm cell into the signal path, and its start-up
 * ==============================================================================
 
 .param tdda=0 tddl=0 tramp=1u
@@ -10,34 +10,50 @@ bias block: sink current, unit copies, supply current and start-up
 * ------------------------------------------------------------------------------
 vdda  vdda  0 dc {vdda} pwl(0 0 {tdda+10n} 0 {tdda+10n+tramp} {vdda})
 vddl  vddl  0 dc {vdd}  pwl(0 0 {tddl+10n} 0 {tddl+10n+tramp} {vdd})
+vddo  vddo  0 dc {vdda} pwl(0 0 {tdda+10n} 0 {tdda+10n+tramp} {vdda})
 vunit vunit 0 {vdda}
 
 * ------------------------------------------------------------------------------
-* Bias cell, replica load and forcing source
+* Bias cell into the signal path's replica, servo closed
 * ------------------------------------------------------------------------------
+* irep loads the replica, M1's gate and its 4 pF as in the top level, with the
+* trim at code 12 and the RF input terminated.
+.include ../../circuits/sahbal.spice
 xbias vdda 0 irep nb pb bias
 vsink irepn irep 0
-xrep  irepn irepn vddl vddl sg13_lv_pmos w=30u l=0.13u ng=6
+xrf   rfin outp outn vx vg2 irepn t0 t1 t2 t3 t4 vddl 0 sahbal_rf
+xvref vddl 0 vref vref
+xota  vx vref vg2 pb vddo 0 ota
+rs    rfin 0  50
+cpad  rfin 0  100f
+vt0   t0   0  0
+vt1   t1   0  0
+vt2   t2   0  {vdda}
+vt3   t3   0  {vdda}
+vt4   t4   0  0
+
+* forcing source for the sink's compliance, open until altered
 vforce force 0 0.12
 rforce force irepn 1e12
 
 * unit copies at mid-rail
 xpu  dpu pb vunit vunit sg13_lv_pmos w=2u l=1u ng=1
 vpu  dpu mid 0
-xnu  dnu nb 0 0 sg13_lv_nmos w=1u l=1u ng=1
+xnu  dnu nb 0 0 sg13_lv_nmos w=2u l=8u ng=1
 vnu  mid dnu 0
 vmid mid 0 {vdda/2}
 
 .control
-* operating point with the replica load
+* operating point with the signal path
 op
 let irep_ua = i(vsink)*1e6
 let pb_unit_ua = i(vpu)*1e6
 let nb_unit_ua = i(vnu)*1e6
 let idd_bias_ua = -i(vdda)*1e6
 let irep_v = v(irepn)
-let kick_mv = v(xbias.kick)*1e3
-print irep_ua pb_unit_ua nb_unit_ua idd_bias_ua irep_v kick_mv
+let kick_mv = v(xbias.xcore.kick)*1e3
+let idd_lna_ma = -i(vddl)*1e3
+print irep_ua pb_unit_ua nb_unit_ua idd_bias_ua irep_v kick_mv idd_lna_ma
 let vdda_v = v(vdda)*0.9
 let vddl_v = v(vddl)*0.9
 set vdda90 = $&vdda_v

@@ -1,17 +1,29 @@
 ota block: transconductance, gain, unity-gain frequency, slew and current
 * ==============================================================================
-* ota.sp    servo amplifier fed by the real bias and vref
+* ota.sp    servo amplifier into the signal path, open loop
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
-* Supplies and real bias sources
+* Supplies, bias and signal path
 * ------------------------------------------------------------------------------
+* The OTA drives M2's gate through Rb and Cc in the signal path, and irep loads
+* the replica and M1's gate. VX is held at half the rail by a source, so the
+* core keeps its operating point while the loop is open.
 vddab vddab 0 {vdda}
 vddao vddao 0 {vdda}
 vddl  vddl  0 {vdd}
+vvx   vx    0 {vdd/2}
+.include ../../circuits/sahbal.spice
 xbias vddab 0 irep nb pb bias
-xrep  irep irep vddl vddl sg13_lv_pmos w=30u l=0.13u ng=6
+xrf   rfin outp outn vx out irep t0 t1 t2 t3 t4 vddl 0 sahbal_rf
 xvref vddl 0 vr vref
+rs    rfin 0  50
+cpad  rfin 0  100f
+vt0   t0   0  0
+vt1   t1   0  0
+vt2   t2   0  {vdda}
+vt3   t3   0  {vdda}
+vt4   t4   0  0
 
 * ------------------------------------------------------------------------------
 * Amplifier
@@ -21,10 +33,6 @@ vinp  inpa 0    dc {vdd/2} ac 1
 vstep inpb inpa dc 0 pulse(-0.4 0.4 5u 10n 10n 20u 40u)
 rinp  inpb inp  1k
 xota  inp vr out pb vddao 0 ota
-
-* next stage: the bias resistor and the NMOS gate it drives
-rload out gate 50k
-cload gate 0 2p
 
 * output force for the transconductance, open until altered
 vforce force 0 0.45
