@@ -62,7 +62,40 @@ otherwise.
 
 3.3 OTA slew at the slow corners
    A 4 uA tail into 20 pF slewed at 0.15 to 0.2 V/us at ss_cold. The tail went to 12 uA, the load mirror
-   to 8u/8u, and Cf to 22.5 pF so that it is still 20 pF at the low capacitance corner.
+   to 8u/8u, and Cf to 22.5 pF so that it is still 20 pF at the low capacitance corner. That OTA had
+   six transistors and was replaced (3.4).
+
+3.4 The servo OTA had six transistors
+   The split tail with a degeneration resistor held gm near 17 uS at a 12 uA tail, but the amplifier
+   must be a five-transistor OTA. Without degeneration the slew rate at a given loop bandwidth is
+   2/(gm/Id) times the OTA's gm/Cf, and gm/Id cannot fall below about 13 at ss_cold, where the pair's
+   source must stay under 0.9 V with the inputs at 0.36 V and VDDA at 1.08 V. The OTA now has one tail
+   of three pb units (6 uA), a 4u/1u PMOS pair and a 4u/2u NMOS mirror, and Cf is 30 pF. The 8u/8u
+   mirror of the first try loaded its own gate node and cost 4 degrees (61.7 against 65.9 at tt). A four-unit tail gave
+   30 % more slew for 4 degrees less margin (60.2 degrees at fs_cold), so three units were kept. The
+   servo's phase margin is 63.7 to 69.0 degrees over the corners and start-up takes at most 3.6 us,
+   but the OTA block deck (Rb, Cc and M2's gate as load) slews at 0.10 V/us at ss_cold and 0.14 V/us at
+   tt, against the plan's 0.2 V/us.
+
+3.5 The bias current followed mismatch
+   Five mismatch samples moved the stack current from 0.92 to 1.24 mA, and 20 seeds gave an irep
+   sigma of 8.9 % at tt. The 1:1 NMOS mirror of the beta multiplier (5u/1u at gm/Id 15) made a 3.8 %
+   ratio error, which the loop passed to the current 2.4 times over at K = 4 in moderate inversion.
+   xref to xsink at gm/Id 22 added 3.1 % and the pb copy into the reference 1.6 %. The NMOS pair is now
+   8u/8u in four fingers at gm/Id 9, K is 8, the degeneration resistor is 1 um wide, the reference
+   takes four pb units, xref and xsink are 4 um long at gm/Id 11, and the error amplifier's pair and
+   load are four times their former area. The irep sigma is 1.8 % over 20 seeds at tt, and the cell
+   draws 25.7 uA from VDDA.
+
+3.6 The irep loop read as unstable when broken at one gate
+   Broken at the reference gate of the error amplifier alone, the irep loop showed 34 dB of gain at
+   -180 degrees at DC. The positive path through xsink and the replica then stays closed inside the
+   break with a gain above one, so that reading says nothing about the closed loop. The two paths meet
+   only at the amplifier's differential input, so the bench opens both gates and injects in antiphase.
+   It reads one crossing and 80.7 to 85.0 degrees over the corners. Broken at the irep gate alone, with
+   the reference path closed, the positive path stays below -18.7 dB at every frequency at tt, so the
+   replica's gm would have to fall about eightfold before it mattered. A 1 mV step at the amplifier
+   settles without overshoot within 0.3 to 0.5 us at every corner.
 
 4 Controller
 ------------

@@ -83,15 +83,51 @@ while the other calibration runs shared the eight cores, and ss_cold took the lo
 and 927 s. Run by itself in an earlier revision the tt transient took 545 s for 243,080 points. CI runs
 ten of them (five corners and five mismatch samples).
 
-### 1.2 Other benches at tt
+### 1.2 Loops and start-up
 
-In the same run, the servo loop (bench `loop`, broken at the OTA's gate input) has 41.5 dB of DC loop gain, a unity-gain
-frequency of 705 kHz and 75.3 degrees of phase margin. The start-up bench gives 1.15 and 1.06 us for
-1 us ramps (VDDL first, VDDA first), 0 and 10.03 us for 100 us ramps. The 10 us of the last case is
-the rest of VDDL's ramp from 90% to full, which VX follows at half the rail. The two-tone bench gives
-IM3 of -65.4 dBc at -30 dBm a tone, an IIP3 of 2.7 dBm. At -20 dBm a tone, in a run outside CI on an
-earlier revision, IM3 rose by 12 dB rather than 20, so the intercept depends on the level and is no
-clean third-order figure.
+The loop and start-up figures below were made on the schematic with
+`signoff sim signoff/sahbal.toml loop bias_loop bias_step startup --corner CORNER --samples 0 -j 2`
+at each corner. The servo loop (bench `loop`) is broken at the OTA's gate input. The irep loop of the
+bias cell (bench `bias_loop`) is broken at both gates of the sink's error amplifier at once, with the
+test signal in antiphase, and loaded by the signal path's replica, its 4 pF and M1's gate. Both loops
+cross unity once at every corner. The irep step (bench `bias_step`) is the time for the amplifier's
+error to settle within 5 % after a 1 mV step at its reference gate, which it does without overshoot at
+every corner.
+
+| Corner | Servo DC gain (dB) | Servo UGF (MHz) | Servo margin (deg) | irep DC gain (dB) | irep UGF (MHz) | irep margin (deg) | irep step (ns) |
+|---|---|---|---|---|---|---|---|
+| tt | 46.1 | 1.23 | 66.0 | 61.9 | 1.09 | 83.4 | 391 |
+| ss_cold | 46.9 | 1.04 | 65.5 | 59.7 | 0.88 | 85.0 | 499 |
+| ff_hot | 45.3 | 1.47 | 66.3 | 62.6 | 1.35 | 80.7 | 299 |
+| sf_hot | 44.5 | 1.09 | 69.0 | 59.9 | 1.05 | 82.0 | 396 |
+| fs_cold | 47.2 | 1.32 | 63.7 | 63.1 | 1.11 | 84.2 | 387 |
+
+The start-up bench ramps both rails from 0 V and gives the time from the later rail at 90 % until VX
+and the VDDL current stay settled. When VDDL ramps last over 100 us, VX follows its last 10 % at half
+the rail for 10 us, which sets the worst case.
+
+| Corner | 1 us, VDDL first (us) | 1 us, VDDA first (us) | 100 us, VDDL first (us) | 100 us, VDDA first (us) |
+|---|---|---|---|---|
+| tt | 1.88 | 1.27 | 0 | 9.65 |
+| ss_cold | 3.59 | 3.12 | 0 | 9.69 |
+| ff_hot | 0.89 | 0.52 | 0 | 9.64 |
+| sf_hot | 1.87 | 0.93 | 0 | 9.57 |
+| fs_cold | 1.67 | 1.16 | 0 | 9.74 |
+
+The crossings were run with `--at vdd=0.72,0.88 --at vdda=1.08,1.32` at ss_cold and ff_hot process and
+temperature (schematic). The table gives the worst of the four rail pairs and the pair where it falls.
+
+| Process and temperature | Servo margin (deg) | irep margin (deg) | Start-up (us) |
+|---|---|---|---|
+| ss_cold | 62.6 (0.88 / 1.32 V) | 85.0 (0.72 / 1.08 V) | 9.91 (0.88 / 1.08 V) |
+| ff_hot | 66.3 (0.88 / 1.32 V) | 80.5 (0.88 / 1.08 V) | 9.65 (0.88 / 1.08 V) |
+
+Five mismatch samples at tt (`--samples 5`) give a servo margin of 65.3 to 66.5 degrees and an irep
+margin of 83.1 to 83.6 degrees.
+
+In the CI run of section 1, the two-tone bench gives IM3 of -65.4 dBc at -30 dBm a tone, an IIP3 of
+2.7 dBm. At -20 dBm a tone, in a run outside CI on an earlier revision, IM3 rose by 12 dB rather than
+20, so the intercept depends on the level and is no clean third-order figure.
 
 ### 1.3 Block decks
 
@@ -121,6 +157,41 @@ finished: -3.88, 3.55, -1.19, 0.88, 4.66 and -0.20 mV, a sigma of 3.1 mV against
 The slope grows nearly as the square of the amplitude (2.46/1.65 = 1.49 against (56/45)^2 = 1.55), which
 is why the controller averages the two pass codes in 1/(G0 + code)^2. It falls short of the plan's
 2.5 mV/dB budget at every corner, so the offset of the pair and comparator weighs more in dB than planned.
+
+The bias and OTA decks (`signoff sim signoff/sahbal.toml bias ota --corner CORNER --samples 0 -j 2`,
+schematic) load the bias cell with the signal path and its servo, as in the top level. The bias deck
+gives irep, the node's voltage, the VDDL current with the servo closed, the bias cell's own VDDA
+current, a pb unit copy, the sink's error with irep forced to 0.12 V against 0.4 V, and the worst of
+five start-up cases (1 us ramps together or 5 us apart, 100 us ramps 50 us apart).
+
+| Corner | irep (uA) | irep node (V) | VDDL (mA) | VDDA, bias (uA) | pb unit (uA) | Sink error at 0.12 V (%) | Start-up (us) |
+|---|---|---|---|---|---|---|---|
+| tt | 50.1 | 0.336 | 1.128 | 25.7 | 1.97 | 0.5 | 0.60 |
+| ss_cold | 39.6 | 0.193 | 0.829 | 20.4 | 1.55 | 1.3 | 0.85 |
+| ff_hot | 69.0 | 0.492 | 1.648 | 35.4 | 2.74 | -4.2 | 0.39 |
+| sf_hot | 58.1 | 0.315 | 1.324 | 29.9 | 2.29 | -5.0 | 0.58 |
+| fs_cold | 46.4 | 0.374 | 1.042 | 23.9 | 1.83 | 0.8 | 0.76 |
+
+In 20 fixed-seed mismatch samples at tt
+(`signoff sim signoff/sahbal.toml bias --corner tt --samples 20 -j 2`, schematic) irep has a mean of
+49.93 uA and a sigma of 0.904 uA, so sigma/mean is 1.81 %. The earlier cell of commit bcf8257 gave
+8.87 % with the same command, loaded by the stand-in replica of its own deck.
+
+The OTA deck drives the amplifier open loop into Rb, Cc and M2's gate of the signal path, with VX held
+at half the rail. The offset is the input difference that puts the output at 0.45 V, and the slew rate
+is that of the output for a 0.8 V input step.
+
+| Corner | gm (uS) | DC gain (dB) | UGF with load (kHz) | Current (uA) | Offset (mV) | Slew up (V/us) | Slew down (V/us) |
+|---|---|---|---|---|---|---|---|
+| tt | 37.6 | 26.8 | 148 | 5.76 | 7.4 | 0.141 | 0.154 |
+| ss_cold | 33.4 | 27.1 | 120 | 4.42 | 5.3 | 0.097 | 0.109 |
+| ff_hot | 42.0 | 26.5 | 182 | 8.09 | 9.9 | 0.218 | 0.236 |
+| sf_hot | 36.7 | 26.0 | 144 | 6.69 | 7.9 | 0.162 | 0.177 |
+| fs_cold | 38.2 | 27.3 | 150 | 5.34 | 7.6 | 0.131 | 0.144 |
+
+The slew rate misses the plan's 0.2 V/us at every corner but ff_hot. A five-transistor OTA trades slew
+against loop bandwidth through its gm/Id, which headroom at ss_cold holds near 13, and the phase margin
+was kept. Start-up, which the slew rate was meant to serve, takes at most 3.6 us after the rails.
 
 ## 2 Use
 
