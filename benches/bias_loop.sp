@@ -2,10 +2,11 @@ sahbal irep regulation loop gain
 * ==============================================================================
 * bias_loop.sp    irep sink loop gain into the signal path's replica
 * ==============================================================================
-* Two paths close through the sink's amplifier: the reference drain through
-* xref (negative) and the irep node through xsink and the replica (positive).
-* Only the amplifier's differential input carries both, so the loop is broken
-* at its two gates at once. DC is closed through LREF and LOUT, and the test
+* The reference drain feeds back through xref with negative sign, and the irep
+* node through xsink and the replica with positive sign. Only the amplifier's
+* differential input carries both paths, so the loop is broken at its two
+* gates at once. Broken at one gate, the other path stays closed inside and
+* the reading means nothing. DC is closed through LREF and LOUT, and the test
 * signal enters both gates in antiphase through CREF and COUT.
 
 VDDL    vddl    0      dc {vdd}

@@ -1,6 +1,6 @@
 #!/usr/bin/env python3
 # ==============================================================================
-# margin.py    loop gain, crossings and phase margin from a loop bench
+# margin.py    worst phase margin of a loop gain
 # ==============================================================================
 
 import cmath
