@@ -75,6 +75,12 @@ the reported imbalance is the larger of the tone's and the AC result at the cali
 | sf_hot | -0.02 | 15 | 0.14 | 0.35 | 26 | 17.47 |
 | fs_cold | -0.14 | 13 | -0.03 | 0.04 | 26 | 17.58 |
 
+The table above predates the five-transistor OTA and the resized bias cell. On that revision,
+`signoff sim signoff/sahbal.toml cal --corner tt --samples 0` (schematic) reaches code 14 with an
+untrimmed imbalance of -0.21 dB, a tone imbalance of 0.11 dB, an AC imbalance of 0.16 dB, 26 cycles,
+17.28 dB of tone gain, 0.997 mW, S11 of -8.71 dB and a noise figure of 5.31 dB. The calibration has
+not been rerun at the other corners since.
+
 Power counts both rails of the transistor circuit after done, with the tone on. The controller runs in
 d_cosim, so its own logic power is not simulated, only the kit buffers on its pins.
 
@@ -174,8 +180,10 @@ five start-up cases (1 us ramps together or 5 us apart, 100 us ramps 50 us apart
 
 In 20 fixed-seed mismatch samples at tt
 (`signoff sim signoff/sahbal.toml bias --corner tt --samples 20 -j 2`, schematic) irep has a mean of
-49.93 uA and a sigma of 0.904 uA, so sigma/mean is 1.81 %. The earlier cell of commit bcf8257 gave
-8.87 % with the same command, loaded by the stand-in replica of its own deck.
+49.93 uA and a sigma of 0.904 uA, so sigma/mean is 1.81 %. The VDDL current of the same samples, which
+adds the replica's and M1's own mismatch, ranges from 1.069 to 1.190 mA (sigma/mean 2.76 %). At ss_cold
+the 20 samples give an irep sigma/mean of 2.09 % about 39.47 uA. The earlier cell of commit bcf8257 gave
+8.87 % at tt with the same command, loaded by the stand-in replica of its own deck.
 
 The OTA deck drives the amplifier open loop into Rb, Cc and M2's gate of the signal path, with VX held
 at half the rail. The offset is the input difference that puts the output at 0.45 V, and the slew rate
