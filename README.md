@@ -75,7 +75,7 @@ the reported imbalance is the larger of the tone's and the AC result at the cali
 | sf_hot | -0.02 | 15 | 0.14 | 0.35 | 26 | 17.47 |
 | fs_cold | -0.14 | 13 | -0.03 | 0.04 | 26 | 17.58 |
 
-The table above predates the five-transistor OTA and the resized bias cell. On that revision,
+The table above predates the five-transistor OTA and the resized bias cell. With them,
 `signoff sim signoff/sahbal.toml cal --corner tt --samples 0` (schematic) reaches code 14 with an
 untrimmed imbalance of -0.21 dB, a tone imbalance of 0.11 dB, an AC imbalance of 0.16 dB, 26 cycles,
 17.28 dB of tone gain, 0.997 mW, S11 of -8.71 dB and a noise figure of 5.31 dB. The calibration has
