@@ -5,14 +5,16 @@
 .subckt trim_array outn vx t0 t1 t2 t3 t4 vss
 
 * gate decoupling
-* The switch gates couple OUTN's swing onto each bit line, in proportion to the
-* units on it, and a kit buffer is no RF ground. 216 fF on every line keeps the
-* binary weights at 4.5 GHz.
-XCD0    t0    vss  cap_cmim w=12u l=12u
-XCD1    t1    vss  cap_cmim w=12u l=12u
-XCD2    t2    vss  cap_cmim w=12u l=12u
-XCD3    t3    vss  cap_cmim w=12u l=12u
-XCD4    t4    vss  cap_cmim w=12u l=12u
+* Each unit's gate sees part of OUTN's swing, so a bit line needs an RF ground in
+* proportion to its units: 37.5 fF a unit keeps every bit's weight equal at 4.5 GHz.
+XCD0    t0    vss   cap_cmim w=5u l=5u
+XCD1    t1    vss   cap_cmim w=5u l=10u
+XCD2    t2    vss   cap_cmim w=10u l=10u
+XCD3    t3    vss   cap_cmim w=10u l=20u
+XCD4    t4    vss   cap_cmim w=20u l=20u
+
+* fixed share of OUTN's capacitance
+XCP     outn  vx    cap_cmim w=5u l=5u
 
 * bit 0
 XU0     outn  vx  t0  vss  trim_unit
@@ -54,16 +56,21 @@ XU27    outn  vx  t4  vss  trim_unit
 XU28    outn  vx  t4  vss  trim_unit
 XU29    outn  vx  t4  vss  trim_unit
 XU30    outn  vx  t4  vss  trim_unit
+
+* always off, pairs bit 0 in the common centroid
+XU31    outn  vx  vss  vss  trim_unit
 .ends trim_array
 
 * ------------------------------------------------------------------------------
 * One unit
 * ------------------------------------------------------------------------------
-* The switch sits at the VX end, so an open unit leaves only the resistor's own
-* capacitance on OUTN and the code moves OUTN's load little.
+* The switch sits between two parts of the resistor with its source on RB, so it
+* works from ground with the full bit-line swing on its gate. CS keeps the
+* resistor's DC at 0 V. Open, the unit leaves CS, RA and the drain on OUTN.
 
 .subckt trim_unit outn vx gate vss
-XR      mid   vx    vss   rppd w=0.5u l=11u
-* Ron about 1 kohm at tt, 15% of the unit, and 3 kohm at ss_cold
-XSW     outn  gate  mid   vss   sg13_lv_nmos w=2u l=0.13u ng=1
+XCS     outn  a     cap_cmim w=12u l=12u
+XRA     a     b     vss   rppd w=0.5u l=5u
+XSW     b     gate  c     vss   sg13_lv_nmos w=1.5u l=0.13u ng=2
+XRB     c     vss   vss   rppd w=0.5u l=7.2u
 .ends trim_unit

@@ -27,6 +27,7 @@ XDUT    outn vx t0 t1 t2 t3 t4 0  trim_array
 op
 let supply = v(vdda)
 set supply = "$&supply"
+set step_min = 1e9
 foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
   let bit = $code
   alter vb0 dc = $supply * (bit % 2)
@@ -53,6 +54,28 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   echo "c_3g4_ff_$code = $&c34"
   echo "c_4g0_ff_$code = $&c40"
   echo "c_4g5_ff_$code = $&c45"
+
+  * vectors stay in their own plot, so the last code's figures travel as variables
+  if $code > 0
+    let least = $step_min
+    let step = g34 - $last34
+    if step < least
+      let least = step
+    end
+    let step = g40 - $last40
+    if step < least
+      let least = step
+    end
+    let step = g45 - $last45
+    if step < least
+      let least = step
+    end
+    set step_min = "$&least"
+  end
+  set last34 = "$&g34"
+  set last40 = "$&g40"
+  set last45 = "$&g45"
 end
+echo "step_min_us = $step_min"
 .endc
 .end
