@@ -13,8 +13,6 @@ XCD2    t2    vss   cap_cmim w=10u l=10u
 XCD3    t3    vss   cap_cmim w=10u l=20u
 XCD4    t4    vss   cap_cmim w=20u l=20u
 
-* fixed share of OUTN's capacitance
-XCP     outn  vx    cap_cmim w=5u l=5u
 
 * bit 0
 XU0     outn  vx  t0  vss  trim_unit
@@ -59,6 +57,9 @@ XU30    outn  vx  t4  vss  trim_unit
 
 * always off, pairs bit 0 in the common centroid
 XU31    outn  vx  vss  vss  trim_unit
+
+* estimated wire load: top-plate strips and spine
+CWN     outn  vss   30f
 .ends trim_array
 
 * ------------------------------------------------------------------------------
@@ -69,8 +70,12 @@ XU31    outn  vx  vss  vss  trim_unit
 * resistor's DC at 0 V. Open, the unit leaves CS, RA and the drain on OUTN.
 
 .subckt trim_unit outn vx gate vss
-XCS     outn  a     cap_cmim w=12u l=12u
+XCS     outn  a     cap_cmim w=9.2u l=5.4u
 XRA     a     b     vss   rppd w=0.5u l=5u
 XSW     b     gate  c     vss   sg13_lv_nmos w=1.5u l=0.13u ng=2
-XRB     c     vss   vss   rppd w=0.5u l=7.2u
+XRB     c     vss   vss   rppd w=0.5u l=6.5u
+
+* estimated wire loads: the bottom plate's fringe and the drain strip
+CWA     a     vss   1.6f
+CWB     b     vss   0.4f
 .ends trim_unit

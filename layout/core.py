@@ -131,37 +131,35 @@ def draw_decap(layout, pcells):
 # ------------------------------------------------------------------------------
 # trim_array
 # ------------------------------------------------------------------------------
-# Unit cell, origin at its lower left:
-#   Metal1 vss rail along the bottom, five Metal3 bit tracks above it,
-#   nmos switch with RB on its left and RA on its right, and the 216 fF series
-#   cmim over all of it, its bottom plate (node a) reached from RA's top end.
+# Unit cell, origin at its lower left: Metal1 vss rail along the bottom, room
+# for five Metal3 bit tracks above it, RB lying across the cell, the switch at
+# its right end and RA standing above the switch's drain, so node b is one
+# short strip. The series cap sits over RA and reaches it from RA's top end.
+# The caps run nearly the cell's width, so the top plates of a row join into
+# one TopMetal1 strip and outn needs no straps of its own over bare substrate,
+# whose fringe would load it.
 
-UNIT_X = 14.0
-UNIT_Y = 16.0
+UNIT_X  = 11.0
+UNIT_Y  = 16.0
+RAIL    = (0.0, 0.6)
+TRACK_Y = [1.2, 2.0, 2.8, 3.6, 4.4]        # bit 0 .. 4
+TRACK_W = 0.3
 
-RAIL        = (0.0, 0.6)
-TRACK_Y     = [1.2, 1.9, 2.6, 3.3, 4.0]     # bit 0 .. 4
-TRACK_W     = 0.4
-MOS_X       = 5.0                           # Activ lower left
-MOS_Y       = 7.15
-RB_X        = 2.4                           # resistor body lower left
-RB_Y        = 1.3
-RA_X        = 8.0
-RA_Y        = 8.4
-CS_X        = 1.0                           # MIM lower left
-CS_Y        = 2.4
-TAP_X       = 0.6
-TAP_Y       = 8.6
+SWITCH = dict(w="1.5u", l="0.13u", ng="2")
+RA     = dict(w="0.5u", l="5u")
+RB     = dict(w="0.5u", l="6.5u")
+CS     = dict(w="9.2u", l="5.4u")
 
-UNIT_PARAMS = {
-    "switch": dict(w="1.5u", l="0.13u", ng="2"),
-    "ra":     dict(w="0.5u", l="5u"),
-    "rb":     dict(w="0.5u", l="7.2u"),
-    "cs":     dict(w="12u", l="12u"),
-}
-PAD_CAP   = (5.0, 5.0)
+MOS    = (8.8, 6.2)                         # Activ lower left
+RB_END = (8.0, 5.3)                         # RB's right body end, lying along x
+RA_LOW = (MOS[0] + 0.41, MOS[1] + 2.3)      # RA body lower left, standing
+CS_LOW = (0.9, 8.4)                         # MIM lower left
+TAP    = (4.5, 0.0)
+STRAP  = (10.3, 10.7)                       # dummy's tie to the rail
+
 RA_LENGTH = 5.0
-RB_LENGTH = 7.2
+RB_LENGTH = 6.5
+GATE_X    = MOS[0] - 0.5
 
 # Common centroid in 4 by 8: every bit's units are placed in pairs that are
 # point-symmetric about the array's centre. Bit 0 has one unit, so its pair
@@ -188,89 +186,70 @@ def check_plan():
         raise ValueError("plan holds the wrong unit counts: %s" % counts)
 
 
-def unit_switch(sheet):
-    """nmos with gate strap below, drain via up to Metal2, sources joined above."""
-    x, y = MOS_X, MOS_Y
-    sheet.device("nmos", x, y, **UNIT_PARAMS["switch"])
+def unit_body(sheet):
+    """Devices and wiring shared by the units and the dummies."""
+    x, y = MOS
+    sheet.box("Metal1", 0, RAIL[0], UNIT_X, RAIL[1])
+    sheet.device("ptap1", TAP[0], TAP[1], w="1u", l="1u")
 
-    # gate: both fingers joined below the device, contact and a via to Metal2
-    sheet.box("GatPoly", x + 0.34, y - 0.56, x + 0.98, y - 0.18)
-    sheet.device("via_stack", x + 0.66, y - 0.37, b_layer="GatPoly", t_layer="Metal1",
+    # switch, gate strap above with its contact left of the sources
+    sheet.device("nmos", x, y, **SWITCH)
+    sheet.box("GatPoly", x - 0.75, y + 0.93, x + 0.98, y + 1.25)
+    sheet.device("via_stack", GATE_X, y + 1.09, b_layer="GatPoly", t_layer="Metal1",
                  vn_columns=1, vn_rows=1)
-    sheet.box("Metal1", x + 0.455, y - 0.62, x + 0.865, y - 0.22)
-    sheet.via("Metal1", "Metal2", x + 0.66, y - 0.42)
+    sheet.box("Metal1", GATE_X - 0.2, y + 0.89, GATE_X + 0.2, y + 1.29)
+    sheet.via("Metal1", "Metal2", GATE_X, y + 1.09)
 
-    # drain (node b): widened strip and a via to Metal2
-    sheet.box("Metal1", x + 0.535, y + 0.6, x + 0.785, y + 1.2)
-    sheet.via("Metal1", "Metal2", x + 0.66, y + 1.0)
+    # sources (node c) joined below, over to RB's right end
+    sheet.box("Metal1", x + 0.07, y - 0.6, x + 0.23, y + 0.1)
+    sheet.box("Metal1", x + 1.09, y - 0.6, x + 1.25, y + 0.1)
+    sheet.box("Metal1", RB_END[0] + 0.13, y - 0.6, x + 1.25, y - 0.3)
 
-    # sources (node c): both strips joined above the drain
-    sheet.box("Metal1", x + 0.07, y + 0.6, x + 0.23, y + 1.85)
-    sheet.box("Metal1", x + 1.09, y + 0.6, x + 1.25, y + 1.85)
-    sheet.box("Metal1", x + 0.07, y + 1.45, x + 1.25, y + 1.85)
+    # RB lying along x, left end down to the rail
+    sheet.device("rppd", RB_END[0], RB_END[1], rotation=1, **RB)
+    left = RB_END[0] - RB_LENGTH
+    sheet.box("Metal1", left - 0.43, RAIL[1] - 0.2, left - 0.13, RB_END[1] + 0.48)
 
-
-def unit_resistors(sheet):
-    """RB from node c down to the rail, RA from node b up to node a."""
-    sheet.device("rppd", RB_X, RB_Y, **UNIT_PARAMS["rb"])
-    sheet.device("rppd", RA_X, RA_Y, **UNIT_PARAMS["ra"])
-
-    # RB bottom to the rail, RB top over to the sources
-    sheet.box("Metal1", RB_X + 0.02, RAIL[1] - 0.2, RB_X + 0.48, RB_Y - 0.13)
-    sheet.box("Metal1", RB_X + 0.02, MOS_Y + 1.45, MOS_X + 0.5, MOS_Y + 1.85)
-
-    # drain on Metal2 over to RA's bottom end
-    sheet.box("Metal2", MOS_X + 0.56, MOS_Y + 0.9, RA_X + 0.25 + 0.1, MOS_Y + 1.1)
-    sheet.box("Metal2", RA_X + 0.15, MOS_Y + 0.9, RA_X + 0.35, RA_Y - 0.2)
-    sheet.via("Metal1", "Metal2", RA_X + 0.25, RA_Y - 0.28)
+    # drain (node b) straight up into RA's lower end
+    sheet.device("rppd", RA_LOW[0], RA_LOW[1], **RA)
+    sheet.box("Metal1", x + 0.58, y + 0.6, x + 0.74, RA_LOW[1] - 0.2)
 
 
 def draw_trim_unit(layout, pcells, name, bit):
     """One unit. bit is 0..4 for a trim bit, "O" for the always-off unit."""
     sheet = Sheet(layout, name, pcells)
-    sheet.box("Metal1", 0, RAIL[0], UNIT_X, RAIL[1])
-    sheet.device("ptap1", TAP_X, TAP_Y, w="1u", l="1u")
-    sheet.box("Metal1", TAP_X + 0.1, RAIL[1] - 0.1, TAP_X + 0.9, TAP_Y + 0.5)
-    unit_switch(sheet)
-    unit_resistors(sheet)
+    unit_body(sheet)
 
     # gate down to its bit track, or to the rail for the always-off unit
-    gate_x = MOS_X + 0.66
+    top = MOS[1] + 1.2
     if bit == "O":
-        sheet.box("Metal2", gate_x - 0.1, RAIL[0] + 0.2, gate_x + 0.1, MOS_Y - 0.3)
-        sheet.via("Metal1", "Metal2", gate_x, RAIL[0] + 0.3)
+        sheet.box("Metal2", GATE_X - 0.1, RAIL[0] + 0.2, GATE_X + 0.1, top)
+        sheet.via("Metal1", "Metal2", GATE_X, RAIL[0] + 0.3)
     else:
-        sheet.box("Metal2", gate_x - 0.1, TRACK_Y[bit] - 0.15, gate_x + 0.1, MOS_Y - 0.3)
-        sheet.via("Metal2", "Metal3", gate_x, TRACK_Y[bit])
+        sheet.box("Metal2", GATE_X - 0.1, TRACK_Y[bit] - 0.15, GATE_X + 0.1, top)
+        sheet.via("Metal2", "Metal3", GATE_X, TRACK_Y[bit])
 
-    # RA top (node a) up to the series cap's bottom plate
-    ra_top = RA_Y + RA_LENGTH
-    sheet.via("Metal1", "Metal5", RA_X + 0.25, ra_top + 0.35, 2, 2)
-    sheet.device("cmim", CS_X, CS_Y, **UNIT_PARAMS["cs"])
+    # RA's top (node a) up to the series cap's bottom plate
+    sheet.via("Metal1", "Metal5", RA_LOW[0] + 0.25, RA_LOW[1] + RA_LENGTH + 0.35, 2, 2)
+    sheet.device("cmim", CS_LOW[0], CS_LOW[1], **CS)
     return sheet.cell
 
 
 def draw_trim_dummy(layout, pcells):
-    """FEOL of a unit with every terminal on vss, and no series cap."""
+    """The devices of a unit with every terminal on vss, and no series cap."""
     sheet = Sheet(layout, "trim_dummy", pcells)
-    sheet.box("Metal1", 0, RAIL[0], UNIT_X, RAIL[1])
-    sheet.device("ptap1", TAP_X, TAP_Y, w="1u", l="1u")
-    sheet.box("Metal1", TAP_X + 0.1, RAIL[1] - 0.1, TAP_X + 0.9, TAP_Y + 0.5)
-    unit_switch(sheet)
-    unit_resistors(sheet)
+    unit_body(sheet)
 
-    # gate, drain and sources on the rail
-    gate_x = MOS_X + 0.66
-    sheet.box("Metal2", gate_x - 0.1, RAIL[0] + 0.2, gate_x + 0.1, MOS_Y - 0.3)
-    sheet.via("Metal1", "Metal2", gate_x, RAIL[0] + 0.3)
-    sheet.box("Metal1", RB_X - 0.7, RAIL[0], RB_X - 0.3, MOS_Y + 1.85)
-    sheet.box("Metal1", RB_X - 0.7, MOS_Y + 1.45, RB_X + 0.48, MOS_Y + 1.85)
+    # gate to the rail
+    sheet.box("Metal2", GATE_X - 0.1, RAIL[0] + 0.2, GATE_X + 0.1, MOS[1] + 1.2)
+    sheet.via("Metal1", "Metal2", GATE_X, RAIL[0] + 0.3)
 
-    # RA's both ends on the rail
-    ra_top = RA_Y + RA_LENGTH
-    sheet.box("Metal1", RA_X + 1.0, RAIL[0], RA_X + 1.4, ra_top + 0.43)
-    sheet.box("Metal1", RA_X + 0.02, ra_top + 0.13, RA_X + 1.4, ra_top + 0.43)
-    sheet.box("Metal1", RA_X + 0.02, RA_Y - 0.43, RA_X + 1.4, RA_Y - 0.13)
+    # sources and both ends of RA on a strap to the rail
+    ra_top = RA_LOW[1] + RA_LENGTH
+    sheet.box("Metal1", STRAP[0], RAIL[0], STRAP[1], ra_top + 0.43)
+    sheet.box("Metal1", MOS[0] + 1.09, MOS[1] - 0.6, STRAP[1], MOS[1] - 0.3)
+    sheet.box("Metal1", RA_LOW[0] + 0.02, ra_top + 0.13, STRAP[1], ra_top + 0.43)
+    sheet.box("Metal1", RA_LOW[0] + 0.02, RA_LOW[1] - 0.43, STRAP[1], RA_LOW[1] - 0.13)
     return sheet.cell
 
 
@@ -284,37 +263,29 @@ def draw_trim_array(layout, pcells):
     rows, columns = len(PLAN) + 2, len(PLAN[0]) + 2
     for row in range(rows):
         for column in range(columns):
-            inner = 0 < row < rows - 1 and 0 < column < columns - 1
-            if inner:
+            if 0 < row < rows - 1 and 0 < column < columns - 1:
                 mark = PLAN[row - 1][column - 1]
                 cell = units["O" if mark == "O" else int(mark)]
             else:
                 cell = dummy
             sheet.place(cell, column * UNIT_X, row * UNIT_Y)
     width, height = columns * UNIT_X, rows * UNIT_Y
-
-    # top rail of the last dummy row
     sheet.box("Metal1", 0, height, width, height + RAIL[1])
 
-    # outn: TopMetal1 mesh over the inner series caps
-    plate = (CS_X + 0.5, CS_Y + 0.5, CS_X + 11.5, CS_Y + 11.5)
+    # outn: one TopMetal1 strip along each row of top plates, and a spine
+    plate_low, plate_high = CS_LOW[1] + 1.0, CS_LOW[1] + 4.4
+    first_x, last_x = UNIT_X + CS_LOW[0] + 1.0, (columns - 2) * UNIT_X + CS_LOW[0] + 8.2
     for row in range(1, rows - 1):
-        y = row * UNIT_Y + CS_Y + 4
-        sheet.box("TopMetal1", UNIT_X + plate[0], y, (columns - 1) * UNIT_X, y + 4)
-    for column in range(1, columns - 1):
-        x = column * UNIT_X + CS_X + 4
-        sheet.box("TopMetal1", x, UNIT_Y + plate[1], x + 4, (rows - 1) * UNIT_Y)
-    out_y = (rows // 2) * UNIT_Y + CS_Y + 4
-    sheet.pin("TopMetal1", "outn", -8, out_y, UNIT_X + plate[0], out_y + 4)
+        sheet.box("TopMetal1", first_x, row * UNIT_Y + plate_low, last_x, row * UNIT_Y + plate_high)
+    spine = (first_x, first_x + 2.0)
+    sheet.box("TopMetal1", spine[0], UNIT_Y + plate_low, spine[1], (rows - 2) * UNIT_Y + plate_high)
+    out_y = (rows // 2) * UNIT_Y
+    sheet.pin("TopMetal1", "outn", spine[0], out_y + plate_low, spine[1], out_y + plate_high)
 
-    # fixed cap from outn to vx, bottom plate on vx
-    pad_w, pad_l = PAD_CAP
-    pad_x, pad_y = -10.0 - pad_w, out_y + 2 - pad_l / 2
-    sheet.device("cmim", pad_x, pad_y, w="%gu" % pad_w, l="%gu" % pad_l)
-    sheet.box("TopMetal1", pad_x + pad_w - 1.0, out_y, -8, out_y + 4)
-    sheet.pin("Metal5", "vx", pad_x - 3.6, pad_y, pad_x - 0.6, pad_y + pad_l)
+    # vx has nothing on it inside the block; its pin is drawn for the level above
+    sheet.pin("Metal5", "vx", -4.0, out_y, -2.0, out_y + 2.0)
 
-    # vss: rails joined by Metal1 straps at both sides
+    # vss: rails joined by a Metal1 strap at the left side
     sheet.box("Metal1", -2.0, 0, -0.5, height + RAIL[1])
     for row in range(rows + 1):
         sheet.box("Metal1", -2.0, row * UNIT_Y, 0.2, row * UNIT_Y + RAIL[1])
