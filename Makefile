@@ -5,6 +5,8 @@
 CONFIG   := signoff/sahbal.toml
 CORNER   ?= tt
 PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
+KLAYOUT  ?= klayout
 
 corner_tt := tt
 corner_ss := ss_cold
@@ -16,7 +18,7 @@ LOCKED    := $(or $(corner_$(CORNER)),$(CORNER))
 include rtl/cosim.mk
 include tests/logic/logic.mk
 
-.PHONY: all typ cal blocks unit test clean
+.PHONY: all typ cal blocks layout unit test clean
 
 all: cosim
 
@@ -34,13 +36,21 @@ blocks:
 	signoff sim $(CONFIG) trim detector comparator bias ota --corner $(LOCKED) --samples 0 -j 2
 
 # ------------------------------------------------------------------------------
+# Layout
+# ------------------------------------------------------------------------------
+
+# The kit's PCells load only in KLayout's own interpreter, with KLAYOUT_PATH set.
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/core.py
+
+# ------------------------------------------------------------------------------
 # Tests
 # ------------------------------------------------------------------------------
 
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: cosim unit
+test: cosim layout unit
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \

@@ -1,6 +1,7 @@
 * ==============================================================================
 * trim_array.spice    5-bit binary conductance trim on OUTN
 * ==============================================================================
+* vx is kept as a port of the block, but nothing inside connects to it.
 
 .subckt trim_array outn vx t0 t1 t2 t3 t4 vss
 
@@ -12,7 +13,6 @@ XCD1    t1    vss   cap_cmim w=5u l=10u
 XCD2    t2    vss   cap_cmim w=10u l=10u
 XCD3    t3    vss   cap_cmim w=10u l=20u
 XCD4    t4    vss   cap_cmim w=20u l=20u
-
 
 * bit 0
 XU0     outn  vx  t0  vss  trim_unit
@@ -57,25 +57,22 @@ XU30    outn  vx  t4  vss  trim_unit
 
 * always off, pairs bit 0 in the common centroid
 XU31    outn  vx  vss  vss  trim_unit
-
-* estimated wire load: top-plate strips and spine
-CWN     outn  vss   30f
 .ends trim_array
 
 * ------------------------------------------------------------------------------
 * One unit
 * ------------------------------------------------------------------------------
-* The switch sits between two parts of the resistor with its source on RB, so it
-* works from ground with the full bit-line swing on its gate. CS keeps the
-* resistor's DC at 0 V. Open, the unit leaves CS, RA and the drain on OUTN.
+* CS blocks DC, so the switch's source sits at 0 V on RB and its gate gets the
+* whole bit-line swing. The switch splits the resistor: an open unit leaves CS,
+* RA and the drain on OUTN, about as much capacitance as a closed one.
 
 .subckt trim_unit outn vx gate vss
+* 74.5 fF, 540 ohm at 4 GHz; a larger plate adds more fringe on OUTN than it saves
 XCS     outn  a     cap_cmim w=9.2u l=5.4u
+* RA is 40% of the length, where closed and open units load OUTN alike
 XRA     a     b     vss   rppd w=0.5u l=5u
+* Ron near 10% of the unit at tt; ng=2 leaves node b the small middle diffusion
 XSW     b     gate  c     vss   sg13_lv_nmos w=1.5u l=0.13u ng=2
+* sets the step with RA: 146 uS at tt and 4 GHz
 XRB     c     vss   vss   rppd w=0.5u l=6.5u
-
-* estimated wire loads: the bottom plate's fringe and the drain strip
-CWA     a     vss   1.6f
-CWB     b     vss   0.4f
 .ends trim_unit
