@@ -18,7 +18,7 @@ LOCKED    := $(or $(corner_$(CORNER)),$(CORNER))
 include rtl/cosim.mk
 include tests/logic/logic.mk
 
-.PHONY: all typ cal blocks layout unit test clean
+.PHONY: all typ cal blocks layout plot unit test clean
 
 all: cosim
 
@@ -42,6 +42,9 @@ blocks:
 # The kit's PCells load only in KLayout's own interpreter, with KLAYOUT_PATH set.
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/core.py
+
+plot: layout
+	$(KLAYOUT) -zz -r layout/plot.py
 
 # ------------------------------------------------------------------------------
 # Tests
