@@ -18,7 +18,7 @@ LOCKED    := $(or $(corner_$(CORNER)),$(CORNER))
 include rtl/cosim.mk
 include tests/logic/logic.mk
 
-.PHONY: all typ cal blocks layout plot unit test clean
+.PHONY: all typ cal blocks layout pex plot unit test clean
 
 all: cosim
 
@@ -26,13 +26,13 @@ all: cosim
 # Benches
 # ------------------------------------------------------------------------------
 
-typ: cosim
+typ: cosim layout
 	signoff sim $(CONFIG) typ --corner tt --samples 0
 
-cal: cosim
+cal: cosim layout
 	signoff sim $(CONFIG) cal --corner $(LOCKED) --samples 0
 
-blocks:
+blocks: layout
 	signoff sim $(CONFIG) trim detector comparator bias ota --corner $(LOCKED) --samples 0 -j 2
 
 # ------------------------------------------------------------------------------
@@ -42,6 +42,10 @@ blocks:
 # The kit's PCells load only in KLayout's own interpreter, with KLAYOUT_PATH set.
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/core.py
+
+pex: layout
+	signoff extract signoff/decap.toml decap
+	signoff extract signoff/trim_array.toml trim_array
 
 plot: layout
 	$(KLAYOUT) -zz -r layout/plot.py

@@ -49,41 +49,28 @@ otherwise.
    The on-switches' gate capacitance now loads OUTN, so its capacitance moves 82 fF over the codes, and
    R1 was raised to 460 ohm to balance code 12 again.
 
-3 Bias and servo
-----------------
+2.3 The trim step fell 20% at ss_cold
+   The step was 121 uS at ss_cold, 152 uS at tt and 173 uS at ff_hot (trim deck, 4 GHz), while rppd
+   alone moves by 0.915 and 1.098. The switch's source sat at VX, so its gate had 0.72 V at ss_cold
+   against a threshold raised by body effect, and Ron went from 0.86 kohm at tt to 2.0 kohm. A wider
+   switch would have added its gate capacitance to OUTN. Each unit now has a 74.5 fF cap_cmim in
+   series, which blocks DC, and the switch sits between the two parts of the resistor with its
+   source on RB at 0 V, so it has the whole bit-line swing. At W = 1.5 um the step is 133.6, 146.5
+   and 158.3 uS (ss_cold, tt, ff_hot), within 2.5% of rppd's own spread, and RA at 40% of the length
+   makes an open and a closed unit load OUTN alike.
 
-3.1 The irep sink lost current at 0.12 V
-   A plain NMOS sink lost 12 to 20% at 0.12 V even at L = 8 um. A small amplifier now holds the
-   reference drain at the irep node.
+2.4 Equal bit-line caps broke the weights again
+   With the new units and 216 fF on every bit line, bit 4 weighed 0.6% less per unit than bit 0, and
+   the step from code 15 to 16 fell to 132 uS against 142 uS elsewhere at 4 GHz. Each line now has
+   37.5 fF per unit on it (5 by 5 um for bit 0 up to 20 by 20 um for bit 4), and the steps at
+   each corner and frequency lie within 1.5% of each other on the schematic.
 
-3.2 The bias current followed VDDA
-   The unmatched NMOS pair of the beta multiplier moved irep by 9.5% for 10% of VDDA. Self-biased
-   cascodes cut this to about 2%.
-
-3.3 OTA slew at the slow corners
-   A 4 uA tail into 20 pF slewed at 0.15 to 0.2 V/us at ss_cold. The tail went to 12 uA, the load mirror
-   to 8u/8u, and Cf to 22.5 pF so that it is still 20 pF at the low capacitance corner.
-
-4 Controller
-------------
-
-4.1 vlnggen and SystemVerilog sources
-   ``ngspice vlnggen`` names its library after the first argument that ends in .v, and exits 0 when
-   Verilator fails. The wrapper is linked in under a .v name and the make rule tests for the library.
-
-4.2 A comment read as a pragma
-   Verilator took a comment that began with its own name as a pragma and stopped. The comment was
-   reworded.
-
-5 Benches
----------
-
-5.1 ngspice's S-parameter analysis needs two ports
-   ``sp`` stopped with one port. A second port of 1 Mohm on OUTP, AC-coupled, is added in the deck.
-
-5.2 The co-simulated controller does not act at DC
-   d_cosim leaves its outputs low in the operating point, and an asynchronous reset that is low from
-   time zero acts only at the first clock edge. The wrapper forces the reset values while rst_n is low,
-   so code 12 and the detectors are on from the first time step. The operating point itself is still
-   solved with the controller's pins low, and the 50 ns before release let the detectors and tanks
-   settle.
+2.5 Extraction added 90 to 160 fF to OUTN
+   The first drawn array, with 216 fF plates and a 37.5 fF fixed cap from OUTN to VX, read 253 fF and
+   249 uS at code 0 extracted, against 91 fF and 99 uS on its schematic (tt, 4 GHz). Every bottom
+   plate's fringe added about 1.5 fF to its node a, TopMetal1 straps between separate plates added
+   32 to 43 fF to vss, and the source strap ran over the drain, which coupled node b to node c past
+   the open switch. The plates now run nearly the cell's width so that each row's top plates join
+   into one strip, the drain goes straight up into RA and the sources join below the switch. The
+   fixed cap was dropped, since the parasitics alone exceed what it was to add. The extracted array
+   reads 147 fF at code 12 and 161 uS at code 0, against 57 fF and 102 uS on the schematic.
