@@ -7,6 +7,8 @@ CROSSING := benches/crossings/sahbal.toml
 JOBS     ?= 6
 CORNER   ?= tt
 PYTHON   ?= python3
+PDK_ROOT ?= /opt/pdk
+KLAYOUT  ?= klayout
 
 corner_tt := tt
 corner_ss := ss_cold
@@ -18,7 +20,7 @@ LOCKED    := $(or $(corner_$(CORNER)),$(CORNER))
 include rtl/cosim.mk
 include tests/logic/logic.mk
 
-.PHONY: all typ cal blocks crossings mismatch unit test clean
+.PHONY: all typ cal blocks layout pex plot crossings mismatch unit test clean
 
 all: cosim
 
@@ -26,13 +28,13 @@ all: cosim
 # Benches
 # ------------------------------------------------------------------------------
 
-typ: cosim
+typ: cosim layout
 	signoff sim $(CONFIG) typ --corner tt --samples 0
 
-cal: cosim
+cal: cosim layout
 	signoff sim $(CONFIG) cal --corner $(LOCKED) --samples 0
 
-blocks:
+blocks: layout
 	signoff sim $(CONFIG) trim detector comparator bias ota --corner $(LOCKED) --samples 0 -j 2
 
 # ------------------------------------------------------------------------------
@@ -55,6 +57,19 @@ MISMATCH_FIGURES := --figure cal=imbalance_db,tone_imbalance_db,ac_imbalance_db,
 mismatch: cosim
 	signoff sim $(CONFIG) cal --corner tt,ss_cold,sf_hot --samples 5 -j $(JOBS) --out build/mismatch; \
 	$(PYTHON) tools/sweep_table.py build/mismatch $(MISMATCH_FIGURES) > build/mismatch/table.md
+# Layout
+# ------------------------------------------------------------------------------
+
+# The kit's PCells load only in KLayout's own interpreter, with KLAYOUT_PATH set.
+layout:
+	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/core.py
+
+pex: layout
+	signoff extract signoff/decap.toml decap
+	signoff extract signoff/trim_array.toml trim_array
+
+plot: layout
+	$(KLAYOUT) -zz -r layout/plot.py
 
 # ------------------------------------------------------------------------------
 # Tests
@@ -63,7 +78,7 @@ mismatch: cosim
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: cosim unit
+test: cosim layout unit
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \

@@ -68,6 +68,32 @@ otherwise.
    The on-switches' gate capacitance now loads OUTN, so its capacitance moves 82 fF over the codes, and
    R1 was raised to 460 ohm to balance code 12 again.
 
+2.3 The trim step fell 20% at ss_cold
+   The step was 121 uS at ss_cold, 152 uS at tt and 173 uS at ff_hot (trim deck, 4 GHz), while rppd
+   alone moves by 0.915 and 1.098. The switch's source sat at VX, so its gate had 0.72 V at ss_cold
+   against a threshold raised by body effect, and Ron went from 0.86 kohm at tt to 2.0 kohm. A wider
+   switch would have added its gate capacitance to OUTN. Each unit now has a 74.5 fF cap_cmim in
+   series, which blocks DC, and the switch sits between the two parts of the resistor with its
+   source on RB at 0 V, so it has the whole bit-line swing. At W = 1.5 um the step is 133.6, 146.5
+   and 158.3 uS (ss_cold, tt, ff_hot), within 2.5% of rppd's own spread, and RA at 40% of the length
+   makes an open and a closed unit load OUTN alike.
+
+2.4 Equal bit-line caps broke the weights again
+   With the new units and 216 fF on every bit line, bit 4 weighed 0.6% less per unit than bit 0, and
+   the step from code 15 to 16 fell to 132 uS against 142 uS elsewhere at 4 GHz. Each line now has
+   37.5 fF per unit on it (5 by 5 um for bit 0 up to 20 by 20 um for bit 4), and the steps at
+   each corner and frequency lie within 1.5% of each other on the schematic.
+
+2.5 Extraction added 90 to 160 fF to OUTN
+   The first drawn array, with 216 fF plates and a 37.5 fF fixed cap from OUTN to VX, read 253 fF and
+   249 uS at code 0 extracted, against 91 fF and 99 uS on its schematic (tt, 4 GHz). Every bottom
+   plate's fringe added about 1.5 fF to its node a, TopMetal1 straps between separate plates added
+   32 to 43 fF to vss, and the source strap ran over the drain, which coupled node b to node c past
+   the open switch. The plates now run nearly the cell's width so that each row's top plates join
+   into one strip, the drain goes straight up into RA and the sources join below the switch. The
+   fixed cap was dropped, since the parasitics alone exceed what it was to add. The extracted array
+   reads 147 fF at code 12 and 161 uS at code 0, against 57 fF and 102 uS on the schematic.
+
 3 Bias and servo
 ----------------
 
