@@ -25,21 +25,25 @@ xmf     vss    gate   out    out    sg13_lv_pmos  w=10u  l=0.3u  ng=2
 * Current source, 1 uA from the pb unit
 * ------------------------------------------------------------------------------
 * two strings of four series units, 16 um2 in all for matching
-xmu1    n1     pb     src    vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
+xmu1    n1     pb     vdda   vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
 xmu2    n2     pb     n1     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
 xmu3    n3     pb     n2     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
-xmu4    out    pb     n3     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
-xmu5    n5     pb     src    vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
+xmu4    drn    pb     n3     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
+xmu5    n5     pb     vdda   vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
 xmu6    n6     pb     n5     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
 xmu7    n7     pb     n6     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
-xmu8    out    pb     n7     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
+xmu8    drn    pb     n7     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
 
 * ------------------------------------------------------------------------------
 * Enable
 * ------------------------------------------------------------------------------
+* The switch sits at the drain end, so that the strings stay on vdda when off
+* and no node is left to leakage. out is pulled to vss when off, which turns
+* the follower off and gives the output a DC level.
 xmin    enb    en     vdda   vdda   sg13_lv_pmos  w=0.5u l=0.13u ng=1
 xnin    enb    en     vss    vss    sg13_lv_nmos  w=0.3u l=0.13u ng=1
-xmsw    src    enb    vdda   vdda   sg13_lv_pmos  w=2u   l=0.13u ng=1
+xnsw    drn    en     out    vss    sg13_lv_nmos  w=1u   l=0.13u ng=1
+xnoff   out    enb    vss    vss    sg13_lv_nmos  w=0.3u l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
 * Hold

@@ -21,6 +21,30 @@ XMIXN   outn vss   cap_cmim w=10u l=10u
 
 .ends sahbal_rf
 
+* ------------------------------------------------------------------------------
+* Detector path with its controller pins
+* ------------------------------------------------------------------------------
+* Path A stays on whenever sel_b is low, after done too, so each output
+* always carries one closed switch and one detector input. Its load is then
+* the same during and after calibration, and da and db are never left
+* floating.
+
+.subckt sahbal_det outp outn pb sel_a sel_b det_en cmp_clk cmp vdda vss
+XISB    sbn sel_b       vdda vss  sg13g2_inv_1
+XBSA    sa  sel_a  sbn  vdda vss  sg13g2_or2_1
+XBSB    sb  sel_b       vdda vss  sg13g2_buf_1
+XBEN    en  det_en      vdda vss  sg13g2_buf_1
+XBCK    ck  cmp_clk     vdda vss  sg13g2_buf_1
+XBQ     cmp q           vdda vss  sg13g2_buf_1
+
+XSWAP   outp outn da db sa sb vss               swap
+XDETA   da deta en pb vdda vss                  envdet
+XDETB   db detb en pb vdda vss                  envdet
+* A detector's output falls as its amplitude rises, so A goes to inn and
+* q is high when detector A sees the larger amplitude.
+XCMP    detb deta ck q vdda vss                 strongarm
+.ends sahbal_det
+
 .subckt sahbal rfin outp outn vddl vdda vss trim0 trim1 trim2 trim3 trim4
 + sel_a sel_b det_en cmp_clk cmp
 
@@ -39,24 +63,14 @@ XOTA    vx vref vg2 pb vdda vss                 ota
 * ------------------------------------------------------------------------------
 * Balance detection
 * ------------------------------------------------------------------------------
-XSWAP   outp outn da db sa sb vss               swap
-XDETA   da deta en pb vdda vss                  envdet
-XDETB   db detb en pb vdda vss                  envdet
-* A detector's output falls as its amplitude rises, so A goes to inn and
-* q is high when detector A sees the larger amplitude.
-XCMP    detb deta ck q vdda vss                 strongarm
+XDET    outp outn pb sel_a sel_b det_en cmp_clk cmp vdda vss  sahbal_det
 
 * ------------------------------------------------------------------------------
-* Controller pins
+* Trim pins
 * ------------------------------------------------------------------------------
 XBT0    t0  trim0   vdda vss  sg13g2_buf_1
 XBT1    t1  trim1   vdda vss  sg13g2_buf_1
 XBT2    t2  trim2   vdda vss  sg13g2_buf_1
 XBT3    t3  trim3   vdda vss  sg13g2_buf_1
 XBT4    t4  trim4   vdda vss  sg13g2_buf_1
-XBSA    sa  sel_a   vdda vss  sg13g2_buf_1
-XBSB    sb  sel_b   vdda vss  sg13g2_buf_1
-XBEN    en  det_en  vdda vss  sg13g2_buf_1
-XBCK    ck  cmp_clk vdda vss  sg13g2_buf_1
-XBQ     cmp q       vdda vss  sg13g2_buf_1
 .ends sahbal

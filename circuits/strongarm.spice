@@ -41,11 +41,13 @@ xm6     a2     a1     x2     vdda   sg13_lv_pmos  w=2u   l=0.3u  ng=1
 xn5     a1     a2     vss    vss    sg13_lv_nmos  w=1u   l=0.3u  ng=1
 xn6     a2     a1     vss    vss    sg13_lv_nmos  w=1u   l=0.3u  ng=1
 
-* discharge to vss while clk is low
+* discharge to vss while clk is low, the tail too, so that no node of the
+* latch is left to leakage
 xnr1    a1     clkb   vss    vss    sg13_lv_nmos  w=0.5u l=0.13u ng=1
 xnr2    a2     clkb   vss    vss    sg13_lv_nmos  w=0.5u l=0.13u ng=1
 xnr3    x1     clkb   vss    vss    sg13_lv_nmos  w=0.5u l=0.13u ng=1
 xnr4    x2     clkb   vss    vss    sg13_lv_nmos  w=0.5u l=0.13u ng=1
+xnr5    ltail  clkb   vss    vss    sg13_lv_nmos  w=0.5u l=0.13u ng=1
 
 * ------------------------------------------------------------------------------
 * Output inverters
@@ -58,15 +60,20 @@ xni2    s2b    a2     vss    vss    sg13_lv_nmos  w=0.5u l=0.13u ng=1
 * ------------------------------------------------------------------------------
 * NAND SR latch
 * ------------------------------------------------------------------------------
+* clk low clears q. Holding through the reset phase would leave the latch
+* with two DC states and a metastable third. The controller reads q while clk
+* is still high.
 * q  = nand(s2b, qb)
 xmq1    q      s2b    vdda   vdda   sg13_lv_pmos  w=1u   l=0.13u ng=1
 xmq2    q      qb     vdda   vdda   sg13_lv_pmos  w=1u   l=0.13u ng=1
 xnq1    q      s2b    nq     vss    sg13_lv_nmos  w=1u   l=0.13u ng=1
 xnq2    nq     qb     vss    vss    sg13_lv_nmos  w=1u   l=0.13u ng=1
-* qb = nand(s1b, q)
+* qb = nand(s1b, q, clk)
 xmb1    qb     s1b    vdda   vdda   sg13_lv_pmos  w=1u   l=0.13u ng=1
 xmb2    qb     q      vdda   vdda   sg13_lv_pmos  w=1u   l=0.13u ng=1
+xmb3    qb     clk    vdda   vdda   sg13_lv_pmos  w=1u   l=0.13u ng=1
 xnb1    qb     s1b    nqb    vss    sg13_lv_nmos  w=1u   l=0.13u ng=1
-xnb2    nqb    q      vss    vss    sg13_lv_nmos  w=1u   l=0.13u ng=1
+xnb2    nqb    q      nqc    vss    sg13_lv_nmos  w=1u   l=0.13u ng=1
+xnb3    nqc    clk    vss    vss    sg13_lv_nmos  w=1u   l=0.13u ng=1
 
 .ends strongarm

@@ -87,3 +87,21 @@ otherwise.
    so code 12 and the detectors are on from the first time step. The operating point itself is still
    solved with the controller's pins low, and the 50 ns before release let the detectors and tanks
    settle.
+
+6 Detector path
+---------------
+
+6.1 No operating point at ss_cold with VDDA at 1.32 V
+   The small-signal decks stopped with NaN on every node at ss_cold with VDDA at 1.32 V. In an operating
+   point sweep over the five processes, 0 and 85 C and both ends of both rails, with the controller's pins
+   low and in the reset state, 5 of 80 points failed and 13 more were reached only by the transient
+   operating point, with the comparator's latch left metastable at mid-rail. With both selects low the
+   detector inputs da and db had no DC path at all, only the coupling capacitor and the off switches,
+   whose leakage at ss and 0 C is far below gmin. A 1 Gohm resistor from da and db to ground alone made
+   the failing point converge. The disabled detectors' outputs and current-source strings were likewise
+   held by leakage alone, and the comparator's NAND latch kept two DC states while the clock was low.
+   Path A of the swap now stays on whenever sel_b is low, so each detector input always hangs on an
+   output. The enable switch moved to the drain end of the current source and a pull-down holds the
+   output at ground when off. The latch is cleared while the clock is low, and the latch tail is reset
+   with the other internal nodes. All 80 points now converge by gmin stepping, and the typ bench runs at
+   ss_cold and ff_hot at all four rail pairs.

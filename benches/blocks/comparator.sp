@@ -41,16 +41,20 @@ xbq3    qb3      q3     vdda_buf 0 sg13g2_buf_1
 .control
 tran 10p 400n 0 20p
 
-* clk rises at 180 ns with +1 mV and at 220 ns with -1 mV
+* clk rises at 180 ns with +1 mV and at 220 ns with -1 mV. q is cleared while
+* clk is low, so the -1 mV decision is timed at the latch's other side (s1b)
+* and q must stay low through it.
 let vmid = 0.5*vdda_buf[0]
 foreach k 1 2 3
   meas tran rise{$k} trig v(clk) val=vmid rise=5 targ v(q{$k}) val=vmid rise=1 td=175n
-  meas tran fall{$k} trig v(clk) val=vmid rise=6 targ v(q{$k}) val=vmid fall=1 td=215n
+  meas tran fall{$k} trig v(clk) val=vmid rise=6 targ v(xcmp{$k}.s1b) val=vmid fall=1 td=215n
+  meas tran qlow{$k} max v(q{$k}) from=222n to=238n
 end
 let decide_ns = max(max(max(rise1, fall1), max(rise2, fall2)), max(rise3, fall3))*1e9
+let q_low_max_v = max(max(qlow1, qlow2), qlow3)
 meas tran icmp avg i(vcmp) from=200n to=360n
 let idd_cmp_ua = -icmp/3*1e6
-print decide_ns idd_cmp_ua
+print decide_ns q_low_max_v idd_cmp_ua
 .endc
 
 .end
