@@ -1,0 +1,61 @@
+sahbal comparator offset by bisection, one mismatch sample
+* ==============================================================================
+* offset_comparator.sp    comparator offset by bisection
+* ==============================================================================
+
+.param common = 0.33
+.param span   = 40m
+.csparam common_c = {common}
+.csparam span_c   = {span}
+.csparam vdda_c   = {vdda}
+
+* ------------------------------------------------------------------------------
+* Supply
+* ------------------------------------------------------------------------------
+VDDA    vdda     0        dc {vdda}
+
+* ------------------------------------------------------------------------------
+* Comparator under bisection
+* ------------------------------------------------------------------------------
+* Clocked through a kit buffer, inputs at the detectors' common mode with the
+* tone on
+VCLK    clk_src  0        pwl(0 0 20n 0 21n {vdda})
+XBCLK   clk      clk_src  vdda 0 sg13g2_buf_1
+VINP    inp      0        dc {common}
+VINN    inn      0        dc {common}
+XCMP    inp inn clk q vdda 0 strongarm
+XLOADB  qb       q        vdda 0 sg13g2_inv_1
+
+.control
+* q high means inp - inn lies above the comparator's offset. The bounds are
+* kept as variables, since a vector dies with the plot that each transient
+* replaces. A step whose measure fails leaves decision at -1 and is counted.
+let bound = -span_c
+set lower  = "$&bound"
+let bound = span_c
+set upper = "$&bound"
+set missed = 0
+repeat 16
+  let middle = ($lower + $upper)/2
+  set centre = "$&middle"
+  alter vinp dc = common_c + $centre/2
+  alter vinn dc = common_c - $centre/2
+  tran 20p 40n 0 20p
+  let decision = -1
+  meas tran decision find v(q) at=39n
+  if decision < 0
+    let count = $missed + 1
+    set missed = "$&count"
+  end
+  if decision > 0.5*vdda_c
+    set upper = "$centre"
+  else
+    set lower = "$centre"
+  end
+end
+let comparator_offset_mv = ($lower + $upper)/2*1000
+let bracket_mv = ($upper - $lower)*1000
+let missed_steps = $missed
+print comparator_offset_mv bracket_mv missed_steps
+.endc
+.end
