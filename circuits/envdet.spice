@@ -24,15 +24,27 @@ xmf     vss    gate   out    out    sg13_lv_pmos  w=10u  l=0.3u  ng=2
 * ------------------------------------------------------------------------------
 * Current source, 1 uA from the pb unit
 * ------------------------------------------------------------------------------
+* pb is the bias cell's own gate line and also sets irep, so a few mV on it
+* move M1's gate and kick VX. The strings hang on a local copy pbl behind
+* 100 kohm and 2 pF, 200 ns, which spreads what charge is left over many
+* servo time constants.
+xrpb    pb     pbl    vdda      rppd      w=0.5u l=192u
+xcpb    pbl    vdda   cap_cmim  w=36.5u l=36.5u
+
 * two strings of four series units, 16 um2 in all for matching
-xmu1    n1     pb     vdda   vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
-xmu2    n2     pb     n1     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
-xmu3    n3     pb     n2     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
-xmu4    drn    pb     n3     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
-xmu5    n5     pb     vdda   vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
-xmu6    n6     pb     n5     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
-xmu7    n7     pb     n6     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
-xmu8    drn    pb     n7     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
+xmu1    n1     pbl    vdda   vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
+xmu2    n2     pbl    n1     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
+xmu3    n3     pbl    n2     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
+xmu4    drn    pbl    n3     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
+xmu5    n5     pbl    vdda   vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
+xmu6    n6     pbl    n5     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
+xmu7    n7     pbl    n6     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
+xmu8    drn    pbl    n7     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
+
+* The strings' channel charge falls by a third when they go from zero VDS
+* (off) to saturation (on). A third of their gate area, inverted only while
+* en is high, takes that charge back at the same Vov, so pbl barely moves.
+xmcomp  en     pbl    en     vdda   sg13_lv_pmos  w=2u   l=2.7u  ng=1
 
 * ------------------------------------------------------------------------------
 * Enable

@@ -105,3 +105,17 @@ otherwise.
    output at ground when off. The latch is cleared while the clock is low, and the latch tail is reset
    with the other internal nodes. All 80 points now converge by gmin stepping, and the typ bench runs at
    ss_cold and ff_hot at all four rail pairs.
+
+6.2 Turning the detectors on and off kicked VX by 45 to 65 mV
+   At tt with no tone, turning the detector path on moved VX from 0.403 V to 0.338 V and turning it off
+   sent it to 0.448 V, each settling over some 500 ns (sf_hot: 0.298 V and 0.406 V). The charge came
+   through pb, not through the outputs. The detectors' current sources switched at their source end, so
+   their 16 um2 of gate on pb gained or lost their channel charge, pb moved by 8 to 15 mV, and the bias
+   cell passed that to irep and M1's gate, about 20 mS times 10 mV into VX. With the enable switch moved
+   to the drain end the kick was still 37 mV, because the strings go from zero VDS (off) to saturation
+   (on) and lose a third of their channel charge. The strings now hang on a local pbl behind 100 kohm and
+   2 pF, and a PMOS of a third of their gate area, inverted only while en is high, takes back that third.
+   Charge that is left reaches pb over 200 ns. With path A held on after done (6.1) the coupling
+   capacitors and the swap switches no longer move either. The kick bench gives 0.24 to 0.64 mV at
+   power-up and 1.04 to 1.68 mV at power-down over the five corners (1.33 mV at tt, 1.13 mV at sf_hot).
+

@@ -3,6 +3,8 @@ detector path: swap, envelope detector pair and StrongARM
 * detector.sp    detector pair and comparator block testbench
 * ==============================================================================
 
+.include ../../circuits/sahbal.spice
+
 .param arf    = 0.05
 .param fc     = 4g
 .param rtank  = 190
@@ -11,16 +13,12 @@ detector path: swap, envelope detector pair and StrongARM
 .param emf    = 1.05
 .param db1    = {10**(0.5/20)}
 .param step   = {10**(2.5/20)}
-.param tseek  = 2400n
-.param kseek  = 1.5e7
-.param tauk   = 246n
 
 .csparam fc_c    = {fc}
 
 * ------------------------------------------------------------------------------
 * Supplies
 * ------------------------------------------------------------------------------
-vdda    vdda_buf 0      {vdda}
 vdet    vdda_det 0      {vdda}
 vdc     vmid     0      {vdd/2}
 
@@ -47,17 +45,9 @@ vsched  sched    0      pwl(
 + 1840n    {arf}         1841n    {arf*step}
 + 2240n    {arf*step}    2241n    {arf} )
 
-* offset search: A moves in dB toward the comparator's trip point, up while q
-* is low and down while it is high, 0.6 dB at first and 0.85 times less each
-* clock. Parameters in braces go in parentheses, because ngspice pastes their
-* text into a B-source expression.
-vgo     go       0      pwl(0 0 {tseek} 0 {tseek+1n} 1)
-cseek   seek     0      1
-rseek   seek     0      1e12
-bseek   0        seek   i = v(go)*({kseek})*exp(-(time-({tseek}))/({tauk}))*(1 - 2*v(q)/({vdda}))
-bampa   ampa     0      v = (1-v(go))*v(sched) + v(go)*({arf})*pow(10, v(seek)/20)
-
-bsrcp   srcp     0      v = ({vdd})/2 + ({emf})*v(ampa)*sin(2*3.14159265*({fc})*time)
+* Parameters in braces go in parentheses, because ngspice pastes their text
+* into a B-source expression.
+bsrcp   srcp     0      v = ({vdd})/2 + ({emf})*v(sched)*sin(2*3.14159265*({fc})*time)
 bsrcn   srcn     0      v = ({vdd})/2 - ({emf}*{arf})*sin(2*3.14159265*({fc})*time)
 rsp     srcp     outp   {rtank}
 rsn     srcn     outn   {rtank}
@@ -69,39 +59,41 @@ vsenp   outp     swp    0
 vsenn   outn     swn    0
 
 * ------------------------------------------------------------------------------
-* Logic drive through kit buffers
+* Controller pins, 1 ns edges through 50 ohm
 * ------------------------------------------------------------------------------
-vclk    clkin    0      pulse(0 {vdda} 20n 1n 1n 19n 40n)
-ven     enin     0      pwl(0 0 5n 0 6n {vdda})
-* swap at 2000 ns and back at 2240 ns, break before make
-vsela   selain   0      pwl(0 0 200n 0 201n {vdda} 2000n {vdda} 2001n 0 2242n 0 2243n {vdda})
-vselb   selbin   0      pwl(0 0 2002n 0 2003n {vdda} 2240n {vdda} 2241n 0)
-xbclk   clk      clkin   vdda_buf 0 sg13g2_buf_1
-xben    en       enin    vdda_buf 0 sg13g2_buf_1
-xbsa    sel_a    selain  vdda_buf 0 sg13g2_buf_1
-xbsb    sel_b    selbin  vdda_buf 0 sg13g2_buf_1
-xbq     qbuf     q       vdda_buf 0 sg13g2_buf_1
+* The detectors start off, as after done. They turn on at 200 ns with path A,
+* swap at 2000 ns and swap back at 2240 ns, break before make.
+vclk    clk_src  0      pulse(0 {vdda} 20n 1n 1n 19n 40n)
+ven     en_src   0      pwl(0 0 200n 0 201n {vdda})
+vsela   sela_src 0      pwl(0 0 200n 0 201n {vdda} 2000n {vdda} 2001n 0 2242n 0 2243n {vdda})
+vselb   selb_src 0      pwl(0 0 2002n 0 2003n {vdda} 2240n {vdda} 2241n 0)
+rclk    clk_src  cmp_clk 50
+ren     en_src   det_en  50
+rsela   sela_src sel_a   50
+rselb   selb_src sel_b   50
+cclk    cmp_clk  0      50f
+cen     det_en   0      50f
+csela   sel_a    0      50f
+cselb   sel_b    0      50f
 
 * ------------------------------------------------------------------------------
 * Bias stand-in
 * ------------------------------------------------------------------------------
-xmpb    pb       pb      vdda_buf vdda_buf sg13_lv_pmos w=2u l=1u ng=1
+xmpb    pb       pb      vdda_det vdda_det sg13_lv_pmos w=2u l=1u ng=1
 ipb     pb       0       2u
 
 * ------------------------------------------------------------------------------
-* Detector path
+* Detector path with its pin logic, read by one kit gate
 * ------------------------------------------------------------------------------
-xsw     swp  swn  da db sel_a sel_b 0      swap
-xdeta   da   deta en pb vdda_det 0         envdet
-xdetb   db   detb en pb vdda_det 0         envdet
-xcmp    detb deta clk q vdda_det 0         strongarm
+xdet    swp swn pb sel_a sel_b det_en cmp_clk cmp vdda_det 0  sahbal_det
+xlq     cmpb     cmp     vdda_det 0 sg13g2_inv_1
 
 .control
-save v(deta) v(detb) v(q) v(seek) i(vdet) v(outp) v(outn) i(vsenp) i(vsenn)
-tran 10p 4000n 0 10p
+save v(xdet.deta) v(xdet.detb) i(vdet) v(outp) v(outn) i(vsenp) i(vsenn)
+tran 10p 2300n 0 10p
 
 * ------------------------------------------------------------------------------
-* Load on each LNA output at 4 GHz, switches off and on
+* Load on each LNA output at 4 GHz, detectors off and on
 * ------------------------------------------------------------------------------
 let wc   = 2*pi*fc_c
 let cosw = cos(wc*time)
@@ -135,14 +127,19 @@ let load_p_off_ff = (ipc_off*vps_off - ips_off*vpc_off)/(vpc_off^2 + vps_off^2)/
 let load_n_off_ff = (inc_off*vns_off - ins_off*vnc_off)/(vnc_off^2 + vns_off^2)/wc*1e15
 let load_p_on_ff  = (ipc_on*vps_on - ips_on*vpc_on)/(vpc_on^2 + vps_on^2)/wc*1e15
 let load_n_on_ff  = (inc_on*vns_on - ins_on*vnc_on)/(vnc_on^2 + vns_on^2)/wc*1e15
+let g_p_off_us     = (ipc_off*vpc_off + ips_off*vps_off)/(vpc_off^2 + vps_off^2)*1e6
+let g_n_off_us     = (inc_off*vnc_off + ins_off*vns_off)/(vnc_off^2 + vns_off^2)*1e6
+let g_p_on_us      = (ipc_on*vpc_on + ips_on*vps_on)/(vpc_on^2 + vps_on^2)*1e6
+let g_n_on_us      = (inc_on*vnc_on + ins_on*vns_on)/(vnc_on^2 + vns_on^2)*1e6
+let load_step_ff   = max(abs(load_p_on_ff - load_p_off_ff), abs(load_n_on_ff - load_n_off_ff))
 let outp_peak_mv  = 2*sqrt(vpc_on^2 + vps_on^2)/40e-9*1000
 let outn_peak_mv  = 2*sqrt(vnc_on^2 + vns_on^2)/40e-9*1000
 
 * ------------------------------------------------------------------------------
 * Operating point and current
 * ------------------------------------------------------------------------------
-meas tran vdeta_start avg v(deta) from=440n to=480n
-meas tran vdetb_start avg v(detb) from=440n to=480n
+meas tran vdeta_start avg v(xdet.deta) from=440n to=480n
+meas tran vdetb_start avg v(xdet.detb) from=440n to=480n
 meas tran idet        avg i(vdet) from=480n to=1200n
 let out_cm_v       = (vdeta_start + vdetb_start)/2
 let pair_offset_mv = (vdeta_start - vdetb_start)*1000
@@ -151,7 +148,7 @@ let idd_det_ua     = -idet*1e6
 * ------------------------------------------------------------------------------
 * Slope over 1 dB about 45, 50 and 56 mV peak
 * ------------------------------------------------------------------------------
-let diff = v(deta) - v(detb)
+let diff = v(xdet.deta) - v(xdet.detb)
 meas tran d45lo avg diff from=560n  to=600n
 meas tran d45hi avg diff from=680n  to=720n
 meas tran d50lo avg diff from=800n  to=840n
@@ -177,18 +174,11 @@ let settle_down_mv = abs(ddn55 - ddnend)*1000
 let settle_mv      = max(settle_up_mv, settle_down_mv)
 let settle_swap_mv = abs(dsw55 - dswend)*1000
 
-* ------------------------------------------------------------------------------
-* Offset from the search
-* ------------------------------------------------------------------------------
-meas tran trip_db avg v(seek) from=3680n to=4000n
-meas tran dither_db pp v(seek) from=3680n to=4000n
-let offset_mv = slope_50_mv_per_db*trip_db
-
-print load_p_off_ff load_n_off_ff load_p_on_ff load_n_on_ff outp_peak_mv outn_peak_mv
+print load_p_off_ff load_n_off_ff load_p_on_ff load_n_on_ff load_step_ff
+print g_p_off_us g_n_off_us g_p_on_us g_n_on_us outp_peak_mv outn_peak_mv
 print out_cm_v pair_offset_mv idd_det_ua
 print slope_45_mv_per_db slope_50_mv_per_db slope_56_mv_per_db
 print settle_up_mv settle_down_mv settle_mv settle_swap_mv
-print trip_db dither_db offset_mv
 .endc
 
 .end
