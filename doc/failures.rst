@@ -119,3 +119,26 @@ otherwise.
    capacitors and the swap switches no longer move either. The kick bench gives 0.24 to 0.64 mV at
    power-up and 1.04 to 1.68 mV at power-down over the five corners (1.33 mV at tt, 1.13 mV at sf_hot).
 
+6.3 Offset of the pair and comparator at 3.1 mV sigma
+   The offset bench gives a sigma of 3.07 mV at tt over 20 seeds (slope 1.65 mV/dB at 45 mV, so 1.86 dB
+   and 5.8 dB at 3 sigma), of which the comparator makes 2.45 mV and the pair 1.67 mV. In the pair, ideal
+   current sources in place of the strings leave 1.30 mV, so the strings give about 1.0 mV and the
+   followers' threshold the rest. In the comparator, larger latch devices and larger load resistors
+   changed little, while more preamplifier gain cut the offset, so the latch behind a gain of about 4
+   sets most of it. Input pairs of 128 um (from 16 um) with longer latch devices gave 1.04 mV at tt
+   (1.27, 2.20, 1.00 and 1.10 mV at tt, ff, fs and ss over 10 seeds), but their gate capacitance on the
+   detector outputs left 1.85 mV of the 2.5 dB step 55 ns after it (0.2 mV allowed) and cut the slope
+   at 45 mV to 1.25 mV/dB, so that sizing was not kept. Load resistors of 1.6 times the value gave 0.79
+   mV at tt but failed at ff_hot, where the tail, whose gate is on ground, carries more current and
+   the preamplifier's output common mode rises beyond what the latch accepts. Halving the follower
+   current raised the slope at 45 mV from 1.65 to 1.79 mV/dB at tt. Not mended: the comparator needs a
+   tail current that tracks its loads (a pb port) before its gain can rise.
+
+6.4 Detector load changed by 23 fF at done
+   Each output carried 28.2 fF with the detectors on and 5.5 fF after done at tt, so the balance trimmed
+   during calibration moved after done. With path A held on after done (6.1) the only change left is the
+   follower's gate, on or off, which the detector deck puts at 1.5 fF at tt (26.7 fF off, 28.2 fF on)
+   and 0.9 fF at ss_cold (21.7 and 22.5 fF), and a conductance of 20 to 30 uS. A PMOS gate capacitor
+   that inverts while the detectors are off took back only a third of it for each femtofarad it added
+   in both states, and the ff and fs corners have no room for that under 30 fF, so it was not kept.
+
