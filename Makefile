@@ -31,8 +31,9 @@ all: cosim
 typ: cosim layout
 	signoff sim $(CONFIG) typ --corner tt --samples 0
 
+# TONE=-35 runs the calibration at another tone level (dBm)
 cal: cosim layout
-	signoff sim $(CONFIG) cal --corner $(LOCKED) --samples 0
+	SAHBAL_TONE_DBM=$(TONE) signoff sim $(CONFIG) cal --corner $(LOCKED) --samples 0 --out build/signoff/cal_$(LOCKED)$(TONE)
 
 blocks: layout
 	signoff sim $(CONFIG) trim detector comparator bias ota --corner $(LOCKED) --samples 0 -j 2

@@ -283,12 +283,13 @@ Two commands serve on a fresh machine of this project's kind:
 
 | Command | What it does |
 |---|---|
-| `make cal CORNER=tt` | the calibration transient with the co-simulated controller, then AC, S-parameter and noise at the code reached (`CORNER` is tt, ss, ff, sf or fs) |
+| `make cal CORNER=tt` | the calibration transient with the co-simulated controller, then AC, S-parameter and noise at the code reached (`CORNER` is tt, ss, ff, sf or fs; `TONE=-35` sets another tone level in dBm) |
 | `bash .ci/run` | installs what is missing and runs `make test`: the controller's build, the unit tests of the project's measurements, and `signoff run` on each configuration in `signoff/` |
 
 `make typ` runs the small-signal benches alone at code 12, and `make blocks` the trim and detector block
-decks. `make layout` draws the decap and the trim array, `make pex` extracts them into `build/extracted`,
-and `make plot` redraws Figure 1.
+decks. `make layout` draws the drawn blocks, `make pex` extracts them into `build/extracted`, and
+`make plot` redraws Figure 1. `make crossings` and `make mismatch` are the recorded sweeps of sections 1.5
+and 1.6, which take too long for CI.
 
 ## 3 Tools
 
