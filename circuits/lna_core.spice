@@ -43,14 +43,4 @@ XR1     outp  vx    vss   rppd w=2u l=3.3u
 * OUTN has no fixed shunt: M2's output resistance and L2's loss already
 * make the G0 that the trim law needs, and the trim array adds the rest.
 
-* ------------------------------------------------------------------------------
-* Estimated parasitics
-* ------------------------------------------------------------------------------
-* Wire loads, and the MIM bottom plates that the kit's cap_cmim leaves out:
-* Metal5 to substrate, 7 aF/um2 and 27.5 aF/um, with Cdc drawn as two units.
-CWP     outp  vss   20f
-CWN     outn  vss   20f
-CWS     src   vss   40f
-CBDC    src   vss   51f
-CBCC    g2    vss   56f
 .ends lna_core

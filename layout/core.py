@@ -21,6 +21,7 @@ LAYERS = {
     "Activ":     (1, 0),
     "GatPoly":   (5, 0),
     "Cont":      (6, 0),
+    "NWell":     (31, 0),
     "Metal1":    (8, 0),
     "Metal2":    (10, 0),
     "Metal3":    (30, 0),
@@ -30,6 +31,8 @@ LAYERS = {
     "Via1":      (19, 0),
     "Via2":      (29, 0),
     "Via3":      (49, 0),
+    "Via4":      (66, 0),
+    "TopVia1":   (125, 0),
 }
 PIN = 2
 
@@ -323,12 +326,293 @@ def draw_trim_array(layout, pcells):
 
 
 # ------------------------------------------------------------------------------
+# lna_core
+# ------------------------------------------------------------------------------
+# The capacitors stand in two columns: Cdc over the gate cap on the left, Cc
+# on the right. src is the spine between them, where Cdc's bottom plates on
+# Metal5 meet Cc's top plates on TopMetal1, and runs down onto M1's source
+# bus. M1's row lies under Cc with the replica at its centre and M2's row
+# below it. OUTP and the tank shunt leave at the right edge, OUTN at the
+# bottom from a tap at the centre of M2's row.
+
+M1_FINGERS  = 96                            # 5 um each
+REP_FINGERS = 3
+M2_FINGERS  = 54
+FINGER_W    = 5.0
+M1_L        = 0.15
+M2_L        = 0.13
+R1_L        = 3.3
+R1_W        = 2.0
+RB_L        = 10.0
+RB_W        = 0.5
+CDC_SIDE    = 53.0                          # two units, 5618 um2 against 5625
+CC_SIDE     = 58.0                          # two units, 6728 um2 against 6724
+CG_SIDE     = 52.0
+
+CUT      = 0.19                             # Via1 to Via4
+CUT_STEP = 0.48                             # array space 0.29
+BUS      = 3.0                              # Metal2 and Metal3, 0.42 mA/um at 2.5 mA
+
+
+def finger_pitch(length):
+    return length + 0.38
+
+
+def mos_columns(x, fingers, length):
+    """Centres of the source and drain contact columns, left to right."""
+    return [x + 0.15 + k * finger_pitch(length) for k in range(fingers + 1)]
+
+
+def mos_width(fingers, length):
+    return fingers * finger_pitch(length) + 0.30
+
+
+def cuts(sheet, layer, x1, y1, x2, y2, size=CUT, step=CUT_STEP):
+    """A centred array of square cuts filling the box."""
+    columns = max(1, int((x2 - x1 - size) / step) + 1)
+    rows = max(1, int((y2 - y1 - size) / step) + 1)
+    left = (x1 + x2) / 2 - ((columns - 1) * step + size) / 2
+    bottom = (y1 + y2) / 2 - ((rows - 1) * step + size) / 2
+    for column in range(columns):
+        for row in range(rows):
+            x, y = left + column * step, bottom + row * step
+            sheet.box(layer, x, y, x + size, y + size)
+
+
+def bus(sheet, x1, y1, x2, y2):
+    """Metal2 and Metal3 strapped together. Cuts keep 0.3 um from the ends,
+    so buses may abut."""
+    sheet.box("Metal2", x1, y1, x2, y2)
+    sheet.box("Metal3", x1, y1, x2, y2)
+    cuts(sheet, "Via2", x1 + 0.3, y1 + 0.1, x2 - 0.3, y2 - 0.1)
+
+
+STACK = ["Metal1", "Metal2", "Metal3", "Metal4", "Metal5", "TopMetal1"]
+CUTS  = {"Metal1": "Via1", "Metal2": "Via2", "Metal3": "Via3", "Metal4": "Via4", "Metal5": "TopVia1"}
+
+
+def stack(sheet, bottom, top, x1, y1, x2, y2):
+    """Every metal from bottom to top over the box, with full cut arrays."""
+    layers = STACK[STACK.index(bottom):STACK.index(top) + 1]
+    for layer in layers:
+        sheet.box(layer, x1, y1, x2, y2)
+    for layer in layers[:-1]:
+        if layer == "Metal5":
+            cuts(sheet, "TopVia1", x1 + 0.42, y1 + 0.42, x2 - 0.42, y2 - 0.42, 0.42, 0.84)
+        else:
+            cuts(sheet, CUTS[layer], x1 + 0.1, y1 + 0.1, x2 - 0.1, y2 - 0.1)
+
+
+def column_to_bus(sheet, x, top, y1, y2):
+    """Contact column from the device edge at top to a Metal2 band y1..y2."""
+    low, high = min(top, y1, y2), max(top, y1, y2)
+    sheet.box("Metal1", x - 0.08, low, x + 0.08, high)
+    sheet.box("Metal1", x - 0.145, y1 + 0.1, x + 0.145, y2 - 0.1)
+    cuts(sheet, "Via1", x - 0.1, y1 + 0.15, x + 0.1, y2 - 0.15)
+
+
+def gate_strap(sheet, gates, length, y, upward):
+    """Poly strap across the gate ends with a contact on every gate, and its
+    Metal1 strip. y is the Activ edge; returns the strip's far edge."""
+    sign = 1 if upward else -1
+    near, far = y + sign * 0.18, y + sign * 0.50
+    sheet.box("GatPoly", gates[0] - 0.1, near, gates[-1] + length + 0.1, far)
+    middle = y + sign * 0.34
+    for gate in gates:
+        x = gate + length / 2
+        sheet.box("Cont", x - 0.08, middle - 0.08, x + 0.08, middle + 0.08)
+    return y + sign * 0.21
+
+
+def draw_lna_core(layout, pcells):
+    sheet = Sheet(layout, "lna_core", pcells)
+    p1, p2 = finger_pitch(M1_L), finger_pitch(M2_L)
+
+    # ------------------------------------------------------------------
+    # Floor plan
+    # ------------------------------------------------------------------
+    left_x  = 1.0                                   # MIM lower left, left column
+    right_x = 60.0                                  # MIM lower left, Cc column
+    m2_y    = 9.4                                   # Activ lower edges
+    m1_y    = m2_y + 12.0
+    outp_band = (m1_y + 5.6, m1_y + 5.6 + BUS)
+    src_band  = (outp_band[1] + 0.8, outp_band[1] + 0.8 + BUS)
+    cc_y    = [src_band[1] + 2.6, src_band[1] + 2.6 + CC_SIDE + 3.2]
+    cg_y    = 1.0
+    cdc_y   = [cg_y + CG_SIDE + 4.0, cg_y + CG_SIDE + 4.0 + CDC_SIDE + 3.0]
+    top     = cdc_y[1] + CDC_SIDE + 0.6
+    spine   = (54.4, 58.8)                          # Metal5, left of Cc's bottom plates
+    spine_tm = 55.8                                 # TopMetal1 spacing from Cdc's top plates
+
+    # ------------------------------------------------------------------
+    # M1 row: dummy, half of M1, replica, half of M1, dummy
+    # ------------------------------------------------------------------
+    # Each part starts one gate pitch after the last, so the poly pitch runs
+    # on unbroken through the row and every finger of M1 and the replica
+    # sees the same neighbours.
+    parts = [("dummy", 2), ("m1", M1_FINGERS // 2), ("replica", REP_FINGERS),
+             ("m1", M1_FINGERS // 2), ("dummy", 2)]
+    x = right_x
+    row = []
+    for kind, fingers in parts:
+        sheet.device("pmos", x, m1_y, w="%gu" % (fingers * FINGER_W), l="%gu" % M1_L, ng=str(fingers))
+        row.append((kind, x, fingers))
+        x += mos_width(fingers, M1_L) + 0.23
+    row_left, row_right = right_x, x - 0.23
+    first_m1, last_m1 = row[1][1], row[3][1] + mos_width(M1_FINGERS // 2, M1_L)
+
+    # gates of M1 and the replica on one strap (irep), dummies on their own (vddl)
+    irep_gates = []
+    for kind, x, fingers in row:
+        gates = [x + 0.34 + k * p1 for k in range(fingers)]
+        if kind == "dummy":
+            edge = gate_strap(sheet, gates, M1_L, m1_y, False)
+            outer = 0.3 if x == row_left else 0.0
+            sheet.box("Metal1", x - 0.05 - outer, m1_y - 3.3, x + mos_width(fingers, M1_L) + 0.35 - outer, edge)
+            for column in mos_columns(x, fingers, M1_L):
+                sheet.box("Metal1", column - 0.08, edge - 0.1, column + 0.08, m1_y + 0.1)
+        else:
+            irep_gates += gates
+    sheet.box("GatPoly", irep_gates[0] - 0.1, m1_y - 0.50, irep_gates[-1] + M1_L + 0.1, m1_y - 0.18)
+    for gate in irep_gates:
+        x = gate + M1_L / 2
+        sheet.box("Cont", x - 0.08, m1_y - 0.42, x + 0.08, m1_y - 0.26)
+    irep_strip = (m1_y - 1.2, m1_y - 0.21)
+    sheet.box("Metal1", first_m1 + 0.1, irep_strip[0], last_m1 - 0.1, irep_strip[1])
+
+    # M1: sources up to the src bus, drains to the outp bus below it
+    for kind, x, fingers in row:
+        columns = mos_columns(x, fingers, M1_L)
+        if kind == "m1":
+            for k, column in enumerate(columns):
+                band = src_band if k % 2 == 0 else outp_band
+                column_to_bus(sheet, column, m1_y + FINGER_W - 0.1, band[0], band[1])
+        elif kind == "replica":
+            # drains down into the gate strip, sources through Metal2 to vddl
+            for column in columns[1::2]:
+                sheet.box("Metal1", column - 0.08, irep_strip[1] - 0.1, column + 0.08, m1_y + 0.1)
+            for column in columns[0::2]:
+                sheet.box("Metal1", column - 0.145, m1_y + 0.8, column + 0.145, m1_y + 4.2)
+                cuts(sheet, "Via1", column - 0.1, m1_y + 0.85, column + 0.1, m1_y + 4.15)
+            sheet.box("Metal2", columns[0] - 0.2, m1_y - 3.5, columns[-2] + 0.2, m1_y + 4.3)
+    bus(sheet, first_m1 - 0.2, outp_band[0], last_m1 + 0.2, outp_band[1])
+    bus(sheet, first_m1 - 0.2, src_band[0], last_m1 + 0.2, src_band[1])
+
+    # n-well, its tie along the row and the vddl strip over the tie
+    sheet.box("NWell", row_left - 0.8, m1_y - 3.8, row_right + 0.8, m1_y + FINGER_W + 0.31)
+    sheet.device("ntap1", row_left, m1_y - 3.3, w="%gu" % (row_right - row_left), l="1u")
+    vddl_strip = (m1_y - 3.6, m1_y - 2.0)
+    sheet.box("Metal2", 56.8, vddl_strip[0], row_right, vddl_strip[1])
+    cuts(sheet, "Via1", row_left + 0.2, m1_y - 3.1, row_right - 0.2, m1_y - 2.5)
+
+    # ------------------------------------------------------------------
+    # M2 row, fingers symmetric about OUTN's tap at the centre
+    # ------------------------------------------------------------------
+    m2_x = row_right - mos_width(M2_FINGERS, M2_L)
+    m2_right = row_right
+    sheet.device("nmos", m2_x, m2_y, w="%gu" % (M2_FINGERS * FINGER_W), l="%gu" % M2_L, ng=str(M2_FINGERS))
+    gates = [m2_x + 0.34 + k * p2 for k in range(M2_FINGERS)]
+    g2_strip = (gate_strap(sheet, gates, M2_L, m2_y + FINGER_W, True), m2_y + FINGER_W + 1.2)
+
+    outn_band = (m2_y - 4.6, m2_y - 4.6 + BUS)
+    vss_band = (m2_y - 8.2, m2_y - 8.2 + BUS)
+    for k, column in enumerate(mos_columns(m2_x, M2_FINGERS, M2_L)):
+        if k % 2:
+            column_to_bus(sheet, column, m2_y + 0.1, outn_band[0], outn_band[1])
+        else:
+            sheet.box("Metal1", column - 0.08, m2_y - 6.3, column + 0.08, m2_y + 0.1)
+    bus(sheet, m2_x + 0.1, outn_band[0], m2_right - 0.1, outn_band[1])
+
+    # substrate tie under the sources, vss bus over it
+    sheet.device("ptap1", m2_x - 0.5, m2_y - 7.2, w="%gu" % (mos_width(M2_FINGERS, M2_L) + 1.0), l="1u")
+    bus(sheet, m2_x - 0.5, vss_band[0], m2_right + 0.5, vss_band[1])
+    cuts(sheet, "Via1", m2_x - 0.3, m2_y - 7.0, m2_right + 0.3, m2_y - 6.4)
+
+    # OUTN tap down across the vss bus to the bottom edge
+    centre = (m2_x + m2_right) / 2
+    bottom = vss_band[0] - 1.0
+    sheet.box("Metal4", centre - 1.5, bottom, centre + 1.5, outn_band[1])
+    cuts(sheet, "Via3", centre - 1.4, outn_band[0] + 0.1, centre + 1.4, outn_band[1] - 0.1)
+    sheet.pin("Metal4", "outn", centre - 1.5, bottom, centre + 1.5, bottom + 0.8)
+    sheet.pin("Metal2", "vss", m2_x - 0.5, vss_band[0], m2_x + 2.5, vss_band[1])
+
+    # ------------------------------------------------------------------
+    # Capacitors
+    # ------------------------------------------------------------------
+    cdc = "%gu" % CDC_SIDE
+    cc = "%gu" % CC_SIDE
+    for y in cdc_y:
+        sheet.device("cmim", left_x, y, w=cdc, l=cdc)
+    for y in cc_y:
+        sheet.device("cmim", right_x, y, w=cc, l=cc)
+    sheet.device("cmim", left_x, cg_y, w="%gu" % CG_SIDE, l="%gu" % CG_SIDE)
+
+    # rfin: Cdc's top plates joined at the left edge
+    gap = (cdc_y[0] + CDC_SIDE, cdc_y[1])
+    sheet.box("TopMetal1", left_x - 0.6, gap[0] - 2.0, left_x + 20.0, gap[1] + 2.0)
+    sheet.pin("TopMetal1", "rfin", left_x - 0.6, gap[0] - 2.0, left_x + 3.0, gap[1] + 2.0)
+
+    # src spine: Cdc's bottom plates on Metal5, up to TopMetal1 with Cc's top plates
+    sheet.box("Metal5", spine[0], cdc_y[0] - 0.6, spine[1], top)
+    sheet.box("TopMetal1", spine_tm, src_band[0], right_x + 1.0, top)
+    y = cdc_y[0] + 3.0
+    while y < top - 2.0:
+        sheet.via("Metal5", "TopMetal1", 57.0, y, 2, 2)
+        y += 8.0
+    sheet.pin("TopMetal1", "src", spine_tm, top - 2.0, spine[1], top)
+
+    # src bus up to TopMetal1 and onto Cc's lower top plate
+    sheet.box("TopMetal1", spine_tm, src_band[0], last_m1 + 0.2, cc_y[0] + 2.0)
+    stack(sheet, "Metal3", "TopMetal1", first_m1 - 0.2, src_band[0], last_m1 + 0.2, src_band[1])
+
+    # ------------------------------------------------------------------
+    # Gate cap, irep and vddl
+    # ------------------------------------------------------------------
+    irep_y = (irep_strip[0] + irep_strip[1]) / 2
+    sheet.via("Metal1", "Metal3", first_m1 + 0.8, irep_y, 2, 2)
+    sheet.box("Metal3", 55.2, irep_y - 0.3, first_m1 + 1.15, irep_y + 0.3)
+    sheet.via("Metal3", "TopMetal1", 55.5, irep_y, 2, 2)
+    sheet.box("TopMetal1", left_x + CG_SIDE - 1.0, irep_y - 1.05, 55.5, irep_y + 1.05)
+    sheet.pin("Metal3", "irep", 56.6, irep_y - 0.3, 59.0, irep_y + 0.3)
+
+    vddl_y = (vddl_strip[0] + vddl_strip[1]) / 2
+    sheet.via("Metal2", "Metal5", 57.5, vddl_y, 2, 2)
+    sheet.box("Metal5", left_x + CG_SIDE - 1.0, vddl_y - 0.7, 58.2, vddl_y + 0.7)
+    sheet.pin("Metal5", "vddl", left_x + CG_SIDE + 0.6, vddl_y - 0.7, 54.2, vddl_y + 0.7)
+
+    # ------------------------------------------------------------------
+    # g2, RB and R1 at the right edge
+    # ------------------------------------------------------------------
+    route = row_right + 2.5
+    edge = route + 6.5
+    sheet.box("Metal5", route - 1.0, g2_strip[0], route + 1.0, cc_y[1] + CC_SIDE + 0.6)
+    sheet.box("Metal1", m2_x + 0.1, g2_strip[0], route + 4.0, g2_strip[1])
+    sheet.via("Metal1", "Metal5", route, (g2_strip[0] + g2_strip[1]) / 2, 2, 2)
+
+    rb_top = (g2_strip[0] + g2_strip[1]) / 2
+    rb_y = rb_top - RB_L - 0.28
+    sheet.device("rppd", route + 3.0, rb_y, w="%gu" % RB_W, l="%gu" % RB_L)
+    sheet.pin("Metal1", "vg2", route + 3.02, rb_y - 0.43, edge, rb_y - 0.13)
+
+    r1_y = (outp_band[0] + outp_band[1]) / 2 - R1_L - 0.28
+    sheet.device("rppd", route + 3.0, r1_y, w="%gu" % R1_W, l="%gu" % R1_L)
+    bus(sheet, last_m1 + 0.2, outp_band[0], edge, outp_band[1])
+    sheet.box("Metal2", last_m1, outp_band[0], edge, outp_band[1])
+    sheet.box("Metal3", last_m1, outp_band[0], edge, outp_band[1])
+    cuts(sheet, "Via1", route + 3.1, r1_y + R1_L + 0.13, route + 3.0 + R1_W - 0.1, r1_y + R1_L + 0.43)
+    sheet.pin("Metal1", "vx", route + 3.02, r1_y - 0.43, edge, r1_y - 0.13)
+    sheet.pin("Metal3", "outp", edge - 1.5, outp_band[0], edge, outp_band[1])
+    return sheet.cell
+
+
+# ------------------------------------------------------------------------------
 # Main
 # ------------------------------------------------------------------------------
 
 CELLS = {
     "decap":      draw_decap,
     "trim_array": draw_trim_array,
+    "lna_core":   draw_lna_core,
 }
 
 
