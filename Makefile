@@ -67,6 +67,7 @@ layout:
 pex: layout
 	signoff extract signoff/decap.toml decap
 	signoff extract signoff/trim_array.toml trim_array
+	signoff extract signoff/lna_core.toml lna_core
 
 plot: layout
 	$(KLAYOUT) -zz -r layout/plot.py

@@ -10,7 +10,7 @@ RS      emf     rfin  50
 
 .control
 op
-print v(rfin) v(xdut.vx) i(vddl) i(vdda) @n.xdut.xrf.xcore.xmrep.nsg13_lv_pmos[ids]
+print v(rfin) v(xdut.vx) i(vddl) i(vdda) @n.xdut.xbias.xsink.xsink.nsg13_lv_nmos[ids]
 ac lin 23 3.4e9 4.5e9
 set filetype=ascii
 write ac.raw v(rfin) v(outp) v(outn) v(xdut.vx)

@@ -29,12 +29,6 @@ WINDOW_S = 20e-9
 VX_SPAN_S = 1e-9
 VX_TOLERANCE_V = 2e-3
 CONTROLLER = ROOT / "build/cosim/sahbal_cal_cosim.so"
-NOISE_GROUPS = {
-    "l3": r"^\w\.xdut\.xrf\.xl3\.",
-    "m1": r"^\w\.xdut\.xrf\.xcore\.xm1\.",
-    "m2": r"^\w\.xdut\.xrf\.xcore\.xm2\.",
-    "loads": r"^\w\.xdut\.xrf\.(xl1|xl2|xcore\.xr1|xtrim)\.",
-}
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
                     r"^\s*\.?meas\w*\s.*failed!|no such vector|cannot open|singular matrix")
 
@@ -86,7 +80,7 @@ def operating_point(name, log):
     rfin = measure.printed(log, "v(rfin)")
     vx = measure.printed(log, "v(xdut.vx)")
     supply = -measure.printed(log, "i(vddl)")
-    budget = REPLICA_UNITS * abs(measure.printed(log, "@n.xdut.xrf.xcore.xmrep.nsg13_lv_pmos[ids]")) + VREF_A
+    budget = REPLICA_UNITS * abs(measure.printed(log, "@n.xdut.xbias.xsink.xsink.nsg13_lv_nmos[ids]")) + VREF_A
     rail = float(setting("SIGNOFF_VDD"))
     if abs(rfin) > 1e-3:
         raise measure.MeasureError(f"{name}: RFIN at {rfin:.4g} V, not 0 V")
@@ -95,6 +89,56 @@ def operating_point(name, log):
     if abs(supply / budget - 1) > TOLERANCE:
         raise measure.MeasureError(f"{name}: VDDL draws {supply * 1e3:.3f} mA, outside 20% of {budget * 1e3:.3f} mA")
     return supply
+
+
+# ------------------------------------------------------------------------------
+# Noise groups
+# ------------------------------------------------------------------------------
+# An extracted core numbers its devices afresh, so M1, M2 and R1 are found by
+# their terminals in the netlist that is simulated, schematic or extracted.
+# Each of M1's fingers is a device of its own there.
+
+CORE_ROLES = {
+    "m1":    ("sg13_lv_pmos", {"outp", "src"}, "irep"),
+    "m2":    ("sg13_lv_nmos", {"outn", "vss"}, "g2"),
+    "loads": ("rppd", {"outp", "vx"}, None),
+}
+
+
+def core_devices(text):
+    """Names of M1's, M2's and R1's devices in lna_core, lower case, by role."""
+    joined = re.sub(r"\n\+", " ", text)
+    match = re.search(r"(?ims)^\.subckt\s+lna_core\b.*?$(.*?)^\.ends", joined)
+    if not match:
+        raise measure.MeasureError("the netlist holds no lna_core")
+    roles = {role: [] for role in CORE_ROLES}
+    for line in match[1].lower().split("\n"):
+        words = line.split()
+        if not words or not words[0].startswith("x"):
+            continue
+        for role, (model, ends, gate) in CORE_ROLES.items():
+            if model not in words:
+                continue
+            nodes = words[1:words.index(model)]
+            if gate is None and set(nodes[:2]) == ends or gate and nodes[1] == gate and {nodes[0], nodes[2]} == ends:
+                roles[role].append(words[0])
+    for role, names in roles.items():
+        if not names:
+            raise measure.MeasureError(f"no device of lna_core has the terminals of {role}")
+    return roles
+
+
+def core_pattern(names):
+    return r"^\w\.xdut\.xrf\.xcore\.(%s)\." % "|".join(re.escape(name) for name in names)
+
+
+def noise_groups(roles):
+    return {
+        "l3":    r"^\w\.xdut\.xrf\.xl3\.",
+        "m1":    core_pattern(roles["m1"]),
+        "m2":    core_pattern(roles["m2"]),
+        "loads": r"^\w\.xdut\.xrf\.(xl1|xl2|xtrim)\.|" + core_pattern(roles["loads"]),
+    }
 
 
 # ------------------------------------------------------------------------------
@@ -138,13 +182,15 @@ def small_signal(code, header, netlist, folder):
     low = frequency.index(measure.at_frequency(frequency, frequency, BAND[0]))
     source = 4 * measure.BOLTZMANN * measure.T_REFERENCE * 50.0 * (onoise[low] / inoise[low]) ** 2
     totals = measure.device_totals(noise)
-    shares = measure.noise_shares(totals, low, NOISE_GROUPS, source)
+    roles = core_devices(Path(netlist).read_text())
+    shares = measure.noise_shares(totals, low, noise_groups(roles), source)
     excess = 10 ** (figures["nf_3g4_db"] / 10) - 1
     if abs(sum(shares.values()) / excess - 1) > 0.02:
         raise measure.MeasureError(f"noise shares add to {sum(shares.values()):.3f}, not F - 1 = {excess:.3f}")
     for name, share in shares.items():
         figures[f"share_{name}"] = share
-    resistors = measure.noise_shares(totals, low, {"rppd": r"xcore\.xr1\.", "coil": r"\.xl[12]\.r1$"}, source)
+    resistors = measure.noise_shares(totals, low, {"rppd": core_pattern(roles["loads"]), "coil": r"\.xl[12]\.r1$"},
+                                     source)
     for name in ("rppd", "coil"):
         if resistors[name] <= 0:
             raise measure.MeasureError(f"the {name} resistors make no noise")

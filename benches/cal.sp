@@ -64,11 +64,11 @@ XDUT    rfin outp outn vddl vdda 0 trim0 trim1 trim2 trim3 trim4
 
 .save v(rfin) v(outp) v(outn) v(xdut.vx) v(clk) v(rst_n) v(done)
 +     v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(det_en) v(sel_a) v(cmp) i(vddl) i(vdda)
-+     @n.xdut.xrf.xcore.xmrep.nsg13_lv_pmos[ids]
++     @n.xdut.xbias.xsink.xsink.nsg13_lv_nmos[ids]
 
 .control
 op
-print v(rfin) v(xdut.vx) i(vddl) i(vdda) @n.xdut.xrf.xcore.xmrep.nsg13_lv_pmos[ids]
+print v(rfin) v(xdut.vx) i(vddl) i(vdda) @n.xdut.xbias.xsink.xsink.nsg13_lv_nmos[ids]
 tran 1p 1.14u 0 10p
 let vx_settled = v(xdut.vx)[0]
 print vx_settled

@@ -12,7 +12,7 @@ RS      emf     rfin  50 noisy=0
 
 .control
 op
-print v(rfin) v(xdut.vx) i(vddl) i(vdda) @n.xdut.xrf.xcore.xmrep.nsg13_lv_pmos[ids]
+print v(rfin) v(xdut.vx) i(vddl) i(vdda) @n.xdut.xbias.xsink.xsink.nsg13_lv_nmos[ids]
 noise v(outp,outn) vs lin 23 3.4e9 4.5e9 1
 setplot noise1
 set filetype=ascii

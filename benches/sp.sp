@@ -12,7 +12,7 @@ CP2     outp_port outp 1u
 
 .control
 op
-print v(rfin) v(xdut.vx) i(vddl) i(vdda) @n.xdut.xrf.xcore.xmrep.nsg13_lv_pmos[ids]
+print v(rfin) v(xdut.vx) i(vddl) i(vdda) @n.xdut.xbias.xsink.xsink.nsg13_lv_nmos[ids]
 sp lin 23 3.4e9 4.5e9
 set filetype=ascii
 write sp.raw s_1_1

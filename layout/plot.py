@@ -8,7 +8,7 @@ import os
 
 import pya
 
-CELLS   = ["decap", "trim_array"]
+CELLS   = ["decap", "trim_array", "lna_core"]
 SOURCE  = "build/gds"
 TARGET  = "doc/layout.png"
 LAYERS  = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"),
@@ -58,7 +58,9 @@ def main():
         note.style = pya.Annotation.StyleLine
         note.outline = pya.Annotation.OutlineDiag
         view.insert_annotation(note)
-    view.zoom_fit()
+    # room above the tallest cell for its name
+    box = top.dbbox()
+    view.zoom_box(pya.DBox(box.left - 5, box.bottom - 5, box.right + 5, box.top + 14))
     os.makedirs(os.path.dirname(TARGET), exist_ok=True)
     view.save_image(TARGET, SIZE[0], SIZE[1])
     print("wrote %s" % TARGET)

@@ -2,6 +2,7 @@
 # test_cal.py    operating-point check and code pins of the cal bench
 # ==============================================================================
 
+import re
 import sys
 from pathlib import Path
 
@@ -14,7 +15,7 @@ import measure  # noqa: E402
 
 def log(rfin=0.0, vx=0.4, vddl=-1.5e-3, replica=-45e-6):
     return (f"v(rfin) = {rfin}\nv(xdut.vx) = {vx}\ni(vddl) = {vddl}\ni(vdda) = -2e-5\n"
-            f"@n.xdut.xrf.xcore.xmrep.nsg13_lv_pmos[ids] = {replica}\n")
+            f"@n.xdut.xbias.xsink.xsink.nsg13_lv_nmos[ids] = {replica}\n")
 
 
 @pytest.fixture(autouse=True)
@@ -74,3 +75,57 @@ def test_pass_codes_refuse_a_trial_without_bit_zero():
     bits = [[1.2 * ((12 >> bit) & 1)] * 100 for bit in range(5)]
     with pytest.raises(measure.MeasureError):
         cal.pass_codes(time, bits, [0.0] * 100, 40e-9, 90e-9, 0.6)
+
+
+# ------------------------------------------------------------------------------
+# Core devices by their terminals
+# ------------------------------------------------------------------------------
+
+SCHEMATIC = """.subckt lna_core rfin src outp outn vx vg2 irep vddl vss
+XM1     outp  irep  src   vddl  sg13_lv_pmos w=480u l=0.15u ng=96
+XMREP   irep  irep  vddl  vddl  sg13_lv_pmos w=15u l=0.15u ng=3
+XRB     vg2   g2    vss   rppd w=0.5u l=10u
+XM2     outn  g2    vss   vss   sg13_lv_nmos w=270u l=0.13u ng=54
+XR1     outp  vx    vss   rppd w=2u l=3.3u
+.ends lna_core
+"""
+
+EXTRACTED = """.subckt lna_core rfin src outp outn vx vg2 irep vddl vss
+X0 outn g2 vss vss sg13_lv_nmos w=5u l=0.13u
+X1 src irep outp vddl sg13_lv_pmos w=5u l=0.15u
+X2 outp irep src vddl
++ sg13_lv_pmos w=5u l=0.15u
+X3 vss g2 outn vss sg13_lv_nmos w=5u l=0.13u
+X4 vddl vddl vddl vddl sg13_lv_pmos w=5u l=0.15u
+X5 irep irep vddl vddl sg13_lv_pmos w=5u l=0.15u
+X6 g2 vg2 vss rppd l=10u w=0.5u b=0
+X7 vx outp vss rppd l=3.3u w=2u b=0
+Cw0 outp src 1e-14
+.ends
+"""
+
+
+def test_core_devices_of_the_schematic():
+    assert cal.core_devices(SCHEMATIC) == {"m1": ["xm1"], "m2": ["xm2"], "loads": ["xr1"]}
+
+
+def test_core_devices_of_an_extraction_either_way_round():
+    assert cal.core_devices(EXTRACTED) == {"m1": ["x1", "x2"], "m2": ["x0", "x3"], "loads": ["x7"]}
+
+
+def test_core_pattern_takes_whole_names():
+    pattern = cal.core_pattern(["x1", "x2"])
+    assert re.search(pattern, "n.xdut.xrf.xcore.x1.nsg13_lv_pmos")
+    assert not re.search(pattern, "n.xdut.xrf.xcore.x13.nsg13_lv_pmos")
+    assert not re.search(pattern, "n.xdut.xbias.xcore.x1.nsg13_lv_pmos")
+
+
+@pytest.mark.parametrize("text", [
+    "",
+    SCHEMATIC.replace("lna_core", "other_core"),
+    SCHEMATIC.replace("XR1     outp  vx", "XR1     outp  vy"),
+    SCHEMATIC.replace("XM2     outn  g2", "XM2     outn  vg2"),
+])
+def test_core_devices_refuse_a_netlist_without_them(text):
+    with pytest.raises(measure.MeasureError):
+        cal.core_devices(text)

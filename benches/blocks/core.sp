@@ -27,7 +27,7 @@ XDUT    rfin src outp outn vx vg2 irep vddl 0  lna_core
 .control
 op
 let m1 = i(vsense)
-let ratio = m1 / {irep}
+let ratio = m1 / @irep[dc]
 let m1_ma = 1e3 * m1
 print ratio
 echo "m1_ma = $&m1_ma"
