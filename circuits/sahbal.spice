@@ -15,9 +15,9 @@ XL3     vddl src   coil l=1.22n
 XL1     outp vx    coil l=3.56n
 XL2     vx   outn  coil l=3.63n
 
-* Wires from the core's edge to the coils' pads, estimated
-* The drawn core's extraction covers its own wiring; these routes lie outside
-* it and stay estimated loads until the top level is drawn.
+* routes from the core's edge to the coils' pads
+* The drawn core's extraction holds its own wiring. These routes lie outside
+* it, so they stay estimated loads until the top level is drawn.
 CWS     src  vss   10f
 CWP     outp vss   10f
 CWN     outn vss   10f

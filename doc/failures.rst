@@ -53,6 +53,18 @@ otherwise.
    gain 17.2 dB, gain ripple 1.7 dB, NF at tt 5.00 dB. This is the first of the attempts at the stretch
    noise figure row.
 
+1.8 Noise figure of 5.92 dB at tt once the core was drawn
+   With the drawn core extracted (and the trim array and decap), the typ bench at tt and code 12 gave a
+   worst NF of 5.92 dB against 5.10 dB on the schematic, a least gain of 15.47 dB against 17.32 dB, and
+   0.62 dB of AC imbalance against 0.14 dB. S11 improved from -8.16 to -10.38 dB. The schematic's
+   estimates had put every wire load to VSS. The extraction finds 97.7 fF between SRC and OUTP, across
+   M1, where the two nets run side by side (the interleaved source and drain columns inside the row, the
+   source columns passing the drain bus, and the two buses), and 68.4 fF between OUTN and VSS inside M2,
+   where the estimate was 20 fF.
+   M2's share of F - 1 at 3.4 GHz rose from 1.41 to 1.96. Not yet mended: the coils and R1 are to be
+   re-centred on the extracted core, and M1's drain bus can move to the gate side of the row (gate
+   contacts below the source columns only), which removes the passing columns.
+
 2 Trim array
 ------------
 
