@@ -15,6 +15,13 @@ XL3     vddl src   coil l=1.26n
 XL1     outp vx    coil l=3.56n
 XL2     vx   outn  coil l=3.24n
 
+* routes from the core's edge to the coils' pads
+* The drawn core's extraction holds its own wiring. These routes lie outside
+* it, so they stay estimated loads until the top level is drawn.
+CWS     src  vss   10f
+CWP     outp vss   10f
+CWN     outn vss   10f
+
 * mixer input
 XMIXP   outp vss   cap_cmim w=10u l=10u
 XMIXN   outn vss   cap_cmim w=10u l=10u
