@@ -46,7 +46,7 @@ blocks: layout
 CROSSING_FIGURES := --figure typ=gain_min_db,nf_max_db,s11_max_db,ac_imbalance_db,op_vddl_ma \
                     --figure loop=phase_margin_deg --figure startup=settle_us
 
-crossings: cosim
+crossings: cosim layout
 	for corner in ss_cold ff_hot ss_bcs ff_wcs; do \
 	  signoff sim $(CROSSING) typ loop startup --corner $$corner --samples 0 -j $(JOBS) \
 	    --at temp=0,85 --at vdd=0.72,0.88 --at vdda=1.08,1.32 --out build/crossings/$$corner; \
@@ -55,7 +55,7 @@ crossings: cosim
 
 MISMATCH_FIGURES := --figure cal=imbalance_db,tone_imbalance_db,ac_imbalance_db,untrimmed_db,code,pass1_code,pass2_code
 
-mismatch: cosim
+mismatch: cosim layout
 	signoff sim $(CONFIG) cal --corner tt,ss_cold,sf_hot --samples 5 -j $(JOBS) --out build/mismatch; \
 	$(PYTHON) tools/sweep_table.py build/mismatch $(MISMATCH_FIGURES) > build/mismatch/table.md
 # Layout
