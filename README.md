@@ -105,22 +105,46 @@ law is monotonic.
 | 4.0 GHz | 9 | 1831 | 4716 | 55.8 | 89.2 | 137.6 |
 | 4.5 GHz | 9 | 1844 | 4746 | 55.8 | 89.1 | 137.5 |
 
-The detector deck (`benches/blocks/detector.sp`, swap, two detectors and the comparator fed from ideal
-4 GHz tanks) was run at each corner without mismatch. The slope is that of the difference of the two
-detector outputs per dB on one input. Of its 20-seed offset run at tt only the first six seeds have
-finished: -3.88, 3.55, -1.19, 0.88, 4.66 and -0.20 mV, a sigma of 3.1 mV against the plan's 2 mV.
+The detector path (`sahbal_det` in `circuits/sahbal.spice`) keeps path A of the swap closed whenever
+sel_b is low, so each output carries one closed switch and one detector input during and after
+calibration. The detectors' current sources hang on a filtered copy of pb with a charge-balancing
+device, so turning them on and off leaves pb, and with it M1's gate and VX, nearly still.
 
-| Corner | Slope 45 mV (mV/dB) | Slope 50 mV (mV/dB) | Slope 56 mV (mV/dB) | Offset (mV) | Settle 55 ns after 2.5 dB (mV) | Load off / on (fF) | Current (uA) |
-|---|---|---|---|---|---|---|---|
-| tt | 1.65 | 2.01 | 2.46 | -0.14 | 0.058 | 5.5 / 28.2 | 11.4 |
-| ss_cold | 1.35 | 1.64 | 2.02 | 0.11 | 0.029 | 5.6 / 22.5 | 7.6 |
-| ff_hot | 1.49 | 1.82 | 2.24 | 0.25 | 0.101 | 5.5 / 29.7 | 14.8 |
-| sf_hot | 1.21 | 1.48 | 1.82 | -0.08 | 0.051 | 5.6 / 25.1 | 9.7 |
-| fs_cold | 1.93 | 2.33 | 2.83 | 0.10 | 0.086 | 5.5 / 29.6 | 13.6 |
+The detector deck (`signoff sim signoff/sahbal.toml detector --corner CORNER`, schematic, the detector
+path fed from ideal 4 GHz tanks, no mismatch) gives the figures below. The slope is that of the
+difference of the two detector outputs per dB on one input. Load is the capacitance that each output
+sees with the detectors off (after done) and on, and the current is the detector path's own. Only tt and
+ss_cold were run on this revision.
 
-The slope grows nearly as the square of the amplitude (2.46/1.65 = 1.49 against (56/45)^2 = 1.55), which
-is why the controller averages the two pass codes in 1/(G0 + code)^2. It falls short of the plan's
-2.5 mV/dB budget at every corner, so the offset of the pair and comparator weighs more in dB than planned.
+| Corner | Slope 45 mV (mV/dB) | Slope 50 mV (mV/dB) | Slope 56 mV (mV/dB) | Settle 55 ns after 2.5 dB (mV) | Settle after swap (mV) | Load off / on (fF) | Conductance off / on (uS) | Current (uA) |
+|---|---|---|---|---|---|---|---|---|
+| tt | 1.65 | 2.01 | 2.46 | 0.064 | 0.145 | 26.7 / 28.2 | 223 / 242 | 14.6 |
+| ss_cold | 1.35 | 1.64 | 2.01 | 0.029 | not printed | 21.7 / 22.5 | 276 / 304 | 10.6 |
+
+The offset bench (`signoff sim signoff/sahbal.toml offset --corner CORNER`, command `benches/offset.py`,
+schematic) takes 20 fixed seeds through the kit's mismatch sections. The pair's offset comes from an
+operating point, the comparator's from a bisection on its input at the detectors' common mode, and a
+nominal transient gives the slope that refers the sum to the detector input in dB at 45 mV. The
+comparator deck (`signoff sim signoff/sahbal.toml comparator`) gives the decision time for 1 mV.
+
+The offset and comparator figures at each corner are given below.
+
+| Corner | Offset sigma (mV) | Pair sigma (mV) | Comparator sigma (mV) | Mean (mV) | Slope 45 mV (mV/dB) | Sigma (dB) | Mean + 3 sigma (dB) | Decision for 1 mV (ns) | Comparator current (uA) |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 3.07 | 1.67 | 2.45 | 0.32 | 1.65 | 1.86 | 5.8 | 0.87 | 9.3 |
+| ss_cold | 3.09 | 1.66 | 2.46 | 0.30 | 1.35 | 2.30 | 7.1 | 1.52 | 6.1 |
+| ff_hot | not run | not run | not run | not run | not run | not run | not run | 0.69 | 12.5 |
+| sf_hot | 3.83 | 1.68 | 3.35 | 0.10 | 1.21 | 3.16 | 9.6 | 1.16 | 7.2 |
+| fs_cold | 2.76 | 1.66 | 2.04 | 0.43 | 1.93 | 1.43 | 4.5 | 0.71 | 11.9 |
+
+The kick bench (`signoff sim signoff/sahbal.toml kick --corner CORNER`, whole top level, no tone) gives
+the peak deviation of VX from its settled value when the detectors turn off and on, 1.33 and 0.34 mV
+at tt, 1.13 and 0.48 mV at sf_hot, 1.04 and 0.24 mV at ss_cold, 1.68 and 0.64 mV at ff_hot, and 1.52
+and 0.30 mV at fs_cold. Before the repair these were 44 and 65 mV at tt.
+
+The slope falls short of the plan's 2.5 mV/dB at every corner, and 3 sigma of the offset at 45 mV
+exceeds the 3 dB that leaves the trim range room for the untrimmed imbalance. The comparator sets most
+of that offset (see the design failures, section 6.3).
 
 ## 2 Use
 
