@@ -434,9 +434,11 @@ def draw_lna_core(layout, pcells):
     left_x  = 1.0                                   # MIM lower left, left column
     right_x = 60.0                                  # MIM lower left, Cc column
     m2_y    = 9.4                                   # Activ lower edges
-    m1_y    = m2_y + 12.0
-    outp_band = (m1_y + 5.6, m1_y + 5.6 + BUS)
-    src_band  = (outp_band[1] + 0.8, outp_band[1] + 0.8 + BUS)
+    m1_y    = m2_y + 15.0
+    src_band  = (m1_y + 5.6, m1_y + 5.6 + BUS)      # above M1's row
+    irep_strip = (m1_y - 1.25, m1_y - 0.75)         # below it, Metal2
+    outp_band = (irep_strip[0] - 0.4 - BUS, irep_strip[0] - 0.4)
+    ntap_y  = outp_band[0] - 1.6
     cc_y    = [src_band[1] + 2.6, src_band[1] + 2.6 + CC_SIDE + 3.2]
     cg_y    = 1.0
     cdc_y   = [cg_y + CG_SIDE + 4.0, cg_y + CG_SIDE + 4.0 + CDC_SIDE + 3.0]
@@ -468,42 +470,45 @@ def draw_lna_core(layout, pcells):
         if kind == "dummy":
             edge = gate_strap(sheet, gates, M1_L, m1_y, False)
             outer = 0.3 if x == row_left else 0.0
-            sheet.box("Metal1", x - 0.05 - outer, m1_y - 3.3, x + mos_width(fingers, M1_L) + 0.35 - outer, edge)
+            sheet.box("Metal1", x - 0.05 - outer, ntap_y, x + mos_width(fingers, M1_L) + 0.35 - outer, edge)
             for column in mos_columns(x, fingers, M1_L):
                 sheet.box("Metal1", column - 0.08, edge - 0.1, column + 0.08, m1_y + 0.1)
         else:
             irep_gates += gates
     sheet.box("GatPoly", irep_gates[0] - 0.1, m1_y - 0.50, irep_gates[-1] + M1_L + 0.1, m1_y - 0.18)
-    for gate in irep_gates:
-        x = gate + M1_L / 2
-        sheet.box("Cont", x - 0.08, m1_y - 0.42, x + 0.08, m1_y - 0.26)
-    irep_strip = (m1_y - 1.2, m1_y - 0.21)
-    sheet.box("Metal1", first_m1 + 0.1, irep_strip[0], last_m1 - 0.1, irep_strip[1])
+    sheet.box("Metal2", first_m1 + 0.1, irep_strip[0], last_m1 - 0.1, irep_strip[1])
 
-    # M1: sources up to the src bus, drains to the outp bus below it
+    # M1: sources up to the src bus above the row, drains down to the outp
+    # bus below it. The drain columns cross the poly strap, so the gates are
+    # contacted only below the source columns, and each contact rises to the
+    # irep strip on Metal2.
     for kind, x, fingers in row:
         columns = mos_columns(x, fingers, M1_L)
         if kind == "m1":
             for k, column in enumerate(columns):
-                band = src_band if k % 2 == 0 else outp_band
-                column_to_bus(sheet, column, m1_y + FINGER_W - 0.1, band[0], band[1])
+                if k % 2:
+                    column_to_bus(sheet, column, m1_y + 0.1, outp_band[0], outp_band[1])
+                    continue
+                column_to_bus(sheet, column, m1_y + FINGER_W - 0.1, src_band[0], src_band[1])
+                if 0 < k < fingers:
+                    sheet.box("Cont", column - 0.08, m1_y - 0.42, column + 0.08, m1_y - 0.26)
+                    sheet.box("Metal1", column - 0.145, irep_strip[0] + 0.05, column + 0.145, m1_y - 0.26)
+                    sheet.box("Via1", column - 0.095, m1_y - 1.095, column + 0.095, m1_y - 0.905)
         elif kind == "replica":
-            # drains down into the gate strip, sources through Metal2 to vddl
+            # drains up into the irep strip, sources down to the n-well tie
             for column in columns[1::2]:
-                sheet.box("Metal1", column - 0.08, irep_strip[1] - 0.1, column + 0.08, m1_y + 0.1)
+                column_to_bus(sheet, column, m1_y + 0.1, irep_strip[0], irep_strip[1])
             for column in columns[0::2]:
-                sheet.box("Metal1", column - 0.145, m1_y + 0.8, column + 0.145, m1_y + 4.2)
-                cuts(sheet, "Via1", column - 0.1, m1_y + 0.85, column + 0.1, m1_y + 4.15)
-            sheet.box("Metal2", columns[0] - 0.2, m1_y - 3.5, columns[-2] + 0.2, m1_y + 4.3)
+                sheet.box("Metal1", column - 0.08, ntap_y + 0.5, column + 0.08, m1_y + 0.1)
     bus(sheet, first_m1 - 0.2, outp_band[0], last_m1 + 0.2, outp_band[1])
     bus(sheet, first_m1 - 0.2, src_band[0], last_m1 + 0.2, src_band[1])
 
     # n-well, its tie along the row and the vddl strip over the tie
-    sheet.box("NWell", row_left - 0.8, m1_y - 3.8, row_right + 0.8, m1_y + FINGER_W + 0.31)
-    sheet.device("ntap1", row_left, m1_y - 3.3, w="%gu" % (row_right - row_left), l="1u")
-    vddl_strip = (m1_y - 3.6, m1_y - 2.0)
+    sheet.box("NWell", row_left - 0.8, ntap_y - 0.5, row_right + 0.8, m1_y + FINGER_W + 0.31)
+    sheet.device("ntap1", row_left, ntap_y, w="%gu" % (row_right - row_left), l="1u")
+    vddl_strip = (ntap_y - 0.3, ntap_y + 1.3)
     sheet.box("Metal2", 56.8, vddl_strip[0], row_right, vddl_strip[1])
-    cuts(sheet, "Via1", row_left + 0.2, m1_y - 3.1, row_right - 0.2, m1_y - 2.5)
+    cuts(sheet, "Via1", row_left + 0.2, ntap_y + 0.2, row_right - 0.2, ntap_y + 0.8)
 
     # ------------------------------------------------------------------
     # M2 row, fingers symmetric about OUTN's tap at the centre
@@ -569,7 +574,7 @@ def draw_lna_core(layout, pcells):
     # Gate cap, irep and vddl
     # ------------------------------------------------------------------
     irep_y = (irep_strip[0] + irep_strip[1]) / 2
-    sheet.via("Metal1", "Metal3", first_m1 + 0.8, irep_y, 2, 2)
+    sheet.via("Metal2", "Metal3", first_m1 + 0.8, irep_y, 2, 1)
     sheet.box("Metal3", 55.2, irep_y - 0.3, first_m1 + 1.15, irep_y + 0.3)
     sheet.via("Metal3", "TopMetal1", 55.5, irep_y, 2, 2)
     sheet.box("TopMetal1", left_x + CG_SIDE - 1.0, irep_y - 1.05, 55.5, irep_y + 1.05)
