@@ -434,7 +434,7 @@ def draw_lna_core(layout, pcells):
     left_x  = 1.0                                   # MIM lower left, left column
     right_x = 60.0                                  # MIM lower left, Cc column
     m2_y    = 9.4                                   # Activ lower edges
-    m1_y    = m2_y + 15.0
+    m1_y    = m2_y + 18.5
     src_band  = (m1_y + 5.6, m1_y + 5.6 + BUS)      # above M1's row
     irep_strip = (m1_y - 1.25, m1_y - 0.75)         # below it, Metal2
     outp_band = (irep_strip[0] - 0.4 - BUS, irep_strip[0] - 0.4)
@@ -517,23 +517,33 @@ def draw_lna_core(layout, pcells):
     m2_right = row_right
     sheet.device("nmos", m2_x, m2_y, w="%gu" % (M2_FINGERS * FINGER_W), l="%gu" % M2_L, ng=str(M2_FINGERS))
     gates = [m2_x + 0.34 + k * p2 for k in range(M2_FINGERS)]
-    g2_strip = (gate_strap(sheet, gates, M2_L, m2_y + FINGER_W, True), m2_y + FINGER_W + 1.2)
+    sheet.box("GatPoly", gates[0] - 0.1, m2_y + FINGER_W + 0.18, gates[-1] + M2_L + 0.1, m2_y + FINGER_W + 0.50)
+    g2_strip = (m2_y + FINGER_W + 0.75, m2_y + FINGER_W + 1.25)
+    outn_band = (g2_strip[1] + 0.4, g2_strip[1] + 0.4 + BUS)
+    vss_band = (m2_y - 3.8, m2_y - 0.8)
+    ptap_y = m2_y - 1.8
 
-    outn_band = (m2_y - 4.6, m2_y - 4.6 + BUS)
-    vss_band = (m2_y - 8.2, m2_y - 8.2 + BUS)
+    # drains up across the poly strap to the outn bus above the row, sources
+    # down onto the substrate tie below it; gates contacted under the source
+    # columns onto the g2 strip on Metal2
+    gate_y = m2_y + FINGER_W
     for k, column in enumerate(mos_columns(m2_x, M2_FINGERS, M2_L)):
         if k % 2:
-            column_to_bus(sheet, column, m2_y + 0.1, outn_band[0], outn_band[1])
-        else:
-            sheet.box("Metal1", column - 0.08, m2_y - 6.3, column + 0.08, m2_y + 0.1)
+            column_to_bus(sheet, column, gate_y - 0.1, outn_band[0], outn_band[1])
+            continue
+        sheet.box("Metal1", column - 0.08, ptap_y + 0.5, column + 0.08, m2_y + 0.1)
+        if 0 < k < M2_FINGERS:
+            sheet.box("Cont", column - 0.08, gate_y + 0.26, column + 0.08, gate_y + 0.42)
+            sheet.box("Metal1", column - 0.145, gate_y + 0.26, column + 0.145, g2_strip[1] - 0.05)
+            sheet.box("Via1", column - 0.095, gate_y + 0.905, column + 0.095, gate_y + 1.095)
     bus(sheet, m2_x + 0.1, outn_band[0], m2_right - 0.1, outn_band[1])
 
     # substrate tie under the sources, vss bus over it
-    sheet.device("ptap1", m2_x - 0.5, m2_y - 7.2, w="%gu" % (mos_width(M2_FINGERS, M2_L) + 1.0), l="1u")
+    sheet.device("ptap1", m2_x - 0.5, ptap_y, w="%gu" % (mos_width(M2_FINGERS, M2_L) + 1.0), l="1u")
     bus(sheet, m2_x - 0.5, vss_band[0], m2_right + 0.5, vss_band[1])
-    cuts(sheet, "Via1", m2_x - 0.3, m2_y - 7.0, m2_right + 0.3, m2_y - 6.4)
+    cuts(sheet, "Via1", m2_x - 0.3, ptap_y + 0.2, m2_right + 0.3, ptap_y + 0.8)
 
-    # OUTN tap down across the vss bus to the bottom edge
+    # OUTN tap down across the row and the vss bus to the bottom edge
     centre = (m2_x + m2_right) / 2
     bottom = vss_band[0] - 1.0
     sheet.box("Metal4", centre - 1.5, bottom, centre + 1.5, outn_band[1])
@@ -591,7 +601,8 @@ def draw_lna_core(layout, pcells):
     route = row_right + 2.5
     edge = route + 6.5
     sheet.box("Metal5", route - 1.0, g2_strip[0], route + 1.0, cc_y[1] + CC_SIDE + 0.6)
-    sheet.box("Metal1", m2_x + 0.1, g2_strip[0], route + 4.0, g2_strip[1])
+    sheet.box("Metal2", m2_x + 0.1, g2_strip[0], route + 1.0, g2_strip[1])
+    sheet.box("Metal1", route - 1.0, g2_strip[0], route + 4.0, g2_strip[1])
     sheet.via("Metal1", "Metal5", route, (g2_strip[0] + g2_strip[1]) / 2, 2, 2)
 
     rb_top = (g2_strip[0] + g2_strip[1]) / 2
