@@ -519,7 +519,7 @@ def draw_lna_core(layout, pcells):
     gates = [m2_x + 0.34 + k * p2 for k in range(M2_FINGERS)]
     sheet.box("GatPoly", gates[0] - 0.1, m2_y + FINGER_W + 0.18, gates[-1] + M2_L + 0.1, m2_y + FINGER_W + 0.50)
     g2_strip = (m2_y + FINGER_W + 0.75, m2_y + FINGER_W + 1.25)
-    outn_band = (g2_strip[1] + 0.4, g2_strip[1] + 0.4 + BUS)
+    outn_band = (g2_strip[1] + 1.2, g2_strip[1] + 1.2 + BUS)
     vss_band = (m2_y - 3.8, m2_y - 0.8)
     ptap_y = m2_y - 1.8
 
