@@ -61,9 +61,17 @@ otherwise.
    M1, where the two nets run side by side (the interleaved source and drain columns inside the row, the
    source columns passing the drain bus, and the two buses), and 68.4 fF between OUTN and VSS inside M2,
    where the estimate was 20 fF.
-   M2's share of F - 1 at 3.4 GHz rose from 1.41 to 1.96. Not yet mended: the coils and R1 are to be
-   re-centred on the extracted core, and M1's drain bus can move to the gate side of the row (gate
-   contacts below the source columns only), which removes the passing columns.
+   M2's share of F - 1 at 3.4 GHz rose from 1.41 to 1.96.
+   With the coils and R1 as later centred, the first drawing gave 5.31 dB. Fix: each row got its two
+   buses on opposite sides. M1's drains fall to the OUTP bus below the row, across the poly strap,
+   with the gates contacted only under the source columns and taken to an IREP strip on Metal2. M2's
+   drains rise to the OUTN bus above its row in the same way, and its sources fall onto the substrate tie
+   with the VSS bus over it. SRC to OUTP fell from 97.7 to 48.5 fF (what is left lies between the
+   interleaved columns inside the row), OUTN to VSS from 68.4 to 37.6 fF, and the core's wire
+   capacitance from 476 to 432 fF. OUTP gained 24.1 fF to the n-well under its bus and 23.3 fF to IREP,
+   both at RF ground, and G2 to OUTN rose from 3.1 to 10.9 fF where M2's drain columns pass its gate
+   contacts. At tt and code 12, with the coils and R1 unchanged, the worst NF went from 5.31 to 5.09 dB,
+   the least gain from 15.25 to 15.60 dB and the worst S11 from -10.24 to -12.18 dB.
 
 2 Trim array
 ------------

@@ -332,7 +332,8 @@ def draw_trim_array(layout, pcells):
 # on the right. src is the spine between them, where Cdc's bottom plates on
 # Metal5 meet Cc's top plates on TopMetal1, and runs down onto M1's source
 # bus. M1's row lies under Cc with the replica at its centre and M2's row
-# below it. OUTP and the tank shunt leave at the right edge, OUTN at the
+# below it. Each row has its two current buses on opposite sides, so no
+# column passes the other net's bus. OUTP and the tank shunt leave at the right edge, OUTN at the
 # bottom from a tap at the centre of M2's row.
 
 M1_FINGERS  = 96                            # 5 um each

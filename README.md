@@ -262,7 +262,7 @@ of each configuration (`-j 2`).
 |---|---|---|---|---|---|---|---|
 | decap | 111.2 x 110.7 | 12,313 | 0 | match | 47.6 | 3.45 ohm at 3.4 GHz (ff_hot), at most 4 | 10 s |
 | trim_array | 149.0 x 107.6 | 16,032 | 0 | match | 542 | step of 124.3 uS (ss_cold), at least 100 | 22 s |
-| lna_core | 125.6 x 166.4 | 20,902 | 0 | match | 476 | M1 over replica current 25.66 (ss_cold), 25.6 to 38.4 | 12 s |
+| lna_core | 125.6 x 166.2 | 20,876 | 0 | match | 432 | M1 over replica current 25.66 (ss_cold), 25.6 to 38.4 | 12 s |
 
 The wire capacitance is signoff's sum over every net, and for the trim array 189 fF of it lies between
 the bit lines, which the kit buffers hold at DC. The trim array's run includes its planted fault (bits
@@ -284,31 +284,43 @@ VSS) are 3 um of Metal2 and 3 um of Metal3 in parallel, which keeps them under 0
 no contact column carries more than 0.1 mA. The core's block deck holds VX and the gate of M2 with bench
 sources and feeds the replica 47 uA, so that its row checks the mirror between M1 and the replica alone.
 
-The extracted core adds the capacitance below to the nets that the schematic once loaded with estimates
-(src 91 fF, outp 20 fF, outn 20 fF and g2 56 fF, all to VSS). SRC and OUTP couple where they run side by
-side: the interleaved source and drain columns of M1, the source columns passing the drain bus, and the two
-buses. OUTN and VSS couple in the same way inside M2.
+Each row has its two current buses on opposite sides, so that no column passes the other net's bus. M1's
+source columns rise to the SRC bus above the row and its drain columns fall to the OUTP bus below it,
+across the poly strap. The gates are contacted only under the source columns, and each contact rises to
+the IREP strip on Metal2 between the row and the OUTP bus. M2 is drawn the other way up: its drain
+columns rise across the poly strap to the OUTN bus above the row, its gates are contacted under the
+source columns onto a G2 strip on Metal2, and its source columns fall onto the substrate tie, with the VSS
+bus over the tie. OUTN reaches the bottom edge on a Metal4 strap across the row.
 
-| Net | Total (fF) | To VSS | To SRC | To OUTP | To others |
-|---|---|---|---|---|---|
-| src | 241.0 | 82.7 | | 97.7 | 28.3 to g2, 20.0 to rfin, 12.2 to irep and VDDL |
-| outp | 116.2 | 8.9 | 97.7 | | 6.3 to irep, 2.7 to VDDL |
-| outn | 71.5 | 68.4 | | | 3.1 to g2 |
-| g2 | 104.6 | 71.7 | 28.3 | 0.5 | 3.1 to outn, 1.0 to VDDL |
+The extracted core adds the capacitance below to the nets that the schematic once loaded with estimates
+(src 91 fF, outp 20 fF, outn 20 fF and g2 56 fF, all to VSS). What remains between SRC and OUTP lies
+inside the row, between the kit's interleaved source and drain contact columns. Most of the capacitance
+from SRC and G2 to VSS is the substrate capacitance of the MIM bottom plates (Cdc on SRC, Cc on G2).
+Cc itself lies between SRC and G2, so their coupling only adds to it.
+
+| Net | Total (fF) | To VSS | To SRC | To OUTP | To OUTN | To others |
+|---|---|---|---|---|---|---|
+| src | 188.6 | 77.4 | | 48.5 | | 28.5 to g2, 20.0 to rfin, 14.2 to irep and VDDL |
+| outp | 100.0 | 3.0 | 48.5 | | 0.3 | 24.1 to VDDL (the n-well under the bus), 23.3 to irep, 0.5 to g2 |
+| outn | 50.2 | 37.6 | | 0.3 | | 10.9 to g2, 1.3 to VDDL |
+| g2 | 112.2 | 72.0 | 28.5 | 0.5 | 10.9 | 0.3 to VDDL |
+
+The first drawing, with both buses of each row on the same side, had src 241.0 fF (97.7 to outp, 82.7 to
+VSS), outp 116.2 fF, outn 71.5 fF (68.4 to VSS, 3.1 to g2) and g2 104.6 fF (71.7 to VSS), 476 fF in all.
 
 With it, the small-signal benches at code 12 and tt (bench `typ`, `signoff sim --corner tt --samples 0`)
-give the figures below. The extracted run has the core, the trim array and the decap extracted. The wires
-from the core's edge to the coils' pads stay estimated in `sahbal_rf` (10 fF on each of SRC, OUTP and
-OUTN). The coils and R1 were not retuned for the extracted core.
+give the figures below. Both runs have the core, the trim array and the decap extracted, with the coils
+and R1 as now centred. The wires from the core's edge to the coils' pads stay estimated in `sahbal_rf`
+(10 fF on each of SRC, OUTP and OUTN). The coils and R1 were not retuned for the reworked core.
 
-| Figure | Schematic | Extracted | Row |
+| Figure | First drawing | Buses on opposite sides | Row |
 |---|---|---|---|
-| Least differential gain, 3.4 to 4.5 GHz (dB) | 17.32 | 15.47 | at least 12 |
-| Differential gain at 4 GHz (dB) | 19.08 | 17.95 | |
-| Worst noise figure (dB) | 5.10 | 5.92 | at most 6 |
-| Worst S11 (dB) | -8.16 | -10.38 | at most -7 |
-| AC imbalance at 4 GHz (dB) | 0.14 | 0.62 | |
-| M2's share of F - 1 at 3.4 GHz | 1.41 | 1.96 | |
+| Least differential gain, 3.4 to 4.5 GHz (dB) | 15.25 | 15.60 | at least 12 |
+| Differential gain at 4 GHz (dB) | 17.78 | 17.86 | |
+| Worst noise figure (dB) | 5.31 | 5.09 | at most 6 |
+| Worst S11 (dB) | -10.24 | -12.18 | at most -7 |
+| AC imbalance at 4 GHz (dB) | -0.02 | -0.10 | |
+| M2's share of F - 1 at 3.4 GHz | 1.56 | 1.43 | |
 
 ![Drawn cells](doc/layout.png)
 
