@@ -332,7 +332,8 @@ def draw_trim_array(layout, pcells):
 # on the right. src is the spine between them, where Cdc's bottom plates on
 # Metal5 meet Cc's top plates on TopMetal1, and runs down onto M1's source
 # bus. M1's row lies under Cc with the replica at its centre and M2's row
-# below it. OUTP and the tank shunt leave at the right edge, OUTN at the
+# below it. Each row has its two current buses on opposite sides, so no
+# column passes the other net's bus. OUTP and the tank shunt leave at the right edge, OUTN at the
 # bottom from a tap at the centre of M2's row.
 
 M1_FINGERS  = 96                            # 5 um each
@@ -434,9 +435,11 @@ def draw_lna_core(layout, pcells):
     left_x  = 1.0                                   # MIM lower left, left column
     right_x = 60.0                                  # MIM lower left, Cc column
     m2_y    = 9.4                                   # Activ lower edges
-    m1_y    = m2_y + 12.0
-    outp_band = (m1_y + 5.6, m1_y + 5.6 + BUS)
-    src_band  = (outp_band[1] + 0.8, outp_band[1] + 0.8 + BUS)
+    m1_y    = m2_y + 18.5
+    src_band  = (m1_y + 5.6, m1_y + 5.6 + BUS)      # above M1's row
+    irep_strip = (m1_y - 1.25, m1_y - 0.75)         # below it, Metal2
+    outp_band = (irep_strip[0] - 0.4 - BUS, irep_strip[0] - 0.4)
+    ntap_y  = outp_band[0] - 1.6
     cc_y    = [src_band[1] + 2.6, src_band[1] + 2.6 + CC_SIDE + 3.2]
     cg_y    = 1.0
     cdc_y   = [cg_y + CG_SIDE + 4.0, cg_y + CG_SIDE + 4.0 + CDC_SIDE + 3.0]
@@ -468,42 +471,45 @@ def draw_lna_core(layout, pcells):
         if kind == "dummy":
             edge = gate_strap(sheet, gates, M1_L, m1_y, False)
             outer = 0.3 if x == row_left else 0.0
-            sheet.box("Metal1", x - 0.05 - outer, m1_y - 3.3, x + mos_width(fingers, M1_L) + 0.35 - outer, edge)
+            sheet.box("Metal1", x - 0.05 - outer, ntap_y, x + mos_width(fingers, M1_L) + 0.35 - outer, edge)
             for column in mos_columns(x, fingers, M1_L):
                 sheet.box("Metal1", column - 0.08, edge - 0.1, column + 0.08, m1_y + 0.1)
         else:
             irep_gates += gates
     sheet.box("GatPoly", irep_gates[0] - 0.1, m1_y - 0.50, irep_gates[-1] + M1_L + 0.1, m1_y - 0.18)
-    for gate in irep_gates:
-        x = gate + M1_L / 2
-        sheet.box("Cont", x - 0.08, m1_y - 0.42, x + 0.08, m1_y - 0.26)
-    irep_strip = (m1_y - 1.2, m1_y - 0.21)
-    sheet.box("Metal1", first_m1 + 0.1, irep_strip[0], last_m1 - 0.1, irep_strip[1])
+    sheet.box("Metal2", first_m1 + 0.1, irep_strip[0], last_m1 - 0.1, irep_strip[1])
 
-    # M1: sources up to the src bus, drains to the outp bus below it
+    # M1: sources up to the src bus above the row, drains down to the outp
+    # bus below it. The drain columns cross the poly strap, so the gates are
+    # contacted only below the source columns, and each contact rises to the
+    # irep strip on Metal2.
     for kind, x, fingers in row:
         columns = mos_columns(x, fingers, M1_L)
         if kind == "m1":
             for k, column in enumerate(columns):
-                band = src_band if k % 2 == 0 else outp_band
-                column_to_bus(sheet, column, m1_y + FINGER_W - 0.1, band[0], band[1])
+                if k % 2:
+                    column_to_bus(sheet, column, m1_y + 0.1, outp_band[0], outp_band[1])
+                    continue
+                column_to_bus(sheet, column, m1_y + FINGER_W - 0.1, src_band[0], src_band[1])
+                if 0 < k < fingers:
+                    sheet.box("Cont", column - 0.08, m1_y - 0.42, column + 0.08, m1_y - 0.26)
+                    sheet.box("Metal1", column - 0.145, irep_strip[0] + 0.05, column + 0.145, m1_y - 0.26)
+                    sheet.box("Via1", column - 0.095, m1_y - 1.095, column + 0.095, m1_y - 0.905)
         elif kind == "replica":
-            # drains down into the gate strip, sources through Metal2 to vddl
+            # drains up into the irep strip, sources down to the n-well tie
             for column in columns[1::2]:
-                sheet.box("Metal1", column - 0.08, irep_strip[1] - 0.1, column + 0.08, m1_y + 0.1)
+                column_to_bus(sheet, column, m1_y + 0.1, irep_strip[0], irep_strip[1])
             for column in columns[0::2]:
-                sheet.box("Metal1", column - 0.145, m1_y + 0.8, column + 0.145, m1_y + 4.2)
-                cuts(sheet, "Via1", column - 0.1, m1_y + 0.85, column + 0.1, m1_y + 4.15)
-            sheet.box("Metal2", columns[0] - 0.2, m1_y - 3.5, columns[-2] + 0.2, m1_y + 4.3)
+                sheet.box("Metal1", column - 0.08, ntap_y + 0.5, column + 0.08, m1_y + 0.1)
     bus(sheet, first_m1 - 0.2, outp_band[0], last_m1 + 0.2, outp_band[1])
     bus(sheet, first_m1 - 0.2, src_band[0], last_m1 + 0.2, src_band[1])
 
     # n-well, its tie along the row and the vddl strip over the tie
-    sheet.box("NWell", row_left - 0.8, m1_y - 3.8, row_right + 0.8, m1_y + FINGER_W + 0.31)
-    sheet.device("ntap1", row_left, m1_y - 3.3, w="%gu" % (row_right - row_left), l="1u")
-    vddl_strip = (m1_y - 3.6, m1_y - 2.0)
+    sheet.box("NWell", row_left - 0.8, ntap_y - 0.5, row_right + 0.8, m1_y + FINGER_W + 0.31)
+    sheet.device("ntap1", row_left, ntap_y, w="%gu" % (row_right - row_left), l="1u")
+    vddl_strip = (ntap_y - 0.3, ntap_y + 1.3)
     sheet.box("Metal2", 56.8, vddl_strip[0], row_right, vddl_strip[1])
-    cuts(sheet, "Via1", row_left + 0.2, m1_y - 3.1, row_right - 0.2, m1_y - 2.5)
+    cuts(sheet, "Via1", row_left + 0.2, ntap_y + 0.2, row_right - 0.2, ntap_y + 0.8)
 
     # ------------------------------------------------------------------
     # M2 row, fingers symmetric about OUTN's tap at the centre
@@ -512,23 +518,33 @@ def draw_lna_core(layout, pcells):
     m2_right = row_right
     sheet.device("nmos", m2_x, m2_y, w="%gu" % (M2_FINGERS * FINGER_W), l="%gu" % M2_L, ng=str(M2_FINGERS))
     gates = [m2_x + 0.34 + k * p2 for k in range(M2_FINGERS)]
-    g2_strip = (gate_strap(sheet, gates, M2_L, m2_y + FINGER_W, True), m2_y + FINGER_W + 1.2)
+    sheet.box("GatPoly", gates[0] - 0.1, m2_y + FINGER_W + 0.18, gates[-1] + M2_L + 0.1, m2_y + FINGER_W + 0.50)
+    g2_strip = (m2_y + FINGER_W + 0.75, m2_y + FINGER_W + 1.25)
+    outn_band = (g2_strip[1] + 1.2, g2_strip[1] + 1.2 + BUS)
+    vss_band = (m2_y - 3.8, m2_y - 0.8)
+    ptap_y = m2_y - 1.8
 
-    outn_band = (m2_y - 4.6, m2_y - 4.6 + BUS)
-    vss_band = (m2_y - 8.2, m2_y - 8.2 + BUS)
+    # drains up across the poly strap to the outn bus above the row, sources
+    # down onto the substrate tie below it; gates contacted under the source
+    # columns onto the g2 strip on Metal2
+    gate_y = m2_y + FINGER_W
     for k, column in enumerate(mos_columns(m2_x, M2_FINGERS, M2_L)):
         if k % 2:
-            column_to_bus(sheet, column, m2_y + 0.1, outn_band[0], outn_band[1])
-        else:
-            sheet.box("Metal1", column - 0.08, m2_y - 6.3, column + 0.08, m2_y + 0.1)
+            column_to_bus(sheet, column, gate_y - 0.1, outn_band[0], outn_band[1])
+            continue
+        sheet.box("Metal1", column - 0.08, ptap_y + 0.5, column + 0.08, m2_y + 0.1)
+        if 0 < k < M2_FINGERS:
+            sheet.box("Cont", column - 0.08, gate_y + 0.26, column + 0.08, gate_y + 0.42)
+            sheet.box("Metal1", column - 0.145, gate_y + 0.26, column + 0.145, g2_strip[1] - 0.05)
+            sheet.box("Via1", column - 0.095, gate_y + 0.905, column + 0.095, gate_y + 1.095)
     bus(sheet, m2_x + 0.1, outn_band[0], m2_right - 0.1, outn_band[1])
 
     # substrate tie under the sources, vss bus over it
-    sheet.device("ptap1", m2_x - 0.5, m2_y - 7.2, w="%gu" % (mos_width(M2_FINGERS, M2_L) + 1.0), l="1u")
+    sheet.device("ptap1", m2_x - 0.5, ptap_y, w="%gu" % (mos_width(M2_FINGERS, M2_L) + 1.0), l="1u")
     bus(sheet, m2_x - 0.5, vss_band[0], m2_right + 0.5, vss_band[1])
-    cuts(sheet, "Via1", m2_x - 0.3, m2_y - 7.0, m2_right + 0.3, m2_y - 6.4)
+    cuts(sheet, "Via1", m2_x - 0.3, ptap_y + 0.2, m2_right + 0.3, ptap_y + 0.8)
 
-    # OUTN tap down across the vss bus to the bottom edge
+    # OUTN tap down across the row and the vss bus to the bottom edge
     centre = (m2_x + m2_right) / 2
     bottom = vss_band[0] - 1.0
     sheet.box("Metal4", centre - 1.5, bottom, centre + 1.5, outn_band[1])
@@ -569,7 +585,7 @@ def draw_lna_core(layout, pcells):
     # Gate cap, irep and vddl
     # ------------------------------------------------------------------
     irep_y = (irep_strip[0] + irep_strip[1]) / 2
-    sheet.via("Metal1", "Metal3", first_m1 + 0.8, irep_y, 2, 2)
+    sheet.via("Metal2", "Metal3", first_m1 + 0.8, irep_y, 2, 1)
     sheet.box("Metal3", 55.2, irep_y - 0.3, first_m1 + 1.15, irep_y + 0.3)
     sheet.via("Metal3", "TopMetal1", 55.5, irep_y, 2, 2)
     sheet.box("TopMetal1", left_x + CG_SIDE - 1.0, irep_y - 1.05, 55.5, irep_y + 1.05)
@@ -586,7 +602,8 @@ def draw_lna_core(layout, pcells):
     route = row_right + 2.5
     edge = route + 6.5
     sheet.box("Metal5", route - 1.0, g2_strip[0], route + 1.0, cc_y[1] + CC_SIDE + 0.6)
-    sheet.box("Metal1", m2_x + 0.1, g2_strip[0], route + 4.0, g2_strip[1])
+    sheet.box("Metal2", m2_x + 0.1, g2_strip[0], route + 1.0, g2_strip[1])
+    sheet.box("Metal1", route - 1.0, g2_strip[0], route + 4.0, g2_strip[1])
     sheet.via("Metal1", "Metal5", route, (g2_strip[0] + g2_strip[1]) / 2, 2, 2)
 
     rb_top = (g2_strip[0] + g2_strip[1]) / 2
