@@ -39,7 +39,7 @@ XM2     outn  g2    vss   vss   sg13_lv_nmos w=270u l=0.13u ng=54
 * Tank shunts
 * ------------------------------------------------------------------------------
 * with the coil's loss and M1's output resistance, sized for balance at code 12 at tt
-XR1     outp  vx    vss   rppd w=2u l=3.4u
+XR1     outp  vx    vss   rppd w=2u l=3.58u
 * OUTN has no fixed shunt: M2's output resistance and L2's loss already
 * make the G0 that the trim law needs, and the trim array adds the rest.
 

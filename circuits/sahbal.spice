@@ -11,9 +11,9 @@ XTRIM   outn vx t0 t1 t2 t3 t4 vss             trim_array
 XDECAP  vx vss                                  decap
 
 * off-core coils, Q of 10
-XL3     vddl src   coil l=1.26n
-XL1     outp vx    coil l=3.56n
-XL2     vx   outn  coil l=3.24n
+XL3     vddl src   coil l=1.31n
+XL1     outp vx    coil l=3.09n
+XL2     vx   outn  coil l=2.93n
 
 * routes from the core's edge to the coils' pads
 * The drawn core's extraction holds its own wiring. These routes lie outside
