@@ -73,6 +73,17 @@ otherwise.
    contacts. At tt and code 12, with the coils and R1 unchanged, the worst NF went from 5.31 to 5.09 dB,
    the least gain from 15.25 to 15.60 dB and the worst S11 from -10.24 to -12.18 dB.
 
+1.9 Noise figure at tt on the extracted core
+   The stretch row asks 5 dB at tt on the extracted core. Three attempts were made, each at code 12 with
+   the tanks, L3 and R1 re-centred at tt on the netlist of the attempt. First, the re-sizing of 1.7 with
+   estimated parasitics: 5.00 dB on the schematic, 5.31 dB once the drawn core was extracted. Second, the
+   core's rows reworked as in 1.8: 5.09 dB. Third, the tanks centred at 3.9 instead of 4.0 GHz and L3
+   scanned from 1.3 to 2.0 nH on that layout: 5.15 dB at the balanced L3 of 1.31 nH, and no value of L3
+   below 5.2 dB once the tanks are re-centred (the noise figure is flat within 0.1 dB over that range,
+   while S11 moves by 2 dB). Worst over the corners, extracted: 5.61 dB (sf_hot). M2 still gives 1.43
+   of F - 1 = 2.27 at tt and 3.4 GHz. What is left would need a larger gm2 than the stack current gives
+   at this input capacitance, since every wider M2 tried (1.7) cost more in the match than it gained.
+
 2 Trim array
 ------------
 
@@ -182,9 +193,13 @@ otherwise.
 5.2 The co-simulated controller does not act at DC
    d_cosim leaves its outputs low in the operating point, and an asynchronous reset that is low from
    time zero acts only at the first clock edge. The wrapper forces the reset values while rst_n is low,
-   so code 12 and the detectors are on from the first time step. The operating point itself is still
-   solved with the controller's pins low, and the 50 ns before release let the detectors and tanks
-   settle.
+   so code 12 and the detectors are on from the first time step. The operating point was still solved
+   with the controller's pins low, so the detectors turned on 0.3 ns into the run and VX moved by 75 mV
+   during the first pass (tt, 1.46 mA core), and an ``.ic`` on the pins did nothing against the bridges.
+   The cal deck now drives each pin through a logic output's 50 ohm, and the ``.ic`` holds the pins at
+   the reset state while the operating point is solved. VX then stays within 1 mV of its settled value
+   from the first time step, and ``cal`` fails when it moves by more than 2 mV in the first pass or in the
+   measuring window.
 
 6 Detector path
 ---------------
