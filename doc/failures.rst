@@ -77,10 +77,10 @@ otherwise.
    The stretch row asks 5 dB at tt on the extracted core. Three attempts were made, each at code 12 with
    the tanks, L3 and R1 re-centred at tt on the netlist of the attempt. First, the re-sizing of 1.7 with
    estimated parasitics: 5.00 dB on the schematic, 5.31 dB once the drawn core was extracted. Second, the
-   core's rows reworked as in 1.8: 5.09 dB. Third, the tanks centred at 3.9 instead of 4.0 GHz and L3
-   scanned from 1.3 to 2.0 nH on that layout: 5.15 dB at the balanced L3 of 1.31 nH, and no value of L3
-   below 5.2 dB once the tanks are re-centred (the noise figure is flat within 0.1 dB over that range,
-   while S11 moves by 2 dB). Worst over the corners, extracted: 5.61 dB (sf_hot). M2 still gives 1.43
+   core's rows reworked as in 1.8: 5.09 dB before the coils were re-centred. Third, the tanks centred at
+   3.9 instead of 4.0 GHz, with L3 scanned: on the first drawing, L3 from 1.3 to 2.0 nH moved the noise
+   figure at tt by less than 0.1 dB (5.26 to 5.35 dB) while S11 moved by 1.7 dB, and on the reworked
+   core the re-centred design (L3 1.31 nH) gives 5.15 dB. Worst over the corners, extracted: 5.61 dB (sf_hot). M2 still gives 1.43
    of F - 1 = 2.27 at tt and 3.4 GHz. What is left would need a larger gm2 than the stack current gives
    at this input capacitance, since every wider M2 tried (1.7) cost more in the match than it gained.
 
