@@ -117,3 +117,96 @@ The second round found four more cases. The table gives what became of each.
      - Fixed. Detector A drives the comparator's inn and detector B its inp, so cmp is 1 when detector A
        sees the larger amplitude.
      - Bench ``cal``, where the search converges only with the right sense.
+
+3 Third round
+-------------
+
+The third round read the first transistor circuit device by device, with its benches and logs at every
+corner, and ran it at crossings that no row covers. Each case below names the failing case, its severity,
+the fix and the run that covers it.
+
+.. list-table:: Cases of the third review
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 1
+     - The trim unit's comment put its switch at the VX end while the netlist put it at the OUTN end.
+     - low
+     - Every comment in the trim array says what the netlist does. The unit is now a series cap, a
+       resistor, the switch and a resistor to VSS.
+     - Reading of ``circuits/trim_array.spice``; the drawn array's LVS match.
+   * - 2
+     - The servo OTA had a split tail with a degeneration resistor, six transistors.
+     - low
+     - Five transistors: one pb tail, PMOS pair, NMOS mirror, 30 pF at the output. Phase margin 63.7 to
+       69.0 degrees over the corners; the slew rate (0.10 to 0.22 V/us) misses the plan's 0.2 V/us
+       except at ff_hot, which is listed as pending.
+     - Benches ``loop`` and ``startup`` at every corner, ``ota`` block deck, fault ``ota_inputs_swapped``.
+   * - 3
+     - At ss_cold with VDDA at 1.32 V the small-signal decks had no operating point: the detector inputs
+       had no DC path with both selects low, and the comparator's latch had more than one DC state.
+     - high
+     - Path A of the swap stays on while sel_b is low, the disabled detectors pull their outputs to VSS,
+       and the latch is cleared while its clock is low.
+     - An operating-point sweep over five processes, both temperatures and both ends of both rails
+       (80 points); ``make crossings``.
+   * - 4
+     - NF of 5.79 dB at sf_hot left no room for extraction.
+     - high
+     - 1.46 mA stack at tt with M1 at 480 um and M2 at 270 um, L = 0.13 um; tanks re-centred on the
+       extracted core. Worst NF 5.43 dB on the schematic, 5.61 dB extracted at code 12 (sf_hot). The
+       stretch row's three attempts are recorded in the design failures (1.7 to 1.9).
+     - Bench ``cal`` at every corner on the extracted core.
+   * - 5
+     - S11 of -7.33 dB at ff_hot without the MIM bottom plates and with 30 fF at M1's source.
+     - high
+     - Bottom plates and source routes in the schematic, then the drawn core extracted; the input match
+       re-centred on it. Worst S11 -10.3 dB over the corners at code 12, extracted.
+     - Bench ``cal`` at every corner on the extracted core.
+   * - 6
+     - The detector offset (3.1 mV sigma) against the trim range, and a trim step that fell 20% at
+       ss_cold.
+     - high
+     - The trim step now holds within rppd's own spread (series cap, switch from ground). A 20-seed
+       offset bench runs in minutes. The offset itself is not reduced: 2.8 to 4.0 mV sigma over the
+       corners, 1.4 to 3.2 dB, which stays pending.
+     - Block decks ``trim`` and ``offset`` at every corner; ``make mismatch``.
+   * - 7
+     - Five mismatch samples moved the stack current from 0.92 to 1.24 mA.
+     - medium
+     - The beta multiplier's mirror, reference and sink resized: irep sigma/mean 1.81% at tt and 2.09% at
+       ss_cold over 20 seeds.
+     - Block deck ``bias`` with 20 samples.
+   * - 8
+     - The two-tone figure rose 12 dB for 10 dB of tone, so it was no intercept.
+     - medium
+     - The bench finds the balance code, runs two levels 10 dB apart (-30 and -20 dBm) and a run with no
+       input, and fails unless both products rise 2.7 to 3.3 dB per dB and stand 20 dB over the floor.
+     - Bench ``iip3``, with unit tests of the slope and floor checks.
+   * - 9
+     - The detectors loaded each output with 28.2 fF while calibrating and 5.5 fF after done, and the
+       tone balanced 0.07 to 0.21 dB away from the small-signal balance.
+     - medium
+     - The detector inputs stay on the outputs after done, so the load moves only with the follower's
+       bias (26.7 against 28.2 fF at tt).
+     - Detector block deck; bench ``cal`` (tone and AC imbalance at the code reached) at every corner.
+   * - 10
+     - The bias cell's irep loop had no stability bench, and two block decks loaded irep with a replica
+       that the core no longer had.
+     - medium
+     - Bench ``bias_loop`` breaks the loop at both amplifier gates, loaded by the signal path; the block
+       decks include the circuits. Phase margin 80.7 to 85.0 degrees.
+     - Row ``stability_bias`` at every corner; bench ``bias_step``.
+   * - 11
+     - Turning the detector path on and off kicked VX by 45 to 65 mV, and ``cal`` started from an
+       operating point with the detectors off.
+     - high
+     - The detectors' current sources hang on a filtered, charge-balanced copy of pb; the cal deck solves
+       its operating point in the reset state. The kick is 1.0 to 1.7 mV over the corners.
+     - Bench ``kick``; ``cal`` fails when VX moves by more than 2 mV in the first pass or the measuring
+       window.
