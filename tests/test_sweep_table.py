@@ -29,6 +29,12 @@ def test_figures_in_both_logs_and_failed_runs(tmp_path):
     assert "| typ | ss cold vdd 0.72 | nf_max_db 5.5 | gain_min_db -15 |" in text
 
 
+def test_post_script_figures_count(tmp_path):
+    make_run(tmp_path, "startup", "tt", "tran done\n")
+    (tmp_path / "spec" / "startup" / "tt" / "post.log").write_text("settle_us = 9.66\n")
+    assert sweep_table.collect([tmp_path], {"startup": ["settle_us"]})[0][2] == "9.66"
+
+
 def test_last_value_of_a_name_counts(tmp_path):
     make_run(tmp_path, "loop", "tt", "phase_margin_deg = 10\nphase_margin_deg = 60\n")
     assert sweep_table.collect([tmp_path], {"loop": ["phase_margin_deg"]})[0][2] == "60"

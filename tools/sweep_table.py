@@ -9,7 +9,7 @@ import sys
 from pathlib import Path
 
 FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)\s*$")
-LOGS = ("command.log", "run.log")
+LOGS = ("command.log", "run.log", "post.log")
 
 
 def figures(folder):
