@@ -133,9 +133,13 @@ temperature (schematic). The table gives the worst of the four rail pairs and th
 Five mismatch samples at tt (`--samples 5`) give a servo margin of 65.3 to 66.5 degrees and an irep
 margin of 83.1 to 83.6 degrees.
 
-In the CI run of section 1, the two-tone bench gives IM3 of -65.4 dBc at -30 dBm a tone, an IIP3 of
-2.7 dBm. At -20 dBm a tone, in a run outside CI on an earlier revision, IM3 rose by 12 dB rather than
-20, so the intercept depends on the level and is no clean third-order figure.
+The two-tone bench (`iip3`) first finds the code of least small-signal imbalance at 4 GHz, as the
+calibration would, then runs two tones 10 MHz apart at -30 and -20 dBm each and once with no input. It
+reports an intercept only where both third-order products rise 2.7 to 3.3 dB per dB and stand 20 dB above
+the floor of the run with no input, and fails otherwise. A run of it at tt on the schematic core of commit
+bcf8257 found code 13, slopes of 2.99 on both sides, products 66 to 67 dB above the floor and an IIP3 of
+2.9 dBm. At -25 and -15 dBm the upper product rose 3.45 dB per dB, past the third-order range, so the
+levels were set 5 dB lower.
 
 ### 1.3 Block decks
 
@@ -350,6 +354,30 @@ and R1 as now centred. The wires from the core's edge to the coils' pads stay es
 
 Figure 1. The decap (left), the trim array (middle) and the LNA core (right) in the kit's layer colours, plotted by
 `layout/plot.py` (`make plot`) from the GDS that `make layout` writes.
+
+### 1.5 Crossings
+
+`make crossings` runs the typ, loop and startup benches at the process and passives of ss_cold and ff_hot,
+each at 0 and 85 C with each rail at either end (VDDL 0.72 or 0.88 V, VDDA 1.08 or 1.32 V), and then at
+the crossed passives. Its one run so far, on commit a235c09 with the drawn blocks extracted, finished the
+ss_cold and ff_hot sweeps (48 runs, every one of them converged) and was stopped in the crossed-passive
+corners to free the cores. `doc/crossings.md` holds the generated table. The worst figures are given
+below; the typ bench runs at code 12, without calibration.
+
+| Process and passives | Least gain (dB) | Worst NF (dB) | Worst S11 (dB) | AC imbalance at code 12 (dB) | Servo margin (deg) | Start-up (us) |
+|---|---|---|---|---|---|---|
+| ss_cold | 15.55 (0 C, 0.72 / 1.08 V) | 5.72 (85 C, 0.88 / 1.08 V) | -11.73 | -0.25 to 0.11 | 64.2 | 9.92 |
+| ff_hot | 16.94 (0 C, 0.72 / 1.08 V) | 5.62 (85 C, 0.88 / 1.08 V) | -10.29 | -0.38 to -0.02 | 65.0 | 9.63 |
+
+Every figure holds its row, so no block stops working at these crossings. The crossed-passive corners
+(ss with bcs, ff with wcs, in `benches/crossings/sahbal.toml`) have not run to the end.
+
+### 1.6 Mismatch at three corners
+
+`make mismatch` runs the cal bench's five fixed-seed mismatch samples at tt, ss_cold and sf_hot and
+tabulates the imbalance with the codes of both passes. It has not been run yet: fifteen calibration
+transients on the extracted core do not fit beside the other runs of this revision. The five samples at
+tt in every CI run stand meanwhile (section 1).
 
 ## 2 Use
 
