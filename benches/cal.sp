@@ -47,6 +47,9 @@ RSA     psel_a   sel_a    50
 RSB     psel_b   sel_b    50
 REN     pdet_en  det_en   50
 RCK     pcmp_clk cmp_clk  50
+* KLU halves the step time on the extracted blocks; this deck runs no .noise
+.options klu
+
 .ic v(trim0)=0 v(trim1)=0 v(trim2)={vdda} v(trim3)={vdda} v(trim4)=0
 .ic v(sel_a)={vdda} v(sel_b)=0 v(det_en)={vdda} v(cmp_clk)=0
 
