@@ -194,7 +194,9 @@ the fix and the run that covers it.
      - medium
      - The detector inputs stay on the outputs after done, so the load moves only with the follower's
        bias (26.7 against 28.2 fF at tt).
-     - Detector block deck; bench ``cal`` (tone and AC imbalance at the code reached) at every corner.
+     - Detector block deck; bench ``cal`` (tone and AC imbalance at the code reached). The run at sf_hot
+       with a -35 dBm tone stopped on a time step, so the offset's removal is not shown yet and is
+       listed as pending.
    * - 10
      - The bias cell's irep loop had no stability bench, and two block decks loaded irep with a replica
        that the core no longer had.
