@@ -201,6 +201,14 @@ otherwise.
    from the first time step, and ``cal`` fails when it moves by more than 2 mV in the first pass or in the
    measuring window.
 
+5.3 The calibration transient ran out of time on the extracted blocks
+   With the decap, trim array and LNA core extracted, the first fresh-clone CI run stopped when all eight
+   calibration transients of its first wave reached the bench's 40-minute time-out. Each time point cost
+   about five times as much as on the schematic (first 250 ns at tt: 610 s against 135 s), mostly for the
+   extracted trim array's 1,300 elements. The cal deck now uses KLU, which halved it (312 s); the noise
+   deck keeps the default solver, which KLU breaks. The bench's time-out is 60 minutes. CI still needs two
+   waves of calibration runs on eight cores, far over its 30-minute aim, which stays pending.
+
 6 Detector path
 ---------------
 
