@@ -365,19 +365,23 @@ Figure 1. The decap (left), the trim array (middle) and the LNA core (right) in 
 ### 1.5 Crossings
 
 `make crossings` runs the typ, loop and startup benches at the process and passives of ss_cold and ff_hot,
-each at 0 and 85 C with each rail at either end (VDDL 0.72 or 0.88 V, VDDA 1.08 or 1.32 V), and then at
-the crossed passives. Its one run so far, on commit a235c09 with the drawn blocks extracted, finished the
-ss_cold and ff_hot sweeps (48 runs, every one of them converged) and was stopped in the crossed-passive
-corners to free the cores. `doc/crossings.md` holds the generated table. The worst figures are given
-below; the typ bench runs at code 12, without calibration.
+and at the crossed passives (ss with bcs, ff with wcs), each at 0 and 85 C with each rail at either end
+(VDDL 0.72 or 0.88 V, VDDA 1.08 or 1.32 V). Its run on commit a235c09, with the drawn blocks extracted, is
+in `doc/crossings.md`, a generated table of all 96 runs. The worst figures are given below; the typ bench
+runs at code 12, without calibration.
 
 | Process and passives | Least gain (dB) | Worst NF (dB) | Worst S11 (dB) | AC imbalance at code 12 (dB) | Servo margin (deg) | Start-up (us) |
 |---|---|---|---|---|---|---|
-| ss_cold | 15.55 (0 C, 0.72 / 1.08 V) | 5.72 (85 C, 0.88 / 1.08 V) | -11.73 | -0.25 to 0.11 | 64.2 | 9.92 |
-| ff_hot | 16.94 (0 C, 0.72 / 1.08 V) | 5.62 (85 C, 0.88 / 1.08 V) | -10.29 | -0.38 to -0.02 | 65.0 | 9.63 |
+| ss, wcs (ss_cold) | 15.55 | 5.72 | -11.73 | -0.25 to 0.11 | 64.2 | 9.92 |
+| ff, bcs (ff_hot) | 16.94 | 5.62 | -10.29 | -0.38 to -0.02 | 65.0 | 9.63 |
+| ss, bcs | 17.00 | 5.63 | -10.46 | -0.78 to -0.44 | 64.2 | 9.71 |
+| ff, wcs | 15.75 | 5.70 | -11.98 | 0.21 to 0.55 | 65.0 | 9.91 |
 
-Every figure holds its row, so no block stops working at these crossings. The crossed-passive corners
-(ss with bcs, ff with wcs, in `benches/crossings/sahbal.toml`) have not run to the end.
+Two runs fail: at ss with bcs passives, 0 C and VDDL of 0.72 V (either VDDA), the typ bench's
+operating-point check stops because M1 carries 21% less than 32 times its replica (1.39 mA against
+1.76 mA). The bcs resistors raise the bias current, and M1's drain-source voltage at the low rail is
+0.35 V against the replica's 0.5 V. This case is listed as pending. Every other run converged and holds
+its row.
 
 ### 1.6 Mismatch at three corners
 
