@@ -379,8 +379,9 @@ runs at code 12, without calibration.
 
 Two runs fail: at ss with bcs passives, 0 C and VDDL of 0.72 V (either VDDA), the typ bench's
 operating-point check stops because M1 carries 21% less than 32 times its replica (1.39 mA against
-1.76 mA). The bcs resistors raise the bias current, and M1's drain-source voltage at the low rail is
-0.35 V against the replica's 0.5 V. This case is listed as pending. Every other run converged and holds
+1.76 mA). The bcs resistors raise the bias current, and at the low rail M1 works at a smaller
+drain-source voltage than its diode-connected replica; the case has not been analysed further and is
+listed as pending. Every other run converged and holds
 its row.
 
 ### 1.6 Mismatch at three corners
