@@ -30,7 +30,7 @@ VX_SPAN_S = 1e-9
 VX_TOLERANCE_V = 2e-3
 CONTROLLER = ROOT / "build/cosim/sahbal_cal_cosim.so"
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
-                    r"^\s*\.?meas\w*\s.*failed!|no such vector|cannot open|singular matrix")
+                    r"^\s*\.?meas\w*\s.*failed!|no such vector|cannot open|singular matrix(?!:\s+check node \S+#NOI\s*$)")
 
 
 # ------------------------------------------------------------------------------

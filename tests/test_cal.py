@@ -129,3 +129,10 @@ def test_core_pattern_takes_whole_names():
 def test_core_devices_refuse_a_netlist_without_them(text):
     with pytest.raises(measure.MeasureError):
         cal.core_devices(text)
+
+
+def test_errors_pass_only_klus_note_on_a_noise_node():
+    note = "Warning: singular matrix:  check node n.xdut.xbias.xcore.xsu_dn.nsg13_lv_nmos#NOI\n"
+    assert not cal.ERRORS.search(note)
+    assert cal.ERRORS.search("Warning: singular matrix:  check node xdut.vx\n")
+    assert cal.ERRORS.search("Error: singular matrix\n")

@@ -87,7 +87,14 @@ gain at 4 GHz 18.28 dB, worst NF 5.15 dB, worst S11 -11.84 dB, AC imbalance -0.0
 
 #### 1.1.1 Calibration on the extracted core
 
-CALX_PLACEHOLDER
+`signoff sim signoff/sahbal.toml cal --corner tt,sf_hot --samples 0 -j 2` on a clone of commit f005d4e
+(decap, trim array and LNA core extracted, KLU): at tt the calibration reaches code 12 (both passes 12)
+in 26 cycles, with an untrimmed imbalance of 0.010 dB, a tone imbalance of 0.006 dB against an AC
+imbalance of -0.004 dB, 18.16 dB of tone gain, 1.20 mW, and VX within 0.67 mV of its settled value in the
+first pass and 1.06 mV in the measuring window. The transient took 216,010 points and 1,412 s. The sf_hot
+run finished its transient (197,355 points, 1,278 s), but the bench stopped on KLU's warning of a singular
+matrix at a device's internal noise node in the operating point, which the bench's error check then
+read as an error; that check now passes this one warning, and sf_hot has not been rerun.
 
 Power counts both rails of the transistor circuit after done, with the tone on. The controller runs in
 d_cosim, so its own logic power is not simulated, only the kit buffers on its pins.
