@@ -28,14 +28,14 @@ all: cosim
 # Benches
 # ------------------------------------------------------------------------------
 
-typ: cosim layout
+typ: cosim pex
 	signoff sim $(CONFIG) typ --corner tt --samples 0
 
 # TONE=-35 runs the calibration at another tone level (dBm)
-cal: cosim layout
+cal: cosim pex
 	SAHBAL_TONE_DBM=$(TONE) signoff sim $(CONFIG) cal --corner $(LOCKED) --samples 0 --out build/signoff/cal_$(LOCKED)$(TONE)
 
-blocks: layout
+blocks: pex
 	signoff sim $(CONFIG) trim detector comparator bias ota --corner $(LOCKED) --samples 0 -j 2
 
 # ------------------------------------------------------------------------------
@@ -46,7 +46,7 @@ blocks: layout
 CROSSING_FIGURES := --figure typ=gain_min_db,nf_max_db,s11_max_db,ac_imbalance_db,op_vddl_ma \
                     --figure loop=phase_margin_deg --figure startup=settle_us
 
-crossings: cosim layout
+crossings: cosim pex
 	for corner in ss_cold ff_hot ss_bcs ff_wcs; do \
 	  signoff sim $(CROSSING) typ loop startup --corner $$corner --samples 0 -j $(JOBS) \
 	    --at temp=0,85 --at vdd=0.72,0.88 --at vdda=1.08,1.32 --out build/crossings/$$corner; \
@@ -55,7 +55,7 @@ crossings: cosim layout
 
 MISMATCH_FIGURES := --figure cal=imbalance_db,tone_imbalance_db,ac_imbalance_db,untrimmed_db,code,pass1_code,pass2_code
 
-mismatch: cosim layout
+mismatch: cosim pex
 	signoff sim $(CONFIG) cal --corner tt,ss_cold,sf_hot --samples 5 -j $(JOBS) --out build/mismatch; \
 	$(PYTHON) tools/sweep_table.py build/mismatch $(MISMATCH_FIGURES) > build/mismatch/table.md
 # Layout
@@ -65,10 +65,15 @@ mismatch: cosim layout
 layout:
 	KLAYOUT_PATH=$(PDK_ROOT)/ihp-sg13g2/libs.tech/klayout $(KLAYOUT) -zz -r layout/core.py
 
+# Magic's netlists, with parallel fingers merged, are what the benches simulate.
+DRAWN := decap trim_array lna_core
+
 pex: layout
-	signoff extract signoff/decap.toml decap
-	signoff extract signoff/trim_array.toml trim_array
-	signoff extract signoff/lna_core.toml lna_core
+	mkdir -p build/reduced
+	for cell in $(DRAWN); do \
+	  signoff extract signoff/$$cell.toml $$cell || exit 1; \
+	  $(PYTHON) tools/reduce_pex.py build/extracted/$$cell.spice build/reduced/$$cell.spice || exit 1; \
+	done
 
 plot: layout
 	$(KLAYOUT) -zz -r layout/plot.py
@@ -80,7 +85,7 @@ plot: layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
-test: cosim layout unit
+test: cosim pex unit
 	for config in signoff/*.toml; do \
 	  case $$config in *.limits.toml) continue ;; esac; \
 	  signoff run $$config || exit 1; \

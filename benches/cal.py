@@ -31,6 +31,9 @@ VX_TOLERANCE_V = 2e-3
 CONTROLLER = ROOT / "build/cosim/sahbal_cal_cosim.so"
 ERRORS = re.compile(r"(?im)^\s*(error\b|fatal\b)|timestep too small|simulation\(s\) aborted|"
                     r"^\s*\.?meas\w*\s.*failed!|no such vector|cannot open|singular matrix(?!:\s+check node \S+#NOI\s*$)")
+# KLU's note on a singular first matrix of an operating point, which ngspice then solves by gmin stepping
+RECOVERED = re.compile(r"(?im)^\s*warning: singular matrix:\s+check node \S+\s*\n\s*"
+                       r"note: starting dynamic gmin stepping\s*\n\s*note: dynamic gmin stepping completed\s*$")
 
 
 # ------------------------------------------------------------------------------
@@ -59,13 +62,20 @@ def compose(template, header, netlist, params):
     return "\n".join(text + [".end", ""])
 
 
+def problem(output):
+    """The first line of ngspice's output that means a failed run, or None.
+
+    A singular-matrix warning passes only where gmin stepping is seen to complete right after it."""
+    return ERRORS.search(RECOVERED.sub("", output))
+
+
 def simulate(name, text, folder):
     deck, log = folder / f"{name}.sp", folder / f"{name}.log"
     deck.write_text(text)
     done = subprocess.run(["ngspice", "-b", deck.name, "-o", log.name], cwd=folder,
                           stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True)
     output = log.read_text(errors="replace") if log.exists() else ""
-    bad = ERRORS.search(output + done.stdout)
+    bad = problem(output + done.stdout)
     if done.returncode or bad:
         reason = bad[0].strip() if bad else f"exit {done.returncode}"
         raise measure.MeasureError(f"ngspice {name}: {reason}; see {log}")

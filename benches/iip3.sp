@@ -29,6 +29,9 @@ XDUT    rfin outp outn vddl vdda 0 t0 t1 t2 t3 t4 lo lo lo lo cmp sahbal
 
 .save v(rfin) v(outp) v(outn) v(xdut.vx)
 
+* KLU cuts the three transients' time several-fold; this deck runs no .noise
+.options klu
+
 .control
 * balance code: least small-signal imbalance at 4 GHz, as calibration seeks
 let best = 100

@@ -133,6 +133,24 @@ def test_core_devices_refuse_a_netlist_without_them(text):
 
 def test_errors_pass_only_klus_note_on_a_noise_node():
     note = "Warning: singular matrix:  check node n.xdut.xbias.xcore.xsu_dn.nsg13_lv_nmos#NOI\n"
-    assert not cal.ERRORS.search(note)
-    assert cal.ERRORS.search("Warning: singular matrix:  check node xdut.vx\n")
-    assert cal.ERRORS.search("Error: singular matrix\n")
+    assert not cal.problem(note)
+    assert cal.problem("Warning: singular matrix:  check node xdut.vx\n")
+    assert cal.problem("Error: singular matrix\n")
+
+
+RECOVERED = ("Warning: singular matrix:  check node xdut.vx\n\n"
+             "Note: Starting dynamic gmin stepping\nNote: Dynamic gmin stepping completed\n")
+
+
+def test_errors_pass_a_singular_first_matrix_that_gmin_stepping_solves():
+    assert not cal.problem("Using KLU\n" + RECOVERED + "No. of Data Rows : 1\n")
+
+
+@pytest.mark.parametrize("text", [
+    RECOVERED.replace("completed", "failed"),
+    RECOVERED.replace("Note: Dynamic gmin stepping completed\n", ""),
+    RECOVERED + "Warning: singular matrix:  check node xdut.g2\n",
+    RECOVERED + "doAnalyses: TRAN:  Timestep too small\n",
+])
+def test_errors_still_catch_a_singular_matrix_left_unsolved(text):
+    assert cal.problem(text)
