@@ -5,13 +5,12 @@
 .subckt envdet in out en pb vdda vss
 
 * ------------------------------------------------------------------------------
-* Input coupling and gate bias
+* Gate bias
 * ------------------------------------------------------------------------------
-* 300 fF, fifteen times the follower gate, so the load seen from in is about
-* the gate alone
-xcc     in     gate   cap_cmim  w=14.1u l=14.1u
-* 9.8 kohm to vss, 3 ns with the coupling cap
-xrb     gate   vss    vss       rppd      w=0.5u l=19u
+* in is the follower's gate; its coupling cap (300 fF) is in the swap block,
+* ahead of the switches. 9.8 kohm to vss, 3 ns with the coupling cap, and
+* the DC path of the switches too.
+xrb     in     vss    vss       rppd      w=0.5u l=19u
 
 * ------------------------------------------------------------------------------
 * Follower
@@ -19,7 +18,7 @@ xrb     gate   vss    vss       rppd      w=0.5u l=19u
 * Body on source in its own n-well, so the output moves by n times more than
 * with the body on vss. W/L of 33 keeps 1 uA near weak inversion for slope,
 * and W stays small because the overlaps set most of the input load.
-xmf     vss    gate   out    out    sg13_lv_pmos  w=10u  l=0.3u  ng=2
+xmf     vss    in     out    out    sg13_lv_pmos  w=10u  l=0.3u  ng=2
 
 * ------------------------------------------------------------------------------
 * Current source, 1 uA from the pb unit

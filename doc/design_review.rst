@@ -193,10 +193,11 @@ the fix and the run that covers it.
        tone balanced 0.07 to 0.21 dB away from the small-signal balance.
      - medium
      - The detector inputs stay on the outputs after done, so the load moves only with the follower's
-       bias (26.7 against 28.2 fF at tt).
-     - Detector block deck; bench ``cal`` (tone and AC imbalance at the code reached). The run at sf_hot
-       with a -35 dBm tone stopped on a time step, so the offset's removal is not shown yet and is
-       listed as pending.
+       bias (30.8 against 32.5 fF at tt). The detectors' coupling caps sit ahead of the swap switches,
+       which then pass the tone at 0 V DC: before, OUTP's 15 to 21 mV higher DC gave its switch the higher
+       Ron in both swap states, and ss_cold calibrated 0.43 dB off.
+     - Detector block deck; bench ``cal`` (tone and AC imbalance at the code reached), at sf_hot with
+       tones of -25 and -35 dBm.
    * - 10
      - The bias cell's irep loop had no stability bench, and two block decks loaded irep with a replica
        that the core no longer had.

@@ -209,6 +209,38 @@ otherwise.
    deck keeps the default solver, which KLU breaks. The bench's time-out is 60 minutes. CI still needs two
    waves of calibration runs on eight cores, far over its 30-minute aim, which stays pending.
 
+5.4 The extracted netlists gave every finger its own device
+   Magic writes each finger of a multi-finger transistor as a device of its own: 153 MOS devices for the
+   LNA core (M1's 96 fingers, M2's 54 and the replica's 3) and 277 elements for the trim array, 112 of
+   them dummies with all terminals on one net. Every one was a PSP instance evaluated at every time
+   point. ``make pex`` now passes Magic's netlist through ``tools/reduce_pex.py``, which merges fingers
+   with the same four nets and size into one device with ``m`` set to their count, drops elements whose
+   terminals are all one net and sums parallel wire capacitors. The kit's mismatch scales with
+   1/sqrt(m w l), so the merged device carries the same statistics. The LNA core falls to 3 devices and
+   the trim array's 64 switch fingers to 32 devices; the 1,329 wire capacitors stay. The ``typ`` bench at
+   tt gives the same figures to five digits, and the tt calibration transient took 697 s against 1,412 s.
+
+5.5 A singular-matrix warning stopped the ss_cold calibration
+   At ss_cold KLU reports a singular first matrix in the operating point (check node M2's gate, then
+   VX) and solves it by dynamic gmin stepping; the transient then ran to the end. ``cal`` read the
+   warning as an error, so the fresh-clone CI run had no ss_cold figures. The bench now passes a
+   singular-matrix warning only where ngspice's next lines say that gmin stepping completed; any other
+   singular matrix, a failed gmin stepping or a time step too small still fails the run.
+
+5.6 The two-tone bench ran out of time
+   ``iip3`` runs three 230 ns transients with a 5 ps maximum step. In the fresh-clone CI run it had not
+   finished after the bench's 30 minutes; here it took 1,077 s beside two calibration runs. It now uses
+   KLU like the cal deck (it runs no ``.noise``): 350 s, with every figure the same to four digits (tt,
+   IIP3 7.13 dBm, slopes 3.05 and 3.01, products 55 dB above the floor). A 100 ns window after 30 ns was
+   tried and refused: the products then rose 1.0 to 2.1 dB per dB, since M2's gate bias (10 pF behind its
+   resistor) is still settling at 30 ns.
+
+5.7 A looser tolerance halves the calibration transient and moves its figures
+   With ``reltol=1e-3`` in place of 1e-4 the tt calibration transient took 115,000 points and 301 s
+   against 242,000 points and 659 s, at the same code, but the tone gain fell by 0.24 dB (17.97 against
+   18.21 dB) and the tone imbalance moved by 0.05 dB. The imbalance row is read to hundredths of a dB,
+   so the tolerance stays at 1e-4 and CI's time stays over its aim.
+
 6 Detector path
 ---------------
 
@@ -262,4 +294,21 @@ otherwise.
    and 0.9 fF at ss_cold (21.7 and 22.5 fF), and a conductance of 20 to 30 uS. A PMOS gate capacitor
    that inverts while the detectors are off took back only a third of it for each femtofarad it added
    in both states, and the ff and fs corners have no room for that under 30 fF, so it was not kept.
+
+6.5 The swap switches passed OUTP's and OUTN's DC, and ss_cold calibrated 0.43 dB off
+   On the extracted core at ss_cold both passes reached code 15 and left a tone imbalance of 0.43 dB
+   (AC 0.42 dB), against -0.24 dB untrimmed at code 12 and about 0.22 dB a code. The swap's NMOS
+   switches sat on the LNA outputs, so they passed each output's DC to the detectors' coupling caps:
+   OUTP is VX plus L1's drop and OUTN VX less L2's, 15.3 mV apart at ss_cold and 20.7 mV at tt. With
+   1.08 V on the gates and 0.37 V on the channels, the switch on OUTP's side had the higher Ron in both
+   swap states, so the path from OUTP to a detector gate lost 0.47 dB more than OUTN's at ss_cold (0.14
+   dB at tt; AC at 4 GHz, code 13, both states), which the swap cannot cancel. The coupling caps now sit
+   ahead of the switches, in the swap block, and the switches work at the detector gates' 0 V with the
+   full VDDA on their gates: the path difference is 0.037 dB at ss_cold and 0.030 dB at tt, and the path
+   loses 1.1 to 1.2 dB in place of 2.4 to 2.8 dB. The ss_cold calibration then reaches code 12 in both
+   passes with -0.26 dB of tone imbalance. The balance lies near code 13.2, so each pass's last
+   decision, at code 13, faced about 0.04 dB, the size of the detectors' settling residue after the step
+   down from code 14 (settle deck: 0.06 mV at tt, at 1.7 mV/dB); both passes kept code 12, one step of
+   0.22 dB below. This residue is not removed yet. The detector load rose to 30.8 fF off and 32.5 fF on
+   (tt).
 
