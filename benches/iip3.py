@@ -11,7 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import measure  # noqa: E402
 
 TONES_HZ = (3.995e9, 4.005e9)
-LEVELS_DBM = (-30.0, -20.0)
+LEVELS_DBM = (-40.0, -30.0)
 WINDOW_S = (30e-9, 230e-9)
 SLOPE_RANGE = (2.7, 3.3)
 FLOOR_MARGIN_DB = 20.0

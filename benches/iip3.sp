@@ -4,11 +4,13 @@ sahbal two-tone intermodulation
 * ==============================================================================
 * Tones at 3.995 and 4.005 GHz; the third-order products fall at 3.985 and
 * 4.015 GHz. A 200 ns window holds whole periods of all four. The same run
-* with no input gives the numerical floor at the product frequencies.
+* with no input gives the numerical floor at the product frequencies. At
+* -20 dBm a tone the products rise 3.5 dB per dB (higher-order terms, with
+* the detector switches at 0 V), so the levels are -40 and -30 dBm.
 
 .include ../circuits/sahbal.spice
 
-.param tone_dbm=-30 drive=1 emf={drive*sqrt(8*50*10**((tone_dbm-30)/10))}
+.param tone_dbm=-40 drive=1 emf={drive*sqrt(8*50*10**((tone_dbm-30)/10))}
 .param b0=0 b1=0 b2=1 b3=1 b4=0
 
 VDDL    vddl    0     dc {vdd}
@@ -80,13 +82,13 @@ alterparam b4 = $&b4v
 set filetype=ascii
 
 * lower level
-alterparam tone_dbm = -30
+alterparam tone_dbm = -40
 reset
 tran 1p 230n 0 5p
 write iip3_low.raw v(rfin) v(outp) v(outn)
 
-* upper level, 10 dB higher
-alterparam tone_dbm = -20
+* upper level, 10 dB higher: the two-tone level of the plan
+alterparam tone_dbm = -30
 reset
 tran 1p 230n 0 5p
 write iip3_high.raw v(rfin) v(outp) v(outn)

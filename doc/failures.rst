@@ -310,5 +310,6 @@ otherwise.
    decision, at code 13, faced about 0.04 dB, the size of the detectors' settling residue after the step
    down from code 14 (settle deck: 0.06 mV at tt, at 1.7 mV/dB); both passes kept code 12, one step of
    0.22 dB below. This residue is not removed yet. The detector load rose to 30.8 fF off and 32.5 fF on
-   (tt).
+   (tt). The switches' junctions now swing about 0 V, and at -20 dBm a tone the two-tone products rose
+   3.5 dB per dB (tt), so ``iip3`` runs at -40 and -30 dBm, where they rise 3.03 dB per dB.
 
