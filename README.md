@@ -100,6 +100,12 @@ core extracted) the calibration again reaches code 12 in both passes, with a ton
 against the AC's 0.028 dB; at -25 dBm the two are 0.022 and 0.028 dB. Before the repair of the detector
 load the tone and AC figures differed by 0.07 to 0.21 dB, always with OUTP the larger.
 
+The AC at the calibrated code of the same runs gives a gain ripple over 3.4 to 4.5 GHz (greatest less
+least differential gain from the input pin) of 1.89 dB at tt, 2.62 dB at ss_cold, 1.32 dB at ff_hot, 1.85
+dB at sf_hot and 1.92 dB at fs_cold, with the peak at 3.85 to 3.95 GHz and the least gain at 4.5 GHz at
+every corner. The 2 dB aimed at is missed at ss_cold, and the tanks have not been re-centred on the
+extracted core; the item stands in `signoff/pending`.
+
 Power counts both rails of the transistor circuit after done, with the tone on. The controller runs in
 d_cosim, so its own logic power is not simulated, only the kit buffers on its pins.
 
@@ -248,18 +254,23 @@ operating point, the comparator's from a bisection on its input at the detectors
 nominal transient gives the slope that refers the sum to the detector input in dB at 45 mV. The
 comparator deck (`signoff sim signoff/sahbal.toml comparator`) gives the decision time for 1 mV.
 
-The offset and comparator figures at each corner are given below. They were made before the coupling
-caps moved ahead of the swap (slopes of 1.21 to 1.93 mV/dB then) and have not been rerun since; the
-pair's and comparator's offsets are DC figures that the move leaves alone, but the sigma in dB follows
-the slope of the table above.
+The offset and comparator figures at each corner are given below: offsets from
+`signoff sim signoff/sahbal.toml offset --corner tt,ss_cold,ff_hot,sf_hot,fs_cold --samples 0 -j 2` on
+commit f8521be (schematic, 20 fixed seeds a corner), decision time and current from the comparator deck
+of an earlier revision with the same comparator. Against the run before the coupling caps moved ahead
+of the swap, the comparator's sigma is unchanged, the pair's rose from 1.66 to 1.68 mV to 2.09 to 2.13
+mV, and the slope rose at tt, ss_cold and sf_hot and fell by 0.03 to 0.05 mV/dB at ff_hot and fs_cold.
+The pair's rise has not been traced: at DC no current flows through the moved caps or the switches, but
+the swap block's new devices change which random draw each device takes, and 20 samples leave a
+standard error of about 16% on a sigma.
 
 | Corner | Offset sigma (mV) | Pair sigma (mV) | Comparator sigma (mV) | Mean (mV) | Slope 45 mV (mV/dB) | Sigma (dB) | Mean + 3 sigma (dB) | Decision for 1 mV (ns) | Comparator current (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 3.07 | 1.67 | 2.45 | 0.32 | 1.65 | 1.86 | 5.8 | 0.87 | 9.3 |
-| ss_cold | 3.09 | 1.66 | 2.46 | 0.30 | 1.35 | 2.30 | 7.1 | 1.52 | 6.1 |
-| ff_hot | 4.02 | 1.68 | 3.55 | 0.06 | 1.49 | 2.69 | 8.1 | 0.69 | 12.5 |
-| sf_hot | 3.83 | 1.68 | 3.35 | 0.10 | 1.21 | 3.16 | 9.6 | 1.16 | 7.2 |
-| fs_cold | 2.76 | 1.66 | 2.04 | 0.43 | 1.93 | 1.43 | 4.5 | 0.71 | 11.9 |
+| tt | 3.68 | 2.11 | 2.45 | -0.10 | 1.74 | 2.11 | 6.4 | 0.87 | 9.3 |
+| ss_cold | 3.75 | 2.09 | 2.45 | -0.11 | 1.93 | 1.94 | 5.9 | 1.52 | 6.1 |
+| ff_hot | 4.56 | 2.13 | 3.55 | -0.38 | 1.44 | 3.18 | 9.8 | 0.69 | 12.5 |
+| sf_hot | 4.42 | 2.13 | 3.35 | -0.33 | 1.47 | 3.00 | 9.2 | 1.16 | 7.2 |
+| fs_cold | 3.35 | 2.09 | 2.04 | 0.02 | 1.90 | 1.76 | 5.3 | 0.71 | 11.9 |
 
 The kick bench (`signoff sim signoff/sahbal.toml kick --corner CORNER`, whole top level, no tone, the
 run above) gives the peak deviation of VX from its settled value when the detectors turn off and on and
