@@ -313,3 +313,20 @@ otherwise.
    (tt). The switches' junctions now swing about 0 V, and at -20 dBm a tone the two-tone products rose
    3.5 dB per dB (tt), so ``iip3`` runs at -40 and -30 dBm, where they rise 3.03 dB per dB.
 
+6.6 Calibration ends below the balance on mismatch samples
+   In the recorded mismatch run (three corners, five samples each, core extracted) the final code lay
+   below the balance in 13 of 14 samples, and sf_hot sample 1 ended at 0.60 dB from 0.09 dB untrimmed,
+   with passes of 3 and 24 and a final code of 9 where the balance is near 11.6. Two causes add up. Each
+   pass's search keeps the highest code still below the balance, so a pass lands half a step low on
+   average, and at ss_cold, where the balance lies near 13.2, both nominal passes kept 12. And the mean
+   of the two passes in the square-law table 1/(21 + code)² lies below the balance once the passes are
+   far apart: for passes 3 and 24 it gives 9, the arithmetic mean 13.5. Over the samples the pass codes
+   fit a mean in dB better, the geometric mean of 21.5 + code (half a step added to each pass): it gives
+   12 for passes 3 and 24, 6 and 19, 4 and 22 and 8 and 16, and 13 for the ss_cold passes 7 and 19 and 10
+   and 15, each within half a step of the balance read from the untrimmed imbalance at about 0.22 dB a
+   step. The pass offset
+   behaves as a gain difference between the detectors more than as a fixed voltage, which the square law
+   assumed. Not mended yet: the controller's mean, its table and the logic bench's reference change
+   together, and the behavioural model is to fix the law from the block runs.
+
+

@@ -420,10 +420,40 @@ its row.
 
 ### 1.6 Mismatch at three corners
 
-`make mismatch` runs the cal bench's five fixed-seed mismatch samples at tt, ss_cold and sf_hot and
-tabulates the imbalance with the codes of both passes. It has not been run yet: fifteen calibration
-transients on the extracted core do not fit beside the other runs of this revision. The five samples at
-tt in every CI run stand meanwhile (section 1).
+`make mismatch` runs the cal bench at tt, ss_cold and sf_hot with five fixed-seed mismatch samples each
+and tabulates the imbalance with the codes of both passes (`build/mismatch/table.md`). Its run on commit
+f8521be (core extracted, 2,502 s on eight cores) gives the figures below.
+
+| Run | Untrimmed at code 12 (dB) | Pass codes | Final code | Tone imbalance (dB) | AC imbalance (dB) | Reported (dB) |
+|---|---|---|---|---|---|---|
+| tt | 0.010 | 12, 12 | 12 | 0.005 | 0.007 | 0.007 |
+| tt sample 1 | 0.061 | 6, 19 | 11 | -0.187 | -0.182 | 0.187 |
+| tt sample 2 | 0.051 | 10, 13 | 11 | -0.199 | -0.197 | 0.199 |
+| tt sample 3 | 0.025 | 10, 14 | 12 | 0.020 | 0.022 | 0.022 |
+| tt sample 4 | 0.030 | 9, 14 | 11 | -0.208 | -0.206 | 0.208 |
+| tt sample 5 | 0.046 | 8, 16 | 11 | -0.207 | -0.204 | 0.207 |
+| ss_cold | -0.260 | 12, 12 | 12 | -0.264 | -0.262 | 0.264 |
+| ss_cold sample 1 | -0.206 | 7, 19 | 11 | -0.453 | -0.451 | 0.453 |
+| ss_cold sample 2 | -0.208 | 12, 13 | 12 | -0.213 | -0.213 | 0.213 |
+| ss_cold sample 3 | -0.249 | 10, 15 | 12 | -0.254 | -0.251 | 0.254 |
+| ss_cold sample 4 | -0.235 | 11, 14 | 12 | -0.240 | -0.237 | 0.240 |
+| ss_cold sample 5 | stopped: VDDL draws 1.017 mA, outside 20% of 1.278 mA | | | | | |
+| sf_hot | 0.029 | 12, 12 | 12 | 0.022 | 0.028 | 0.028 |
+| sf_hot sample 1 | 0.089 | 3, 24 | 9 | -0.602 | -0.591 | 0.602 |
+| sf_hot sample 2 | 0.080 | 11, 12 | 11 | -0.152 | -0.146 | 0.152 |
+| sf_hot sample 3 | 0.048 | 9, 13 | 11 | -0.183 | -0.177 | 0.183 |
+| sf_hot sample 4 | 0.049 | 8, 15 | 11 | -0.173 | -0.167 | 0.173 |
+| sf_hot sample 5 | 0.064 | 4, 22 | 10 | -0.401 | -0.394 | 0.401 |
+
+The worst is sf_hot sample 1, 0.60 dB after trim against the imbalance row's 0.5 dB, from 0.09 dB
+untrimmed. The samples end below their balance: in 13 of the 14 that finished the tone imbalance after
+trim is negative and larger in magnitude than the untrimmed one (tt sample 3 is the exception). The farther apart
+the two passes, the lower the final code lies (passes 3 and 24 give 9, where the balance is near 11.6).
+Two causes add up: each pass's search keeps the code below the balance (half a step on average), and the
+mean of the two passes in the square-law table, 1/(21 + code)², lies below both their arithmetic mean
+and the balance (see the design failures, section 6.6). At ss_cold sample 5 the bench stopped at its
+operating-point check, with M1 carrying 20% less than 32 times its replica. Both stand in
+`signoff/pending`. The five tt samples are those of CI (section 1.1), where the imbalance row is met.
 
 ## 2 Use
 
