@@ -213,3 +213,12 @@ the fix and the run that covers it.
        its operating point in the reset state. The kick is 1.0 to 1.7 mV over the corners.
      - Bench ``kick``; ``cal`` fails when VX moves by more than 2 mV in the first pass or the measuring
        window.
+   * - 12
+     - Found by the recorded mismatch run: the final code lay below the balance in 13 of 14 samples, by
+       up to 2.6 steps (sf_hot sample 1, 0.60 dB after trim), since each pass's search lands half a step
+       low and the square-law mean lies below the balance once the passes are far apart.
+     - high
+     - The controller takes the code nearest to the geometric mean of 21.5 plus each pass's code, less
+       21; a tie keeps the passes' own code.
+     - Logic bench (every pair of pass codes against the reference mean); bench ``cal`` at every corner
+       and its mismatch samples.

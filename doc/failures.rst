@@ -326,7 +326,10 @@ otherwise.
    and 15, each within half a step of the balance read from the untrimmed imbalance at about 0.22 dB a
    step. The pass offset
    behaves as a gain difference between the detectors more than as a fixed voltage, which the square law
-   assumed. Not mended yet: the controller's mean, its table and the logic bench's reference change
-   together, and the behavioural model is to fix the law from the block runs.
+   assumed. The controller now takes the code nearest to that geometric mean less 21, keeping the lower
+   code on a tie, so that two passes that agree keep their own code (the nearest in dB, tried first,
+   turned passes of 12 and 12 into 13 and left tt nominal at 0.24 dB). It needs no table: the product
+   (43 + 2 first)(43 + 2 second) is compared with the squares (43 + 2 code)². The logic bench's
+   reference mean follows, and the RTL matches it for all 1,024 pairs of pass codes.
 
 

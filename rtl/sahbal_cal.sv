@@ -19,56 +19,19 @@ module sahbal_cal (
   // Detector law and code mean
   // ----------------------------------------------------------------------------
 
-  // 65535 * 21^2 / (21 + code)^2, generated and checked by sahbal_cal_table.py
-  function automatic logic [15:0] law(input logic [4:0] code);
-    case (code)
-      5'd0 : law = 16'd65535;
-      5'd1 : law = 16'd59713;
-      5'd2 : law = 16'd54633;
-      5'd3 : law = 16'd50175;
-      5'd4 : law = 16'd46241;
-      5'd5 : law = 16'd42753;
-      5'd6 : law = 16'd39645;
-      5'd7 : law = 16'd36863;
-      5'd8 : law = 16'd34365;
-      5'd9 : law = 16'd32112;
-      5'd10: law = 16'd30074;
-      5'd11: law = 16'd28224;
-      5'd12: law = 16'd26539;
-      5'd13: law = 16'd25001;
-      5'd14: law = 16'd23593;
-      5'd15: law = 16'd22300;
-      5'd16: law = 16'd21111;
-      5'd17: law = 16'd20014;
-      5'd18: law = 16'd19001;
-      5'd19: law = 16'd18063;
-      5'd20: law = 16'd17193;
-      5'd21: law = 16'd16384;
-      5'd22: law = 16'd15631;
-      5'd23: law = 16'd14928;
-      5'd24: law = 16'd14272;
-      5'd25: law = 16'd13658;
-      5'd26: law = 16'd13083;
-      5'd27: law = 16'd12544;
-      5'd28: law = 16'd12037;
-      5'd29: law = 16'd11560;
-      5'd30: law = 16'd11111;
-      5'd31: law = 16'd10688;
-      default: law = 16'd0;
-    endcase
-  endfunction
-
-  // Code whose law entry lies nearest the mean of the two entries. Because the
-  // table falls with code, the answer is the count of midpoints above the sum.
-  // An exact tie (adjacent codes) goes to the lower code.
+  // OUTN follows 1/(21 + code) against OUTP. A detector offset moves the two
+  // passes to either side of the balance by about the same number of dB, and
+  // each pass's search keeps the code below its crossing, half a step low on
+  // average. The final code is therefore the one nearest to the geometric mean
+  // of 21.5 + first and 21.5 + second, less 21: doubled and squared, the count
+  // of the squares (43 + 2 c)^2 that the product (43 + 2 first)(43 + 2 second)
+  // exceeds. A tie, as when both passes agree, keeps the lower code.
   function automatic logic [4:0] law_mean(input logic [4:0] first, input logic [4:0] second);
-    logic [16:0] total;
-    logic [16:0] midpoint;
-    total    = {1'b0, law(first)} + {1'b0, law(second)};
+    logic [13:0] product;
+    product  = (14'd43 + {8'd0, first, 1'b0}) * (14'd43 + {8'd0, second, 1'b0});
     law_mean = 5'd0;
     for (int code = 0; code < 31; code++) begin
-      midpoint = {1'b0, law(code[4:0])} + {1'b0, law(code[4:0] + 5'd1)};
-      if (total < midpoint) law_mean = code[4:0] + 5'd1;
+      if (product > 14'((43 + 2 * code) * (43 + 2 * code))) law_mean = law_mean + 5'd1;
     end
   endfunction
 

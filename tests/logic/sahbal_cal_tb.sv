@@ -103,21 +103,18 @@ module sahbal_cal_tb;
     return code;
   endfunction
 
-  function automatic real law(input int code);
-    return 1.0 / ((G0 + code) * (G0 + code));
-  endfunction
-
-  // nearest in the detector law, an exact tie going to the lower code
+  // the pass codes with half a step added, their geometric mean in the law
+  // G0 + code, and the nearest code to it, an exact tie going to the lower code
   function automatic int reference_mean(input int first, input int second);
     real target;
     real error;
     real best_error;
     int  best;
-    target     = (law(first) + law(second)) / 2.0;
+    target     = $sqrt((G0 + first + 0.5) * (G0 + second + 0.5));
     best       = 0;
-    best_error = (law(0) - target) ** 2;
+    best_error = (G0 - target) ** 2;
     for (int code = 1; code < 32; code++) begin
-      error = (law(code) - target) ** 2;
+      error = (G0 + code - target) ** 2;
       if (error < best_error * (1.0 - 1e-9)) begin
         best       = code;
         best_error = error;
