@@ -422,39 +422,42 @@ its row.
 ### 1.6 Mismatch at three corners
 
 `make mismatch` runs the cal bench at tt, ss_cold and sf_hot with five fixed-seed mismatch samples each
-and tabulates the imbalance with the codes of both passes (`build/mismatch/table.md`). Its run on commit
-f8521be (core extracted, 2,502 s on eight cores) gives the figures below.
+and tabulates the imbalance with the codes of both passes (`build/mismatch/table.md`). The figures below
+are for commit 8d354ec: the tt rows from the CI run of section 1, the others from
+`signoff sim signoff/sahbal.toml cal --corner ss_cold,sf_hot --samples 5 -j 4` (the same runs as
+`make mismatch` less tt; core extracted, 2,944 s on eight cores shared with that CI run).
 
 | Run | Untrimmed at code 12 (dB) | Pass codes | Final code | Tone imbalance (dB) | AC imbalance (dB) | Reported (dB) |
 |---|---|---|---|---|---|---|
 | tt | 0.010 | 12, 12 | 12 | 0.005 | 0.007 | 0.007 |
-| tt sample 1 | 0.061 | 6, 19 | 11 | -0.187 | -0.182 | 0.187 |
-| tt sample 2 | 0.051 | 10, 13 | 11 | -0.199 | -0.197 | 0.199 |
+| tt sample 1 | 0.061 | 6, 19 | 12 | 0.054 | 0.057 | 0.057 |
+| tt sample 2 | 0.051 | 10, 13 | 12 | 0.045 | 0.047 | 0.047 |
 | tt sample 3 | 0.025 | 10, 14 | 12 | 0.020 | 0.022 | 0.022 |
-| tt sample 4 | 0.030 | 9, 14 | 11 | -0.208 | -0.206 | 0.208 |
-| tt sample 5 | 0.046 | 8, 16 | 11 | -0.207 | -0.204 | 0.207 |
+| tt sample 4 | 0.030 | 9, 14 | 12 | 0.025 | 0.027 | 0.027 |
+| tt sample 5 | 0.046 | 8, 16 | 12 | 0.040 | 0.042 | 0.042 |
 | ss_cold | -0.260 | 12, 12 | 12 | -0.264 | -0.262 | 0.264 |
-| ss_cold sample 1 | -0.206 | 7, 19 | 11 | -0.453 | -0.451 | 0.453 |
-| ss_cold sample 2 | -0.208 | 12, 13 | 12 | -0.213 | -0.213 | 0.213 |
-| ss_cold sample 3 | -0.249 | 10, 15 | 12 | -0.254 | -0.251 | 0.254 |
-| ss_cold sample 4 | -0.235 | 11, 14 | 12 | -0.240 | -0.237 | 0.240 |
-| ss_cold sample 5 | stopped: VDDL draws 1.017 mA, outside 20% of 1.278 mA | | | | | |
+| ss_cold sample 1 | -0.206 | 7, 19 | 13 | 0.017 | 0.022 | 0.022 |
+| ss_cold sample 2 | -0.208 | 12, 13 | 13 | 0.014 | 0.016 | 0.016 |
+| ss_cold sample 3 | -0.249 | 10, 15 | 13 | -0.019 | -0.014 | 0.019 |
+| ss_cold sample 4 | -0.235 | 11, 14 | 13 | -0.005 | -0.001 | 0.005 |
+| ss_cold sample 5 | stopped: cal: VDDL draws 1.017 mA, outside 20% of 1.278 mA | | | | | |
 | sf_hot | 0.029 | 12, 12 | 12 | 0.022 | 0.028 | 0.028 |
-| sf_hot sample 1 | 0.089 | 3, 24 | 9 | -0.602 | -0.591 | 0.602 |
-| sf_hot sample 2 | 0.080 | 11, 12 | 11 | -0.152 | -0.146 | 0.152 |
+| sf_hot sample 1 | 0.089 | 3, 24 | 12 | 0.075 | 0.086 | 0.086 |
+| sf_hot sample 2 | 0.080 | 11, 12 | 12 | 0.072 | 0.078 | 0.078 |
 | sf_hot sample 3 | 0.048 | 9, 13 | 11 | -0.183 | -0.177 | 0.183 |
-| sf_hot sample 4 | 0.049 | 8, 15 | 11 | -0.173 | -0.167 | 0.173 |
-| sf_hot sample 5 | 0.064 | 4, 22 | 10 | -0.401 | -0.394 | 0.401 |
+| sf_hot sample 4 | 0.049 | 8, 15 | 12 | 0.042 | 0.048 | 0.048 |
+| sf_hot sample 5 | 0.064 | 4, 22 | 12 | 0.053 | 0.060 | 0.060 |
 
-The worst is sf_hot sample 1, 0.60 dB after trim against the imbalance row's 0.5 dB, from 0.09 dB
-untrimmed. The samples end below their balance: in 13 of the 14 that finished the tone imbalance after
-trim is negative and larger in magnitude than the untrimmed one (tt sample 3 is the exception). The farther apart
-the two passes, the lower the final code lies (passes 3 and 24 give 9, where the balance is near 11.6).
-Two causes add up: each pass's search keeps the code below the balance (half a step on average), and the
-mean of the two passes in the square-law table, 1/(21 + code)², lies below both their arithmetic mean
-and the balance (see the design failures, section 6.6). At ss_cold sample 5 the bench stopped at its
-operating-point check, with M1 carrying 20% less than 32 times its replica. Both stand in
-`signoff/pending`. The five tt samples are those of CI (section 1.1), where the imbalance row is met.
+The worst sample that finished is sf_hot sample 3, 0.18 dB after trim, where passes of 9 and 13 give code
+11 with the balance near 11.8. At ss_cold every sample reaches code 13, near its balance of about 13.2,
+while the nominal ss_cold run, whose passes agree at 12, keeps 12 (0.26 dB). ss_cold sample 5 stopped at
+the bench's operating-point check, with M1 carrying 20% less than 32 times its replica; it stands in
+`signoff/pending`.
+
+The whole `make mismatch` ran once before, on commit f8521be with the square-law mean (2,502 s): the
+final code then lay below the balance in 13 of the 14 samples that finished, and sf_hot sample 1 ended
+at 0.60 dB after trim from passes of 3 and 24 (code 9), which missed the imbalance row. That run's
+failure is section 6.6 of the design failures.
 
 ## 2 Use
 
