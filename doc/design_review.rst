@@ -35,6 +35,7 @@ that covers it. A finding whose covering part is not built yet says so and stand
      - The arithmetic mean of the two pass codes weakens OUTN by 0.13 to 0.48 dB.
      - high
      - The controller averages in the detector's own law (see case 6 below), from a 32-entry table.
+       Replaced in the third round (row 12) by a geometric mean of the passes plus half a step.
      - Controller bench, every pair of pass codes against a reference mean.
    * - 3
      - A follower with its body on VSS gives under 2.6 mV/dB at 50 mV.
@@ -105,7 +106,8 @@ The second round found four more cases. The table gives what became of each.
    * - 2
      - Averaging in dB does not cancel an offset on a near square-law detector.
      - Fixed in the controller, which takes the code whose 1/(G0 + code)^2 lies nearest the mean of the
-       two passes'. The model, which must use the simulated detector curve, is not built yet.
+       two passes'. The model, which must use the simulated detector curve, is not built yet. Replaced
+       in the third round (row 12): on the extracted core the passes straddle the balance in dB.
      - Controller bench; the model's yield row stays pending.
    * - 3
      - Balance was judged only at the compressed tone.
