@@ -83,7 +83,7 @@ def reduce_lines(lines):
             inside = False
             footer.append(line)
         elif not inside:
-            header.append(line) if not footer else footer.append(line)
+            (footer if footer else header).append(line)
         else:
             body.append(line)
     if inside or not footer:
@@ -99,7 +99,7 @@ def reduce_lines(lines):
             continue
         kind = line[0].upper()
         if kind == "C":
-            name, nets, value = line.split()[0], line.split()[1:3], line.split()[3:]
+            nets, value = line.split()[1:3], line.split()[3:]
             if len(value) != 1:
                 raise NetlistError(f"capacitor line not understood: {line}")
             counts["caps in"] += 1
