@@ -23,6 +23,8 @@ xlo    out  ad   vss  vss  sg13_lv_nmos w=4u  l=2u ng=1
 * ------------------------------------------------------------------------------
 * Dominant pole
 * ------------------------------------------------------------------------------
-xcf    out  vss  cap_cmim w=141u l=141u                  $ 30 pF
+* 8.5 pF: the slew rate (tail over Cf) reaches 0.2 V/us at ss_cold, and the
+* loop's crossing stays far enough below the Rb-Cc gate pole for 59 degrees
+xcf    out  vss  cap_cmim w=75u  l=75u                   $ 8.5 pF
 
 .ends ota

@@ -167,6 +167,10 @@ otherwise.
    servo's phase margin is 63.7 to 69.0 degrees over the corners and start-up takes at most 3.6 us,
    but the OTA block deck (Rb, Cc and M2's gate as load) slews at 0.10 V/us at ss_cold and 0.14 V/us at
    tt, against the plan's 0.2 V/us.
+   Later the loop's phase margin was found to hold with a much smaller Cf, since the crossing stays
+   well below the 3 MHz pole of Rb and Cc at M2's gate. With Cf at 15 pF the slew rate at ss_cold was
+   0.15 V/us, at 10 pF 0.19 V/us, and at 8.5 pF it is 0.21 to 0.47 V/us over the corners, with a phase
+   margin of 58.9 to 64.5 degrees and start-up within 9.71 us. Cf is now 8.5 pF.
 
 3.5 The bias current followed mismatch
    Five mismatch samples moved the stack current from 0.92 to 1.24 mA, and 20 seeds gave an irep

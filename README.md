@@ -310,15 +310,18 @@ is that of the output for a 0.8 V input step.
 
 | Corner | gm (uS) | DC gain (dB) | UGF with load (kHz) | Current (uA) | Offset (mV) | Slew up (V/us) | Slew down (V/us) |
 |---|---|---|---|---|---|---|---|
-| tt | 37.6 | 26.8 | 148 | 5.76 | 7.4 | 0.141 | 0.154 |
-| ss_cold | 33.4 | 27.1 | 120 | 4.42 | 5.3 | 0.097 | 0.109 |
-| ff_hot | 42.0 | 26.5 | 182 | 8.09 | 9.9 | 0.218 | 0.236 |
-| sf_hot | 36.7 | 26.0 | 144 | 6.69 | 7.9 | 0.162 | 0.177 |
-| fs_cold | 38.2 | 27.3 | 150 | 5.34 | 7.6 | 0.131 | 0.144 |
+| tt | 37.6 | 26.8 | 315 | 5.76 | 7.4 | 0.300 | 0.327 |
+| ss_cold | 33.4 | 27.1 | 256 | 4.42 | 5.3 | 0.208 | 0.232 |
+| ff_hot | 42.0 | 26.5 | 389 | 8.09 | 9.9 | 0.465 | 0.501 |
+| sf_hot | 36.7 | 26.0 | 308 | 6.69 | 7.9 | 0.345 | 0.376 |
+| fs_cold | 38.2 | 27.3 | 320 | 5.34 | 7.6 | 0.279 | 0.306 |
 
-The slew rate misses the plan's 0.2 V/us at every corner but ff_hot. A five-transistor OTA trades slew
-against loop bandwidth through its gm/Id, which headroom at ss_cold holds near 13, and the phase margin
-was kept. Start-up, which the slew rate was meant to serve, takes at most 3.6 us after the rails.
+The figures come from `signoff sim signoff/sahbal.toml ota loop startup --corner CORNER --samples 0 -j 3`
+on the tree of commit COMMIT (core extracted, other blocks schematic), with Cf at 8.5 pF. The same runs
+give a servo phase margin of 61.3 (tt), 60.1 (ss_cold), 61.8 (ff_hot), 64.5 (sf_hot) and 58.9 degrees
+(fs_cold), and start-up within 9.55 to 9.71 us, set by the case with 100 us ramps and VDDA first. The
+slew rate meets the plan's 0.2 V/us at every corner. With Cf at 30 pF it was 0.10 to 0.22 V/us.
+
 ### 1.4 Drawn blocks
 
 The decoupling capacitor, the trim array and the LNA core are drawn by `layout/core.py` from the kit's
