@@ -317,7 +317,7 @@ is that of the output for a 0.8 V input step.
 | fs_cold | 38.2 | 27.3 | 320 | 5.34 | 7.6 | 0.279 | 0.306 |
 
 The figures come from `signoff sim signoff/sahbal.toml ota loop startup --corner CORNER --samples 0 -j 3`
-on the tree of commit COMMIT (core extracted, other blocks schematic), with Cf at 8.5 pF. The same runs
+on the tree of commit ac9c5c3 (core extracted, other blocks schematic), with Cf at 8.5 pF. The same runs
 give a servo phase margin of 61.3 (tt), 60.1 (ss_cold), 61.8 (ff_hot), 64.5 (sf_hot) and 58.9 degrees
 (fs_cold), and start-up within 9.55 to 9.71 us, set by the case with 100 us ramps and VDDA first. The
 slew rate meets the plan's 0.2 V/us at every corner. With Cf at 30 pF it was 0.10 to 0.22 V/us.
