@@ -145,9 +145,9 @@ the fix and the run that covers it.
    * - 2
      - The servo OTA had a split tail with a degeneration resistor, six transistors.
      - low
-     - Five transistors: one pb tail, PMOS pair, NMOS mirror, 30 pF at the output. Phase margin 63.7 to
-       69.0 degrees over the corners; the slew rate (0.10 to 0.22 V/us) misses the plan's 0.2 V/us
-       except at ff_hot, which is listed as pending.
+     - Five transistors: one pb tail, PMOS pair, NMOS mirror, 8.5 pF at the output. Phase margin 58.9
+       to 64.5 degrees over the corners and a slew rate of 0.21 to 0.47 V/us, against the plan's 0.2
+       V/us. With 30 pF at the output the slew rate missed it except at ff_hot.
      - Benches ``loop`` and ``startup`` at every corner, ``ota`` block deck, fault ``ota_inputs_swapped``.
    * - 3
      - At ss_cold with VDDA at 1.32 V the small-signal decks had no operating point: the detector inputs
