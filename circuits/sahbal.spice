@@ -11,12 +11,12 @@ XTRIM   outn vx t0 t1 t2 t3 t4 vss             trim_array
 XDECAP  vx vss                                  decap
 
 * off-core coils, Q of 10
-* L1 and L2 put the tanks' peak near 3.95 GHz at tt with the extracted core,
-* so that the gain at 3.4 and 4.5 GHz comes out about equal at ss_cold, whose
-* larger capacitance pulls the peak lowest.
+* L1 and L2 put the tanks' peak near 4 GHz at tt with the extracted core, the
+* scale that gives the least gain ripple at ss_cold, whose larger capacitance
+* pulls the peak lowest
 XL3     vddl src   coil l=1.31n
-XL1     outp vx    coil l=2.98n
-XL2     vx   outn  coil l=2.83n
+XL1     outp vx    coil l=2.94n
+XL2     vx   outn  coil l=2.78n
 
 * routes from the core's edge to the coils' pads
 * The drawn core's extraction holds its own wiring. These routes lie outside

@@ -88,16 +88,18 @@ otherwise.
    The differential gain from the input pin fell from its peak near 3.85 GHz to its least at 4.5 GHz at
    every corner, 2.62 dB at ss_cold against the 2 dB aimed at (typ bench, code 12, core extracted). The
    ss_cold corner's larger capacitance pulls both tanks lowest. First, L1 and L2 went from 3.09 and 2.93
-   nH to 2.98 and 2.83 nH, which puts the peak near 3.95 GHz at tt and levels the band edges at ss_cold:
-   the ripple is 2.21 (ss_cold), 1.77 (tt), 1.55 (ff_hot), 1.63 (sf_hot) and 1.86 dB (fs_cold), the
-   noise figure at tt moves from 5.15 to 5.14 dB and S11 stays under -10.2 dB. Scaling both coils by
-   0.94 overshot (2.18 dB at ss_cold, 2.05 dB at tt). What remains is the bandwidth of each tank, whose
-   resistance sets the gain. Second, 2 kohm across each tank (a trial, not kept) gave 1.91 dB at ss_cold
-   and 1.52 dB at tt for 0.7 dB less gain at 4 GHz and 0.03 to 0.05 dB more noise figure, and 1.2 kohm
-   gave 1.73 dB. A shunt on OUTN adds about 3.3 units to the G0 of the trim law, which cuts the trim
-   range by about 0.3 dB on each side of the balance code while the detector offset already needs all of
-   it, and moves the constant of the controller's mean. The re-centred coils were kept, and the ripple at
-   ss_cold stays above the aim.
+   nH to 2.98 and 2.83 nH (a scale of 0.965), which put the peak near 3.95 GHz at tt: 2.21 dB at ss_cold,
+   1.55 to 1.86 dB at the other corners. Second, 2 kohm across each tank (a trial, not kept) gave 1.91 dB
+   at ss_cold and 1.52 dB at tt for 0.7 dB less gain at 4 GHz and 0.03 to 0.05 dB more noise figure, and
+   1.2 kohm gave 1.73 dB. A shunt on OUTN adds about 3.3 units to the G0 of the trim law, which cuts the
+   trim range by about 0.3 dB on each side of the balance code while the detector offset already needs
+   all of it, and moves the constant of the controller's mean, so no shunt was kept. Third, both coils
+   were scaled from the first values by 0.94 to 0.965 at all five corners: the worst ripple is least at
+   0.95 (L1 2.94 nH, L2 2.78 nH), with 2.06 (ss_cold), 1.95 (tt), 1.71 (ff_hot), 1.79 (sf_hot) and 2.04 dB
+   (fs_cold), against 2.18 dB at ss_cold for 0.94 and 2.09 dB for 0.955. There the noise figure at tt is
+   5.12 dB and S11 at most -10.2 dB (ff_hot). That scale was kept. What remains is the bandwidth of
+   each tank, whose resistance sets the gain against the 150 fF mixer load, so the ripple at ss_cold and
+   fs_cold stays above the aim by 0.06 and 0.04 dB.
 
 2 Trim array
 ------------
