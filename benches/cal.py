@@ -86,7 +86,7 @@ def operating_point(name, log):
     """RFIN at 0 V, VX at half the rail and VDDL drawing what the replica asks for, or no figure means anything.
 
     The constant-gm bias moves the current by tens of percent over corners, so the budget is the
-    replica's own current times the 24 units of M1 and the replica itself, plus the reference divider."""
+    replica's own current times the 32 units of M1 and the replica itself, plus the reference divider."""
     rfin = measure.printed(log, "v(rfin)")
     vx = measure.printed(log, "v(xdut.vx)")
     supply = -measure.printed(log, "i(vddl)")

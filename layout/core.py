@@ -332,7 +332,8 @@ def draw_trim_array(layout, pcells):
 # on the right. src is the spine between them, where Cdc's bottom plates on
 # Metal5 meet Cc's top plates on TopMetal1, and runs down onto M1's source
 # bus. M1's row lies under Cc with the replica at its centre and M2's row
-# below it. Each row has its two current buses on opposite sides, so no
+# below it. The replica's source resistor RS lies under the replica, below
+# the n-well. Each row has its two current buses on opposite sides, so no
 # column passes the other net's bus. OUTP and the tank shunt leave at the right edge, OUTN at the
 # bottom from a tap at the centre of M2's row.
 
@@ -346,6 +347,8 @@ R1_L        = 3.58
 R1_W        = 2.0
 RB_L        = 10.0
 RB_W        = 0.5
+RS_L        = 1.44
+RS_W        = 2.0
 CDC_SIDE    = 53.0                          # two units, 5618 um2 against 5625
 CC_SIDE     = 58.0                          # two units, 6728 um2 against 6724
 CG_SIDE     = 52.0
@@ -496,20 +499,34 @@ def draw_lna_core(layout, pcells):
                     sheet.box("Metal1", column - 0.145, irep_strip[0] + 0.05, column + 0.145, m1_y - 0.26)
                     sheet.box("Via1", column - 0.095, m1_y - 1.095, column + 0.095, m1_y - 0.905)
         elif kind == "replica":
-            # drains up into the irep strip, sources down to the n-well tie
+            # drains onto the irep strip, sources down past the n-well tie to RS
             for column in columns[1::2]:
                 column_to_bus(sheet, column, m1_y + 0.1, irep_strip[0], irep_strip[1])
-            for column in columns[0::2]:
-                sheet.box("Metal1", column - 0.08, ntap_y + 0.5, column + 0.08, m1_y + 0.1)
+            rep_x, rep_sources = x, columns[0::2]
     bus(sheet, first_m1 - 0.2, outp_band[0], last_m1 + 0.2, outp_band[1])
     bus(sheet, first_m1 - 0.2, src_band[0], last_m1 + 0.2, src_band[1])
 
-    # n-well, its tie along the row and the vddl strip over the tie
+    # n-well, its tie along the row with a gap under the replica, and the
+    # vddl strip over the tie
     sheet.box("NWell", row_left - 0.8, ntap_y - 0.5, row_right + 0.8, m1_y + FINGER_W + 0.31)
-    sheet.device("ntap1", row_left, ntap_y, w="%gu" % (row_right - row_left), l="1u")
+    gap = (rep_x - 0.3, rep_x + mos_width(REP_FINGERS, M1_L) + 0.3)
+    for left, right in ((row_left, gap[0]), (gap[1], row_right)):
+        sheet.device("ntap1", left, ntap_y, w="%gu" % (right - left), l="1u")
+        cuts(sheet, "Via1", left + 0.2, ntap_y + 0.2, right - 0.2, ntap_y + 0.8)
     vddl_strip = (ntap_y - 0.3, ntap_y + 1.3)
     sheet.box("Metal2", 56.8, vddl_strip[0], row_right, vddl_strip[1])
-    cuts(sheet, "Via1", row_left + 0.2, ntap_y + 0.2, row_right - 0.2, ntap_y + 0.8)
+
+    # RS below the well: the replica's sources land on its top end, and its
+    # bottom end rises to the vddl strip on Metal2
+    rs_x = rep_x - 1.0
+    rs_y = ntap_y - 1.5 - RS_L - 0.61
+    sheet.device("rppd", rs_x, rs_y, w="%gu" % RS_W, l="%gu" % RS_L)
+    head = rs_y + RS_L + 0.13
+    sheet.box("Metal1", rs_x + 0.02, head, rep_sources[-1] + 0.08, head + 0.3)
+    for column in rep_sources:
+        sheet.box("Metal1", column - 0.08, head, column + 0.08, m1_y + 0.1)
+    sheet.box("Metal2", rs_x + 0.1, rs_y - 0.43, rs_x + 1.0, vddl_strip[0] + 0.5)
+    cuts(sheet, "Via1", rs_x + 0.1, rs_y - 0.43, rs_x + 1.0, rs_y - 0.13)
 
     # ------------------------------------------------------------------
     # M2 row, fingers symmetric about OUTN's tap at the centre
