@@ -21,7 +21,7 @@ xsink  vdda vss pb irep rd irep rd  irep_sink
 * that gain. pb and nb are the core's own gates.
 xpa    pb   pb  vdda vdda sg13_lv_pmos w=8u  l=1u   ng=4  $ four pb units, 8 uA
 xpb    vc   pb  sdeg sdeg sg13_lv_pmos w=64u l=1u   ng=32 $ K = 8, body on source
-xrdeg  vdda sdeg vss      rppd w=1u l=34.4u b=1         $ 18 k, 44 uA irep, so VDDL draws 1.43 mA at tt
+xrdeg  vdda sdeg vss      rppd w=1u l=34.4u b=1         $ 18 k, 43 uA irep and 1.44 mA in VDDL at tt
 xrsb   vc   nb   vss      rppd w=0.5u l=10u   b=3         $ 21 k, keeps xna and xnb saturated at ss_cold
 xnca   pb   vc  da   vss  sg13_lv_nmos w=8u  l=0.5u ng=2  $ wide and short for a low VGS
 xncb   nb   vc  db   vss  sg13_lv_nmos w=8u  l=0.5u ng=2

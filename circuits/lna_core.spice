@@ -16,15 +16,15 @@ XCDC    rfin  src   cap_cmim w=75u l=75u
 * ------------------------------------------------------------------------------
 * Common-gate PMOS
 * ------------------------------------------------------------------------------
-* 32 units of 15 um, 1.4 mA at tt from the 44 uA replica current, so gm + gmb
+* 32 units of 15 um, 1.4 mA at tt from the 43 uA replica current, so gm + gmb
 * stays near 20 mS with less source capacitance than a wider device at less current
 XM1     outp  irep  src   vddl  sg13_lv_pmos w=480u l=0.15u ng=96
 * replica, one unit of M1 as three 5 um fingers, sets M1's VSG from the bias current
 XMREP   irep  irep  srep  vddl  sg13_lv_pmos w=15u l=0.15u ng=3
-* 220 ohm under the replica's source, about twice 32 times L3's 3.3 ohm: one
-* half copies the drop at M1's source, the other makes up for the replica's
-* VSD, which exceeds M1's by 0.02 (ff_hot) to 0.24 V (ss, bcs passives). A
-* drain resistor would lift ff_hot, where the replica nears triode, far more than ss.
+* 220 ohm is about twice 32 times L3's 3.3 ohm. Half copies the drop at M1's
+* source, and half makes up for the replica's VSD, which is 0.02 (ff_hot) to
+* 0.24 V (ss, bcs passives) above M1's. A drain resistor would lift ff_hot,
+* where the replica nears triode, up to three times as much as ss.
 XRS     vddl  srep  vss   rppd w=2u l=1.44u
 * 4 pF holds M1's gate at RF ground against VDDL
 XCG1    irep  vddl  cap_cmim w=52u l=52u
