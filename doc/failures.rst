@@ -101,6 +101,23 @@ otherwise.
    each tank, whose resistance sets the gain against the 150 fF mixer load, so the ripple at ss_cold and
    fs_cold stays above the aim by 0.06 and 0.04 dB.
 
+1.11 M1 ran 20% below its replica ratio at low headroom
+   The operating-point check stopped the typ bench at ss process with bcs passives, 0 C and VDDL at 0.72
+   V (1.39 against 1.76 mA), and the calibration of mismatch sample 5 at ss_cold (1.017 against 1.278
+   mA). M1 carried less than 32 times the diode replica at every corner, from 0.808 of the budget at
+   ss_cold to 0.908 at ff_hot, for two reasons of about equal weight. L3's 3.3 ohm puts M1's source 4.7
+   mV below VDDL at tt, which with the body effect costs 6 to 8%. The replica's VSD, which is its VSG,
+   also lies 0.02 V (ff_hot) to 0.24 V (ss, bcs) above M1's VSD of about VDDL/2, at about 0.55% per 10
+   mV. A resistor from the replica's drain to irep was tried first. It lifted ss_bcs by 0.026 per kohm
+   but ff_hot by 0.073 per kohm, where the replica's VSD fell to 0.18 V near triode, so its best value
+   (4.7 kohm) left the corners at 0.90 to 1.09. The replica now has a 220 ohm rppd under its source,
+   about twice 32 times L3's resistance, so that half copies M1's source drop and half makes up for the
+   replica's larger VSD. xrdeg went from 30.8 to 34.4 um, so irep falls to 43 uA and VDDL still draws
+   1.44 mA at tt. On the extracted core the ratio is 0.929 at ss_bcs, 0.943 at ss_cold, 1.009 to 1.021
+   at tt, fs_cold and sf_hot, 1.070 at ff_hot and 1.097 at ff_wcs (typ bench), and ss_cold sample 5 reads
+   0.924. The AC imbalance at tt moved from 0.007 to 0.002 dB, and the irep loop's worst phase margin
+   fell from 79.6 to 76.6 degrees (ff_hot).
+
 2 Trim array
 ------------
 

@@ -8,7 +8,7 @@ sahbal core: M1 current against its replica, and the input impedance
 
 .include ../../circuits/coil.spice
 
-.param irep=47u
+.param irep=43u
 
 VDDL    vddl   0      dc {vdd}
 VSENSE  vddl   feed   dc 0
@@ -18,9 +18,10 @@ VG2     vg2    0      dc 0.45
 VIN     drive  0      dc 0 ac 1
 RS      drive  rfin   50
 
-XL3     feed   src    coil l=1.22n
-XL1     outp   vx     coil l=3.56n
-XL2     vx     outn   coil l=3.63n
+* the top level's coil values
+XL3     feed   src    coil l=1.31n
+XL1     outp   vx     coil l=2.94n
+XL2     vx     outn   coil l=2.78n
 
 XDUT    rfin src outp outn vx vg2 irep vddl 0  lna_core
 
