@@ -15,6 +15,12 @@ sahbal comparator offset by bisection, one mismatch sample
 VDDA    vdda     0        dc {vdda}
 
 * ------------------------------------------------------------------------------
+* Bias stand-in
+* ------------------------------------------------------------------------------
+XMPB    pb       pb       vdda vdda sg13_lv_pmos w=2u l=1u ng=1
+IPB     pb       0        2u
+
+* ------------------------------------------------------------------------------
 * Comparator under bisection
 * ------------------------------------------------------------------------------
 * Clocked through a kit buffer, inputs at the detectors' common mode with the
@@ -23,7 +29,7 @@ VCLK    clk_src  0        pwl(0 0 20n 0 21n {vdda})
 XBCLK   clk      clk_src  vdda 0 sg13g2_buf_1
 VINP    inp      0        dc {common}
 VINN    inn      0        dc {common}
-XCMP    inp inn clk q vdda 0 strongarm
+XCMP    inp inn clk q pb vdda 0 strongarm
 XLOADB  qb       q        vdda 0 sg13g2_inv_1
 
 .control

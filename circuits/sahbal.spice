@@ -49,7 +49,7 @@ XDETA   da deta en pb vdda vss                  envdet
 XDETB   db detb en pb vdda vss                  envdet
 * A detector's output falls as its amplitude rises, so A goes to inn and
 * q is high when detector A sees the larger amplitude.
-XCMP    detb deta ck q vdda vss                 strongarm
+XCMP    detb deta ck q pb vdda vss              strongarm
 .ends sahbal_det
 
 .subckt sahbal rfin outp outn vddl vdda vss trim0 trim1 trim2 trim3 trim4

@@ -1,27 +1,36 @@
 * ==============================================================================
-* strongarm.spice    preamplified StrongARM comparator with NAND SR latch
+* strongarm.spice    two-stage preamplifier, StrongARM latch, NAND SR latch
 * ==============================================================================
 
-.subckt strongarm inp inn clk q vdda vss
+.subckt strongarm inp inn clk q pb vdda vss
 
 * ------------------------------------------------------------------------------
-* Preamplifier
+* Preamplifier, first stage
 * ------------------------------------------------------------------------------
 * The detector outputs are held by 0.2 pF charged at 1 uA, which cannot take
-* the kickback of a latch pair that switches on and off every clock. A
-* preamplifier with a steady PMOS pair, whose channel charge stays constant,
-* buffers them. It has no bias port, so a long PMOS with its gate on vss sets
-* about 7 uA, and it draws that current while clk is stopped.
-xmt     tail   vss    vdda   vdda   sg13_lv_pmos  w=1u   l=3.5u  ng=1
-* 16 um2 each for offset; PMOS because the inputs sit at 0.2 to 0.4 V
-xm1     pa1    inp    tail   tail   sg13_lv_pmos  w=16u  l=1u    ng=4
-xm2     pa2    inn    tail   tail   sg13_lv_pmos  w=16u  l=1u    ng=4
-* 73 kohm loads, gain near 4 and output common mode near 0.27 V
-xr1     pa1    vss    vss    rppd   w=0.5u l=144u
-xr2     pa2    vss    vss    rppd   w=0.5u l=144u
-* slows the latch kickback on the preamplifier outputs
-xc1     pa1    vss    cap_cmim  w=8u l=8u
-xc2     pa2    vss    cap_cmim  w=8u l=8u
+* the kickback of a latch pair that switches on and off every clock, so two
+* steady PMOS stages buffer them. Both tails are pb units, so gm follows the
+* bias cell's resistor and the gain and output common mode follow the rppd
+* loads over corners. The preamplifier draws its current while clk is stopped.
+xmt1    tail1  pb     vdda   vdda   sg13_lv_pmos  w=6u   l=1u    ng=3
+* The input gate area sets this stage's offset and most of the detector
+* load, which the follower settles. Keep both as they are.
+xm1     mid1   inp    tail1  tail1  sg13_lv_pmos  w=16u  l=1u    ng=4
+xm2     mid2   inn    tail1  tail1  sg13_lv_pmos  w=16u  l=1u    ng=4
+* 73 kohm, gain near 4.5 and common mode near 0.22 V
+xr1     mid1   vss    vss    rppd   w=0.5u l=144u
+xr2     mid2   vss    vss    rppd   w=0.5u l=144u
+
+* ------------------------------------------------------------------------------
+* Preamplifier, second stage
+* ------------------------------------------------------------------------------
+xmt2    tail2  pb     vdda   vdda   sg13_lv_pmos  w=4u   l=1u    ng=2
+* 8 um2, divided by the first stage's gain; larger slows mid1 and mid2
+xm3     pa1    mid1   tail2  tail2  sg13_lv_pmos  w=8u   l=1u    ng=2
+xm4     pa2    mid2   tail2  tail2  sg13_lv_pmos  w=8u   l=1u    ng=2
+* 150 kohm, gain near 5 and common mode near 0.3 V for the latch inputs
+xr3     pa1    vss    vss    rppd   w=0.5u l=288u
+xr4     pa2    vss    vss    rppd   w=0.5u l=288u
 
 * ------------------------------------------------------------------------------
 * Clock inverter
@@ -33,13 +42,13 @@ xnck    clkb   clk    vss    vss    sg13_lv_nmos  w=1u   l=0.13u ng=1
 * StrongARM latch
 * ------------------------------------------------------------------------------
 xml     ltail  clkb   vdda   vdda   sg13_lv_pmos  w=4u   l=0.13u ng=2
-* inp > inn lowers pa1, so x2 and a2 rise first and set q
-xm3     x1     pa2    ltail  vdda   sg13_lv_pmos  w=2u   l=0.3u  ng=1
-xm4     x2     pa1    ltail  vdda   sg13_lv_pmos  w=2u   l=0.3u  ng=1
-xm5     a1     a2     x1     vdda   sg13_lv_pmos  w=2u   l=0.3u  ng=1
-xm6     a2     a1     x2     vdda   sg13_lv_pmos  w=2u   l=0.3u  ng=1
-xn5     a1     a2     vss    vss    sg13_lv_nmos  w=1u   l=0.3u  ng=1
-xn6     a2     a1     vss    vss    sg13_lv_nmos  w=1u   l=0.3u  ng=1
+* inp > inn raises pa1 and lowers pa2, so x2 and a2 rise first and set q
+xm5     x1     pa1    ltail  vdda   sg13_lv_pmos  w=2u   l=0.3u  ng=1
+xm6     x2     pa2    ltail  vdda   sg13_lv_pmos  w=2u   l=0.3u  ng=1
+xm7     a1     a2     x1     vdda   sg13_lv_pmos  w=2u   l=0.3u  ng=1
+xm8     a2     a1     x2     vdda   sg13_lv_pmos  w=2u   l=0.3u  ng=1
+xn7     a1     a2     vss    vss    sg13_lv_nmos  w=1u   l=0.3u  ng=1
+xn8     a2     a1     vss    vss    sg13_lv_nmos  w=1u   l=0.3u  ng=1
 
 * discharge to vss while clk is low, the tail too, so that no node of the
 * latch is left to leakage

@@ -16,6 +16,13 @@ vclk    clkin    0      pulse(0 {vdda} 20n 1n 1n 19n 40n)
 xbclk   clk      clkin  vdda_buf 0 sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
+* Bias stand-in
+* ------------------------------------------------------------------------------
+* on the buffers' rail, so that idd_cmp_ua is the comparators' own
+xmpb    pb       pb     vdda_buf vdda_buf sg13_lv_pmos w=2u l=1u ng=1
+ipb     pb       0      2u
+
+* ------------------------------------------------------------------------------
 * Inputs
 * ------------------------------------------------------------------------------
 * 1 mV either way, changed while clk is low, so q toggles each cycle
@@ -31,9 +38,9 @@ bn3     inn3     0      v = ({cm3}) - v(dp)/2
 * ------------------------------------------------------------------------------
 * Comparators, each read by a kit buffer
 * ------------------------------------------------------------------------------
-xcmp1   inp1 inn1 clk q1 vdda_cmp 0 strongarm
-xcmp2   inp2 inn2 clk q2 vdda_cmp 0 strongarm
-xcmp3   inp3 inn3 clk q3 vdda_cmp 0 strongarm
+xcmp1   inp1 inn1 clk q1 pb vdda_cmp 0 strongarm
+xcmp2   inp2 inn2 clk q2 pb vdda_cmp 0 strongarm
+xcmp3   inp3 inn3 clk q3 pb vdda_cmp 0 strongarm
 xbq1    qb1      q1     vdda_buf 0 sg13g2_buf_1
 xbq2    qb2      q2     vdda_buf 0 sg13g2_buf_1
 xbq3    qb3      q3     vdda_buf 0 sg13g2_buf_1
