@@ -25,10 +25,11 @@ xr2     mid2   vss    vss    rppd   w=0.5u l=144u
 * Preamplifier, second stage
 * ------------------------------------------------------------------------------
 xmt2    tail2  pb     vdda   vdda   sg13_lv_pmos  w=4u   l=1u    ng=2
-* 8 um2, divided by the first stage's gain; larger slows mid1 and mid2
-xm3     pa1    mid1   tail2  tail2  sg13_lv_pmos  w=8u   l=1u    ng=2
-xm4     pa2    mid2   tail2  tail2  sg13_lv_pmos  w=8u   l=1u    ng=2
-* 150 kohm, gain near 5 and common mode near 0.3 V for the latch inputs
+* Its offset is divided by the first stage's gain. A larger gate slows mid1
+* and mid2 beyond the comparator deck's 9 ns between input and clock.
+xm3     pa1    mid1   tail2  tail2  sg13_lv_pmos  w=8u   l=0.7u  ng=2
+xm4     pa2    mid2   tail2  tail2  sg13_lv_pmos  w=8u   l=0.7u  ng=2
+* 150 kohm, gain near 6 and common mode near 0.3 V for the latch inputs
 xr3     pa1    vss    vss    rppd   w=0.5u l=288u
 xr4     pa2    vss    vss    rppd   w=0.5u l=288u
 
@@ -41,14 +42,18 @@ xnck    clkb   clk    vss    vss    sg13_lv_nmos  w=1u   l=0.13u ng=1
 * ------------------------------------------------------------------------------
 * StrongARM latch
 * ------------------------------------------------------------------------------
-xml     ltail  clkb   vdda   vdda   sg13_lv_pmos  w=4u   l=0.13u ng=2
+* A weak tail lets the input pair integrate longer before the cross-coupled
+* pairs regenerate, so their offset is divided by more gain. The decision
+* takes about 2.5 ns at ss_cold in place of 1.5 ns.
+xml     ltail  clkb   vdda   vdda   sg13_lv_pmos  w=1u   l=0.3u  ng=1
 * inp > inn raises pa1 and lowers pa2, so x2 and a2 rise first and set q
-xm5     x1     pa1    ltail  vdda   sg13_lv_pmos  w=2u   l=0.3u  ng=1
-xm6     x2     pa2    ltail  vdda   sg13_lv_pmos  w=2u   l=0.3u  ng=1
+xm5     x1     pa1    ltail  vdda   sg13_lv_pmos  w=4u   l=0.3u  ng=1
+xm6     x2     pa2    ltail  vdda   sg13_lv_pmos  w=4u   l=0.3u  ng=1
 xm7     a1     a2     x1     vdda   sg13_lv_pmos  w=2u   l=0.3u  ng=1
 xm8     a2     a1     x2     vdda   sg13_lv_pmos  w=2u   l=0.3u  ng=1
-xn7     a1     a2     vss    vss    sg13_lv_nmos  w=1u   l=0.3u  ng=1
-xn8     a2     a1     vss    vss    sg13_lv_nmos  w=1u   l=0.3u  ng=1
+* 1 um2, the latch's largest share at ff_hot; longer sets it larger
+xn7     a1     a2     vss    vss    sg13_lv_nmos  w=2u   l=0.5u  ng=1
+xn8     a2     a1     vss    vss    sg13_lv_nmos  w=2u   l=0.5u  ng=1
 
 * discharge to vss while clk is low, the tail too, so that no node of the
 * latch is left to leakage
