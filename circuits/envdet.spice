@@ -7,8 +7,8 @@
 * ------------------------------------------------------------------------------
 * Gate bias
 * ------------------------------------------------------------------------------
-* in is the follower's gate; its coupling cap (300 fF) is in the swap block,
-* ahead of the switches. 9.8 kohm to vss, 3 ns with the coupling cap, and
+* in is the follower's gate; its coupling cap (600 fF) is in the swap block,
+* ahead of the switches. 9.8 kohm to vss, 6 ns with the coupling cap, and
 * the DC path of the switches too.
 xrb     in     vss    vss       rppd      w=0.5u l=19u
 
@@ -16,12 +16,15 @@ xrb     in     vss    vss       rppd      w=0.5u l=19u
 * Follower
 * ------------------------------------------------------------------------------
 * Body on source in its own n-well, so the output moves by n times more than
-* with the body on vss. W/L of 33 keeps 1 uA near weak inversion for slope,
-* and W stays small because the overlaps set most of the input load.
-xmf     vss    in     out    out    sg13_lv_pmos  w=10u  l=0.3u  ng=2
+* with the body on vss. Its threshold mismatch sets the pair's offset, 1.85 mV
+* sigma at 3 um2, so W is as wide as the load on the LNA outputs allows. L
+* stays at 0.3 um because the inverted channel's capacitance, which goes when
+* the detectors turn off at done, grows as I*L^2. W/L of 53 at 0.8 uA keeps
+* it in weak inversion for slope.
+xmf     vss    in     out    out    sg13_lv_pmos  w=16u  l=0.3u  ng=4
 
 * ------------------------------------------------------------------------------
-* Current source, 1 uA from the pb unit
+* Current source, 0.8 uA from the pb unit
 * ------------------------------------------------------------------------------
 * pb is the bias cell's own gate line and also sets irep, so a few mV on it
 * move M1's gate and kick VX. The strings hang on a local copy pbl behind
@@ -30,20 +33,25 @@ xmf     vss    in     out    out    sg13_lv_pmos  w=10u  l=0.3u  ng=2
 xrpb    pb     pbl    vdda      rppd      w=0.5u l=192u
 xcpb    pbl    vdda   cap_cmim  w=36.5u l=36.5u
 
-* two strings of four series units, 16 um2 in all for matching
+* Two strings of five series units, 20 um2 in all for matching. Five units
+* in place of four cut the current from 1 uA to 0.8 uA, which raises the
+* slope and shrinks the load change at done, while the hold node still
+* settles within 55 ns.
 xmu1    n1     pbl    vdda   vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
 xmu2    n2     pbl    n1     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
 xmu3    n3     pbl    n2     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
-xmu4    drn    pbl    n3     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
-xmu5    n5     pbl    vdda   vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
-xmu6    n6     pbl    n5     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
+xmu4    n4     pbl    n3     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
+xmu5    drn    pbl    n4     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
+xmu6    n6     pbl    vdda   vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
 xmu7    n7     pbl    n6     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
-xmu8    drn    pbl    n7     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
+xmu8    n8     pbl    n7     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
+xmu9    n9     pbl    n8     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
+xmu10   drn    pbl    n9     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
 
 * The strings' channel charge falls by a third when they go from zero VDS
 * (off) to saturation (on). A third of their gate area, inverted only while
 * en is high, takes that charge back at the same Vov, so pbl barely moves.
-xmcomp  en     pbl    en     vdda   sg13_lv_pmos  w=2u   l=2.7u  ng=1
+xmcomp  en     pbl    en     vdda   sg13_lv_pmos  w=2u   l=3.3u  ng=1
 
 * ------------------------------------------------------------------------------
 * Enable
@@ -59,7 +67,7 @@ xnoff   out    enb    vss    vss    sg13_lv_nmos  w=0.3u l=0.13u ng=1
 * ------------------------------------------------------------------------------
 * Hold
 * ------------------------------------------------------------------------------
-* 100 fF, with the comparator's input about 0.2 pF, tau near 11 ns at 1 uA
+* 100 fF, with the comparator's input about 0.2 pF, tau near 13 ns at 0.8 uA
 xch     out    vss    cap_cmim  w=8.2u  l=8.2u
 
 .ends envdet
