@@ -8,9 +8,12 @@
 * Gate bias
 * ------------------------------------------------------------------------------
 * in is the follower's gate; its coupling cap (600 fF) is in the swap block,
-* ahead of the switches. 9.8 kohm to vss, 6 ns with the coupling cap, and
-* the DC path of the switches too.
-xrb     in     vss    vss       rppd      w=0.5u l=19u
+* ahead of the switches. 24 kohm of rhigh to vss (16 to 32 kohm over the
+* corners), 15 ns with the coupling cap, and the DC path of the switches
+* too. 9.8 kohm put 80 uS of real load on each output and cost 5% of
+* the slope. The swap's charge injection then needs 100 ns to fade, which
+* the controller's idle cycles after the swap give.
+xrb     in     vss    vss       rhigh     w=0.5u l=7.35u
 
 * ------------------------------------------------------------------------------
 * Follower
