@@ -12,7 +12,7 @@
 * steady PMOS stages buffer them. Both tails are pb units, so gm follows the
 * bias cell's resistor and the gain and output common mode follow the rppd
 * loads over corners. The preamplifier draws its current while clk is stopped.
-xmt1    tail1  pb     vdda   vdda   sg13_lv_pmos  w=6u   l=1u    ng=3
+xmt1    tail1  pbl    vdda   vdda   sg13_lv_pmos  w=6u   l=1u    ng=3
 * The input gate area sets this stage's offset and most of the detector
 * load, which the follower settles. Keep both as they are.
 xm1     mid1   inp    tail1  tail1  sg13_lv_pmos  w=16u  l=1u    ng=4
@@ -24,7 +24,7 @@ xr2     mid2   vss    vss    rppd   w=0.5u l=144u
 * ------------------------------------------------------------------------------
 * Preamplifier, second stage
 * ------------------------------------------------------------------------------
-xmt2    tail2  pb     vdda   vdda   sg13_lv_pmos  w=4u   l=1u    ng=2
+xmt2    tail2  pbl    vdda   vdda   sg13_lv_pmos  w=4u   l=1u    ng=2
 * Its offset is divided by the first stage's gain. A larger gate slows mid1
 * and mid2 beyond the comparator deck's 9 ns between input and clock.
 xm3     pa1    mid1   tail2  tail2  sg13_lv_pmos  w=8u   l=0.7u  ng=2
@@ -89,5 +89,15 @@ xmb3    qb     clk    vdda   vdda   sg13_lv_pmos  w=1u   l=0.13u ng=1
 xnb1    qb     s1b    nqb    vss    sg13_lv_nmos  w=1u   l=0.13u ng=1
 xnb2    nqb    q      nqc    vss    sg13_lv_nmos  w=1u   l=0.13u ng=1
 xnb3    nqc    clk    vss    vss    sg13_lv_nmos  w=1u   l=0.13u ng=1
+
+* ------------------------------------------------------------------------------
+* Tail bias
+* ------------------------------------------------------------------------------
+* pb is the bias cell's own gate line and sets irep. tail1 follows the input
+* common mode, which steps by about 0.3 V when the detectors turn on, and the
+* tails' overlap passed that to pb and on to VX. The tails hang on a local
+* copy pbl behind 400 kohm and 1 pF, 400 ns.
+xrpb    pb     pbl    vdda   rppd      w=0.5u l=768u
+xcpb    pbl    vdda   cap_cmim  w=25.8u l=25.8u
 
 .ends strongarm
