@@ -9,24 +9,28 @@
 * ------------------------------------------------------------------------------
 * The detector outputs are held by 0.2 pF charged at 1 uA, which cannot take
 * the kickback of a latch pair that switches on and off every clock, so two
-* steady PMOS stages buffer them. Both tails are pb units, so gm follows the
-* bias cell's resistor and the gain and output common mode follow the rppd
-* loads over corners. The preamplifier draws its current while clk is stopped.
+* steady PMOS stages buffer them and give the latch a gain near 25. Both
+* tails are pb units, so in the top level gm follows the bias cell's rppd and
+* the gain and common mode of each stage hold over corners. The preamplifier
+* draws its current while clk is stopped.
+* three pb units, 6 uA. More current raises the input capacitance at ss_cold
+* above the earlier comparator's, and the detector then settles slower.
 xmt1    tail1  pbl    vdda   vdda   sg13_lv_pmos  w=6u   l=1u    ng=3
-* The input gate area sets this stage's offset and most of the detector
-* load, which the follower settles. Keep both as they are.
+* 16 um2 each sets most of the offset, 0.8 mV of about 0.9 mV sigma, and
+* most of the detector load. Keep both as they are.
 xm1     mid1   inp    tail1  tail1  sg13_lv_pmos  w=16u  l=1u    ng=4
 xm2     mid2   inn    tail1  tail1  sg13_lv_pmos  w=16u  l=1u    ng=4
-* 73 kohm, gain near 4.5 and common mode near 0.22 V
+* 73 kohm, gain near 4.4 and common mode near 0.22 V
 xr1     mid1   vss    vss    rppd   w=0.5u l=144u
 xr2     mid2   vss    vss    rppd   w=0.5u l=144u
 
 * ------------------------------------------------------------------------------
 * Preamplifier, second stage
 * ------------------------------------------------------------------------------
+* two pb units, 4 uA
 xmt2    tail2  pbl    vdda   vdda   sg13_lv_pmos  w=4u   l=1u    ng=2
-* Its offset is divided by the first stage's gain. A larger gate slows mid1
-* and mid2 beyond the comparator deck's 9 ns between input and clock.
+* 5.6 um2, divided by the first stage's gain. A larger gate slows mid1 and
+* mid2 past the comparator deck's 9 ns between input reversal and clock.
 xm3     pa1    mid1   tail2  tail2  sg13_lv_pmos  w=8u   l=0.7u  ng=2
 xm4     pa2    mid2   tail2  tail2  sg13_lv_pmos  w=8u   l=0.7u  ng=2
 * 150 kohm, gain near 6 and common mode near 0.3 V for the latch inputs
@@ -44,14 +48,16 @@ xnck    clkb   clk    vss    vss    sg13_lv_nmos  w=1u   l=0.13u ng=1
 * ------------------------------------------------------------------------------
 * A weak tail lets the input pair integrate longer before the cross-coupled
 * pairs regenerate, so their offset is divided by more gain. The decision
-* takes about 2.5 ns at ss_cold in place of 1.5 ns.
+* takes 2.6 ns at ss_cold in place of 1.5 ns.
 xml     ltail  clkb   vdda   vdda   sg13_lv_pmos  w=1u   l=0.3u  ng=1
-* inp > inn raises pa1 and lowers pa2, so x2 and a2 rise first and set q
+* inp > inn raises pa1 and lowers pa2, so x2 and a2 rise first and set q.
+* The input pair is twice as wide as the cross-coupled PMOS, which
+* raises the gain ahead of regeneration.
 xm5     x1     pa1    ltail  vdda   sg13_lv_pmos  w=4u   l=0.3u  ng=1
 xm6     x2     pa2    ltail  vdda   sg13_lv_pmos  w=4u   l=0.3u  ng=1
 xm7     a1     a2     x1     vdda   sg13_lv_pmos  w=2u   l=0.3u  ng=1
 xm8     a2     a1     x2     vdda   sg13_lv_pmos  w=2u   l=0.3u  ng=1
-* 1 um2, the latch's largest share at ff_hot; longer sets it larger
+* 1 um2. At 1u/0.3u this pair set most of the latch's offset at ff_hot.
 xn7     a1     a2     vss    vss    sg13_lv_nmos  w=2u   l=0.5u  ng=1
 xn8     a2     a1     vss    vss    sg13_lv_nmos  w=2u   l=0.5u  ng=1
 
