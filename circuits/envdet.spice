@@ -36,25 +36,24 @@ xmf     vss    in     out    out    sg13_lv_pmos  w=16u  l=0.3u  ng=4
 xrpb    pb     pbl    vdda      rppd      w=0.5u l=192u
 xcpb    pbl    vdda   cap_cmim  w=36.5u l=36.5u
 
-* Two strings of five series units, 20 um2 in all for matching. Five units
-* in place of four cut the current from 1 uA to 0.8 uA, which raises the
-* slope and shrinks the load change at done, while the hold node still
-* settles within 55 ns.
-xmu1    n1     pbl    vdda   vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
-xmu2    n2     pbl    n1     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
-xmu3    n3     pbl    n2     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
-xmu4    n4     pbl    n3     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
-xmu5    drn    pbl    n4     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
-xmu6    n6     pbl    vdda   vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
-xmu7    n7     pbl    n6     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
-xmu8    n8     pbl    n7     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
-xmu9    n9     pbl    n8     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
-xmu10   drn    pbl    n9     vdda   sg13_lv_pmos  w=2u   l=1u    ng=1
+* Two strings of four series 1.6u/1u units, each string a fifth of the pb
+* unit's W/L, so 0.8 uA in all. Below 1 uA the slope rises and the load
+* change at done shrinks, while the hold node still settles within 55 ns.
+* The strings add about 0.37 mV to the pair's sigma. More area would cut
+* that a little and add to the kick at turn-off.
+xmu1    n1     pbl    vdda   vdda   sg13_lv_pmos  w=1.6u l=1u    ng=1
+xmu2    n2     pbl    n1     vdda   sg13_lv_pmos  w=1.6u l=1u    ng=1
+xmu3    n3     pbl    n2     vdda   sg13_lv_pmos  w=1.6u l=1u    ng=1
+xmu4    drn    pbl    n3     vdda   sg13_lv_pmos  w=1.6u l=1u    ng=1
+xmu5    n5     pbl    vdda   vdda   sg13_lv_pmos  w=1.6u l=1u    ng=1
+xmu6    n6     pbl    n5     vdda   sg13_lv_pmos  w=1.6u l=1u    ng=1
+xmu7    n7     pbl    n6     vdda   sg13_lv_pmos  w=1.6u l=1u    ng=1
+xmu8    drn    pbl    n7     vdda   sg13_lv_pmos  w=1.6u l=1u    ng=1
 
 * The strings' channel charge falls by a third when they go from zero VDS
 * (off) to saturation (on). A third of their gate area, inverted only while
 * en is high, takes that charge back at the same Vov, so pbl barely moves.
-xmcomp  en     pbl    en     vdda   sg13_lv_pmos  w=2u   l=3.3u  ng=1
+xmcomp  en     pbl    en     vdda   sg13_lv_pmos  w=1.6u l=2.7u  ng=1
 
 * ------------------------------------------------------------------------------
 * Enable
