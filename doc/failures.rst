@@ -370,4 +370,17 @@ otherwise.
    (43 + 2 first)(43 + 2 second) is compared with the squares (43 + 2 code)². The logic bench's
    reference mean follows, and the RTL matches it for all 1,024 pairs of pass codes.
 
-
+6.7 Comparator offset at 2 to 3.5 mV sigma
+   The single preamplifier stage had a gain near 4.4, too little to hide the latch: at ff_hot the
+   latch's 1u/0.3u NMOS cross pair alone gave 0.73 mV, and the comparator's sigma was 2.45 mV at tt and
+   3.55 mV at ff_hot. The first stage's gain could not rise, because its Miller and gate capacitance load
+   the detector outputs, and at ss_cold each femtofarad there slows the detector's settling by about 5%.
+   A second PMOS stage (8u/0.7u, 150 kohm) now follows the unchanged input pair, and both tails are pb
+   units, so the gain is about 25 at tt and 16 at ff_hot and holds its common mode over corners. The
+   latch tail was made weak (1u/0.3u), so the input pair integrates longer before regeneration, and the
+   NMOS cross pair grew to 2u/0.5u. The decision for 1 mV takes 2.6 ns at ss_cold (1.5 ns before), and a
+   0.5u/1u tail, which took 5 ns, was not kept. Over 20 seeds the comparator's sigma is 0.83 to 0.99 mV at
+   the five corners (offset bench), of which the input pair's threshold mismatch makes about 0.78 mV.
+   With the tails straight on pb, the common-mode step at the comparator inputs when the detectors turn
+   off kicked VX by 2.2 mV at tt (1.0 mV before), and the calibration's measuring window saw 2.6 to 2.8
+   mV against the 2 mV allowed. The tails now hang on a local copy of pb behind 400 kohm and 1 pF: 1.0 mV.
