@@ -404,23 +404,21 @@ Figure 1. The decap (left), the trim array (middle) and the LNA core (right) in 
 
 `make crossings` runs the typ, loop and startup benches at the process and passives of ss_cold and ff_hot,
 and at the crossed passives (ss with bcs, ff with wcs), each at 0 and 85 C with each rail at either end
-(VDDL 0.72 or 0.88 V, VDDA 1.08 or 1.32 V). Its run on commit a235c09, with the drawn blocks extracted, is
-in `doc/crossings.md`, a generated table of all 96 runs. The worst figures are given below; the typ bench
-runs at code 12, without calibration.
+(VDDL 0.72 or 0.88 V, VDDA 1.08 or 1.32 V). Its run on commit 403cbce (`make crossings JOBS=3` in a
+clean clone, drawn blocks extracted) is in `doc/crossings.md`, a generated table of all 96 runs. The worst
+figures are given below; the typ bench runs at code 12, without calibration.
 
 | Process and passives | Least gain (dB) | Worst NF (dB) | Worst S11 (dB) | AC imbalance at code 12 (dB) | Servo margin (deg) | Start-up (us) |
 |---|---|---|---|---|---|---|
-| ss, wcs (ss_cold) | 15.55 | 5.72 | -11.73 | -0.25 to 0.11 | 64.2 | 9.92 |
-| ff, bcs (ff_hot) | 16.94 | 5.62 | -10.29 | -0.38 to -0.02 | 65.0 | 9.63 |
-| ss, bcs | 17.00 | 5.63 | -10.46 | -0.78 to -0.44 | 64.2 | 9.71 |
-| ff, wcs | 15.75 | 5.70 | -11.98 | 0.21 to 0.55 | 65.0 | 9.91 |
+| ss, wcs (ss_cold) | 15.94 | 5.67 | -11.30 | -0.26 to 0.11 | 58.8 | 10.00 |
+| ff, bcs (ff_hot) | 16.53 | 5.59 | -10.18 | -0.36 to -0.02 | 60.0 | 9.68 |
+| ss, bcs | 16.46 | 5.59 | -10.29 | -0.81 to -0.43 | 59.1 | 9.71 |
+| ff, wcs | 16.05 | 5.66 | -11.48 | 0.20 to 0.53 | 59.7 | 9.94 |
 
-Two runs fail: at ss with bcs passives, 0 C and VDDL of 0.72 V (either VDDA), the typ bench's
-operating-point check stops because M1 carries 21% less than 32 times its replica (1.39 mA against
-1.76 mA). The bcs resistors raise the bias current, and at the low rail M1 works at a smaller
-drain-source voltage than its diode-connected replica; the case has not been analysed further and is
-listed as pending. Every other run converged and holds
-its row.
+Every run converged and holds its row. The run on commit a235c09 stopped twice at ss with bcs passives,
+0 C and VDDL of 0.72 V, where M1 carried 21% less than 32 times its replica; the replica's source
+resistor (design failures, section 1.11) brings that point to 0.93 of the ratio. The untrimmed imbalance
+at ss with bcs passives, up to 0.81 dB, lies inside the trim range.
 
 ### 1.6 Mismatch at three corners
 
