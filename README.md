@@ -118,9 +118,9 @@ the tone gain by 0.24 dB (see the design failures, sections 5.3 to 5.7).
 
 ### 1.2 Loops and start-up
 
-The loop and start-up figures below were made on the schematic with
-`signoff sim signoff/sahbal.toml loop bias_loop bias_step startup --corner CORNER --samples 0 -j 2`
-at each corner. The servo loop (bench `loop`) is broken at the OTA's gate input. The irep loop of the
+The loop and start-up figures below were made with
+`signoff sim signoff/sahbal.toml loop bias_loop bias_step startup --corner tt,ss_cold,ff_hot,sf_hot,fs_cold --samples 0 -j 3`
+on commit c1add24 (core extracted, other blocks schematic). The servo loop (bench `loop`) is broken at the OTA's gate input. The irep loop of the
 bias cell (bench `bias_loop`) is broken at both gates of the sink's error amplifier at once, with the
 test signal in antiphase, and loaded by the signal path's replica, its 4 pF and M1's gate. Both loops
 cross unity once at every corner. The irep step (bench `bias_step`) is the time for the amplifier's
@@ -129,11 +129,11 @@ every corner.
 
 | Corner | Servo DC gain (dB) | Servo UGF (MHz) | Servo margin (deg) | irep DC gain (dB) | irep UGF (MHz) | irep margin (deg) | irep step (ns) |
 |---|---|---|---|---|---|---|---|
-| tt | 46.1 | 1.23 | 66.0 | 61.9 | 1.09 | 83.4 | 391 |
-| ss_cold | 46.9 | 1.04 | 65.5 | 59.7 | 0.88 | 85.0 | 499 |
-| ff_hot | 45.3 | 1.47 | 66.3 | 62.6 | 1.35 | 80.7 | 299 |
-| sf_hot | 44.5 | 1.09 | 69.0 | 59.9 | 1.05 | 82.0 | 396 |
-| fs_cold | 47.2 | 1.32 | 63.7 | 63.1 | 1.11 | 84.2 | 387 |
+| tt | 45.8 | 2.15 | 62.9 | 61.4 | 0.97 | 79.3 | 409 |
+| ss_cold | 46.6 | 1.85 | 61.8 | 58.1 | 0.77 | 80.9 | 535 |
+| ff_hot | 45.2 | 2.58 | 63.4 | 62.2 | 1.20 | 76.6 | 308 |
+| sf_hot | 43.8 | 1.95 | 66.0 | 59.0 | 0.93 | 78.2 | 414 |
+| fs_cold | 46.9 | 2.29 | 60.6 | 62.8 | 0.99 | 79.9 | 405 |
 
 The start-up bench ramps both rails from 0 V and gives the time from the later rail at 90 % until VX
 and the VDDL current stay settled. When VDDL ramps last over 100 us, VX follows its last 10 % at half
@@ -141,31 +141,14 @@ the rail for 10 us, which sets the worst case.
 
 | Corner | 1 us, VDDL first (us) | 1 us, VDDA first (us) | 100 us, VDDL first (us) | 100 us, VDDA first (us) |
 |---|---|---|---|---|
-| tt | 1.88 | 1.27 | 0 | 9.65 |
-| ss_cold | 3.59 | 3.12 | 0 | 9.69 |
-| ff_hot | 0.89 | 0.52 | 0 | 9.64 |
-| sf_hot | 1.87 | 0.93 | 0 | 9.57 |
-| fs_cold | 1.67 | 1.16 | 0 | 9.74 |
+| tt | 2.62 | 1.60 | 0 | 9.67 |
+| ss_cold | 3.38 | 2.34 | 0 | 9.73 |
+| ff_hot | 1.98 | 1.03 | 0 | 9.65 |
+| sf_hot | 2.29 | 1.27 | 0 | 9.62 |
+| fs_cold | 2.35 | 1.34 | 0 | 9.76 |
 
-The crossings were run with `--at vdd=0.72,0.88 --at vdda=1.08,1.32` at ss_cold and ff_hot process and
-temperature (schematic). The table gives the worst of the four rail pairs and the pair where it falls.
-
-| Process and temperature | Servo margin (deg) | irep margin (deg) | Start-up (us) |
-|---|---|---|---|
-| ss_cold | 62.6 (0.88 / 1.32 V) | 85.0 (0.72 / 1.08 V) | 9.91 (0.88 / 1.08 V) |
-| ff_hot | 66.3 (0.88 / 1.32 V) | 80.5 (0.88 / 1.08 V) | 9.65 (0.88 / 1.08 V) |
-
-Five mismatch samples at tt (`--samples 5`) give a servo margin of 65.3 to 66.5 degrees and an irep
-margin of 83.1 to 83.6 degrees.
-
-The two-tone bench (`iip3`) first finds the code of least small-signal imbalance at 4 GHz, as the
-calibration would, then runs two tones 10 MHz apart at -40 and -30 dBm each and once with no input. It
-reports an intercept only where both third-order products rise 2.7 to 3.3 dB per dB and stand 20 dB above
-the floor of the run with no input, and fails otherwise. In the CI run of section 1 it found code 12,
-slopes of 3.03 on both sides, products 24.2 to 24.8 dB above the floor at -40 dBm and an IIP3 of 7.56 dBm
-(tt, core extracted). With the detectors' switches at 0 V the products rose 3.5 dB per dB between -30 and
--20 dBm (`signoff sim signoff/sahbal.toml iip3 --corner tt --samples 0`, commit ed173ed, then with
-levels of -30 and -20 dBm), past the third-order range, so the levels were set 10 dB lower.
+The servo margin and start-up at the crossings of process, passives, temperature and rails are in
+section 1.5.
 
 ### 1.3 Block decks
 
