@@ -19,11 +19,11 @@ xrb     in     vss    vss       rhigh     w=0.5u l=7.35u
 * Follower
 * ------------------------------------------------------------------------------
 * Body on source in its own n-well, so the output moves by n times more than
-* with the body on vss. Its threshold mismatch sets the pair's offset, 1.85 mV
-* sigma at 3 um2, so W is as wide as the load on the LNA outputs allows. L
-* stays at 0.3 um because the inverted channel's capacitance, which goes when
-* the detectors turn off at done, grows as I*L^2. W/L of 53 at 0.8 uA keeps
-* it in weak inversion for slope.
+* with the body on vss. Its threshold mismatch sets most of the pair's
+* offset, 1.4 mV sigma between the two at 4.8 um2, so W is as wide as the
+* load on the LNA outputs allows. L stays at 0.3 um because the inverted
+* channel's capacitance, which goes when the detectors turn off at done,
+* grows as I*L^2. W/L of 53 at 0.8 uA keeps it in weak inversion for slope.
 xmf     vss    in     out    out    sg13_lv_pmos  w=16u  l=0.3u  ng=4
 
 * ------------------------------------------------------------------------------
