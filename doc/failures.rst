@@ -384,3 +384,22 @@ otherwise.
    With the tails straight on pb, the common-mode step at the comparator inputs when the detectors turn
    off kicked VX by 2.2 mV at tt (1.0 mV before), and the calibration's measuring window saw 2.6 to 2.8
    mV against the 2 mV allowed. The tails now hang on a local copy of pb behind 400 kohm and 1 pF: 1.0 mV.
+
+6.8 Detector pair offset of 2.1 mV, set by the followers
+   The offset bench gave a pair sigma of 2.1 mV at every corner (1.81 mV over 200 seeds at tt in an
+   operating-point deck of the pair alone), and nearly all of it was the followers' threshold mismatch:
+   the kit's 2.2 mV um per PMOS gives 1.85 mV between two 10u/0.3u devices, while the current-source
+   strings gave only 0.35 mV. A larger follower costs gate capacitance on the LNA outputs, about 0.85 fF
+   per micrometre of width at L = 0.3 um, and a longer one raises the load change at done as L squared.
+   The 4 um swap switches carried 6.8 fF of each output's load for 0.3% of the tone at the gate, so they
+   are now 2 um and the follower is 16u/0.3u. The coupling caps are 600 fF, the follower runs at 0.8 uA
+   from two strings of four 1.6u/1u units, and the gate resistor is 24 kohm of rhigh in place of 9.8 kohm
+   of rppd, whose real load had cost 5% of the slope. Strings of 20 um2 kicked VX by 1.9 mV at ff_hot
+   when the detectors turned off, so they stayed at 12.8 um2 (0.98 mV). The pair's sigma is now 1.67 to
+   1.73 mV over the corners (1.46 mV over 200 seeds at tt), and the slope at 45 mV rose at every corner.
+   The load on each output rose by at most 1.3 fF, its change at done fell to 1.0 to 1.43 fF, and the real
+   load rose by 35 to 70 uS, which costs 0.04 to 0.06 dB of gain. The swap's charge injection now fades
+   over 15 ns, which leaves 1.75 mV at 55 ns in the detector deck but 0.004 mV at the first decision, 140
+   ns after the swap. A 20u follower gave 1.31 mV with a slope of 1.51 mV/dB and 2.3 fF more load, and a
+   26u one 1.15 mV with 2.5 to 6 fF more. Not mended: 1.2 mV needs about 8 um2 of follower, some 17 fF
+   more on each output.
