@@ -168,15 +168,19 @@ the fix and the run that covers it.
      - S11 of -7.33 dB at ff_hot without the MIM bottom plates and with 30 fF at M1's source.
      - high
      - Bottom plates and source routes in the schematic, then the drawn core extracted; the input match
-       re-centred on it. Worst S11 -10.3 dB over the corners at code 12, extracted.
-     - Bench ``cal`` at every corner on the extracted core.
+       re-centred on it. Worst S11 -10.2 dB over the corners at code 12, extracted. L1 and L2 re-centred
+       at the scale with the least worst-corner ripple: 1.71 to 2.06 dB over the corners, so the 2 dB
+       aimed at is missed by up to 0.06 dB at ss_cold and fs_cold (pending, three attempts).
+     - Bench ``cal`` at every corner on the extracted core; ``typ`` runs of the coil scan.
    * - 6
      - The detector offset (3.1 mV sigma) against the trim range, and a trim step that fell 20% at
        ss_cold.
      - high
      - The trim step now holds within rppd's own spread (series cap, switch from ground). A 20-seed
-       offset bench runs in minutes. The offset itself is not reduced: 2.8 to 4.0 mV sigma over the
-       corners, 1.4 to 3.2 dB, which stays pending.
+       offset bench runs in minutes. The comparator has a second preamplifier stage with tails from pb
+       (sigma 0.83 to 0.99 mV, from 2.0 to 3.6 mV), and the followers are larger with smaller swap
+       switches (pair sigma 1.7 mV, from 2.1 mV). The sum is 2.0 to 2.1 mV sigma, and mean plus 3 sigma
+       (3.0 to 4.4 dB) exceeds the trim range at ff_hot and sf_hot, which stays pending.
      - Block decks ``trim`` and ``offset`` at every corner; ``make mismatch``.
    * - 7
      - Five mismatch samples moved the stack current from 0.92 to 1.24 mA.
@@ -224,3 +228,12 @@ the fix and the run that covers it.
        21; a tie keeps the passes' own code.
      - Logic bench (every pair of pass codes against the reference mean); bench ``cal`` at every corner
        and its mismatch samples.
+   * - 13
+     - Found by ``make crossings`` and the mismatch run: M1 carried 20 to 21% less than 32 times its
+       diode replica at ss with bcs passives, 0 C and VDDL of 0.72 V, and in ss_cold sample 5, where the
+       operating-point check stopped the benches.
+     - high
+     - The replica's source has a 220 ohm rppd, which copies M1's source drop behind L3 and makes up for
+       the replica's larger VSD. The ratio lies within 0.93 to 1.10 over the corners and crossings, and
+       the irep loop's worst margin is 76.6 degrees.
+     - ``make crossings`` (96 runs), ``make mismatch``, bench ``bias_loop`` at every corner.

@@ -211,77 +211,73 @@ OUTN capacitance.
 
 The detector path (`sahbal_det` in `circuits/sahbal.spice`) keeps path A of the swap closed whenever
 sel_b is low, so each output carries one closed switch and one detector input during and after
-calibration. The detectors' 300 fF coupling caps sit ahead of the swap switches (in `circuits/swap.spice`),
-so every switch passes the tone at the detector gates' DC of 0 V with the full VDDA on its gate, and
-OUTP's and OUTN's different DC levels (VX plus or less a coil's drop, 15 to 21 mV apart) no longer give
-the two outputs' paths different losses (see the design failures, section 6.5). The detectors' current
-sources hang on a filtered copy of pb with a charge-balancing device, so turning them on and off leaves
-pb, and with it M1's gate and VX, nearly still.
+calibration. The detectors' 600 fF coupling caps sit ahead of the 2 um swap switches (in
+`circuits/swap.spice`), so every switch passes the tone at the detector gates' DC of 0 V with the full
+VDDA on its gate, and OUTP's and OUTN's different DC levels no longer give the two outputs' paths
+different losses (see the design failures, section 6.5). The followers are 16u/0.3u at 0.8 uA. The
+detectors' current sources and the comparator's preamplifier tails hang on filtered copies of pb, so
+turning the detectors on and off leaves pb, and with it M1's gate and VX, nearly still.
 
-The detector deck (`signoff sim signoff/sahbal.toml detector kick --corner CORNER --samples 0`, run at
-the five corners on commit ed173ed; schematic, the detector path fed from ideal 4 GHz tanks, no
-mismatch) gives the figures below. The slope is that of the difference of the two detector outputs per
-dB on one input. Load is the capacitance that each output sees with the detectors off (after done) and
-on, and the current is the detector path's own.
+The detector, kick and offset figures below come from
+`signoff sim signoff/sahbal.toml offset detector kick --corner tt,ss_cold,ff_hot,sf_hot,fs_cold --samples 0 -j 3`
+and the comparator deck (`signoff sim signoff/sahbal.toml comparator --corner CORNER --samples 0`, one
+corner a run) on the circuits of commit 403cbce (schematic; the detector deck feeds the path from ideal 4 GHz tanks).
+The slope is that of the difference of the two detector outputs per dB on one input. Load is the
+capacitance that each output sees with the detectors off (after done) and on.
 
-| Corner | Slope 45 mV (mV/dB) | Slope 50 mV (mV/dB) | Slope 56 mV (mV/dB) | Settle 55 ns after 2.5 dB (mV) | Settle after swap (mV) | Load off / on (fF) | Conductance off / on (uS) | Current (uA) |
-|---|---|---|---|---|---|---|---|---|
-| tt | 1.74 | 2.11 | 2.59 | 0.061 | 0.237 | 30.8 / 32.5 | 133 / 139 | 14.6 |
-| ss_cold | 1.93 | 2.33 | 2.83 | 0.043 | 0.091 | 30.6 / 32.3 | 137 / 145 | 10.7 |
-| ff_hot | 1.44 | 1.75 | 2.15 | 0.085 | 0.313 | 30.9 / 32.3 | 140 / 145 | 18.5 |
-| sf_hot | 1.47 | 1.79 | 2.21 | 0.065 | 0.008 | 30.7 / 32.1 | 149 / 156 | 12.7 |
-| fs_cold | 1.90 | 2.30 | 2.80 | 0.065 | 0.305 | 30.9 / 32.6 | 127 / 131 | 17.0 |
+| Corner | Slope 45 mV (mV/dB) | Slope 50 mV (mV/dB) | Slope 56 mV (mV/dB) | Settle 55 ns after 2.5 dB (mV) | Settle 55 ns after swap (mV) | Load off / on (fF) |
+|---|---|---|---|---|---|---|
+| tt | 1.87 | 2.25 | 2.74 | 0.057 | 1.60 | 31.8 / 33.1 |
+| ss_cold | 2.03 | 2.43 | 2.95 | 0.036 | 2.00 | 31.0 / 32.3 |
+| ff_hot | 1.51 | 1.83 | 2.25 | 0.082 | 0.34 | 31.9 / 33.0 |
+| sf_hot | 1.50 | 1.82 | 2.23 | 0.086 | 0.24 | 30.9 / 31.9 |
+| fs_cold | 2.07 | 2.49 | 3.01 | 0.039 | 1.10 | 32.0 / 33.5 |
 
-The offset bench (`signoff sim signoff/sahbal.toml offset --corner CORNER`, command `benches/offset.py`,
-schematic) takes 20 fixed seeds through the kit's mismatch sections. The pair's offset comes from an
-operating point, the comparator's from a bisection on its input at the detectors' common mode, and a
-nominal transient gives the slope that refers the sum to the detector input in dB at 45 mV. The
-comparator deck (`signoff sim signoff/sahbal.toml comparator`) gives the decision time for 1 mV.
+The residue 55 ns after the swap comes from the switches' charge on the gates, which fades over about 15
+ns; the first decision after the swap comes 140 ns later.
 
-The offset and comparator figures at each corner are given below: offsets from
-`signoff sim signoff/sahbal.toml offset --corner tt,ss_cold,ff_hot,sf_hot,fs_cold --samples 0 -j 2` on
-commit f8521be (schematic, 20 fixed seeds a corner), decision time and current from the comparator deck
-of an earlier revision with the same comparator. Against the run before the coupling caps moved ahead
-of the swap, the comparator's sigma is unchanged, the pair's rose from 1.66 to 1.68 mV to 2.09 to 2.13
-mV, and the slope rose at tt, ss_cold and sf_hot and fell by 0.03 to 0.05 mV/dB at ff_hot and fs_cold.
-The pair's rise has not been traced: at DC no current flows through the moved caps or the switches, but
-the swap block's new devices change which random draw each device takes, and 20 samples leave a
-standard error of about 16% on a sigma.
+The kick bench (whole top level, no tone) gives the peak deviation of VX from its settled value when the
+detectors turn off and on and when the swap changes state: 1.00, 0.16 and 0.16 mV at tt, 0.84, 0.15 and
+0.20 mV at ss_cold, 1.11, 0.38 and 0.15 mV at ff_hot, 0.78, 0.27 and 0.16 mV at sf_hot, and 1.18, 0.14
+and 0.15 mV at fs_cold. Before the repair of the detector path the first two were 44 and 65 mV at tt.
+
+The offset bench (command `benches/offset.py`, schematic) takes 20 fixed seeds through the kit's
+mismatch sections. The pair's offset comes from an operating point, the comparator's from a bisection on
+its input at the detectors' common mode, and a nominal transient gives the slope that refers the sum to
+the detector input in dB at 45 mV. The comparator deck gives the decision time for 1 mV and the
+comparator's current.
 
 | Corner | Offset sigma (mV) | Pair sigma (mV) | Comparator sigma (mV) | Mean (mV) | Slope 45 mV (mV/dB) | Sigma (dB) | Mean + 3 sigma (dB) | Decision for 1 mV (ns) | Comparator current (uA) |
 |---|---|---|---|---|---|---|---|---|---|
-| tt | 3.68 | 2.11 | 2.45 | -0.10 | 1.74 | 2.11 | 6.4 | 0.87 | 9.3 |
-| ss_cold | 3.75 | 2.09 | 2.45 | -0.11 | 1.93 | 1.94 | 5.9 | 1.52 | 6.1 |
-| ff_hot | 4.56 | 2.13 | 3.55 | -0.38 | 1.44 | 3.18 | 9.8 | 0.69 | 12.5 |
-| sf_hot | 4.42 | 2.13 | 3.35 | -0.33 | 1.47 | 3.00 | 9.2 | 1.16 | 7.2 |
-| fs_cold | 3.35 | 2.09 | 2.04 | 0.02 | 1.90 | 1.76 | 5.3 | 0.71 | 11.9 |
+| tt | 2.03 | 1.69 | 0.86 | -0.28 | 1.86 | 1.09 | 3.4 | 1.47 | 12.6 |
+| ss_cold | 2.00 | 1.67 | 0.83 | -0.26 | 2.03 | 0.98 | 3.1 | 2.59 | 11.1 |
+| ff_hot | 2.12 | 1.73 | 0.99 | -0.32 | 1.51 | 1.40 | 4.4 | 1.15 | 13.8 |
+| sf_hot | 2.08 | 1.72 | 0.89 | -0.28 | 1.50 | 1.39 | 4.3 | 1.89 | 12.3 |
+| fs_cold | 2.01 | 1.68 | 0.85 | -0.28 | 2.07 | 0.97 | 3.0 | 1.17 | 12.9 |
 
-The kick bench (`signoff sim signoff/sahbal.toml kick --corner CORNER`, whole top level, no tone, the
-run above) gives the peak deviation of VX from its settled value when the detectors turn off and on and
-when the swap changes state: 1.00, 0.29 and 0.23 mV at tt, 0.78, 0.19 and 0.28 mV at ss_cold, 1.18,
-0.53 and 0.23 mV at ff_hot, 0.80, 0.40 and 0.25 mV at sf_hot, and 1.16, 0.25 and 0.22 mV at fs_cold.
-Before the repair the first two were 44 and 65 mV at tt.
-
-The slope falls short of the plan's 2.5 mV/dB at every corner, and 3 sigma of the offset at 45 mV
-exceeds the 3 dB that leaves the trim range room for the untrimmed imbalance. The comparator sets most
-of that offset (see the design failures, section 6.3).
+Against the circuit of commit f8521be the offset's sigma fell from 3.35 to 4.56 mV to 2.0 to 2.1 mV and
+the slope at 45 mV rose at every corner (design failures, sections 6.7 and 6.8). Mean plus 3 sigma lies
+inside the trim range of about 3.9 dB on either side of the balance code at tt, ss_cold and fs_cold, and
+outside it at ff_hot and sf_hot, where the slope is least; those two stay in `signoff/pending`.
 
 The bias and OTA decks (`signoff sim signoff/sahbal.toml bias ota --corner CORNER --samples 0 -j 2`,
 schematic) load the bias cell with the signal path and its servo, as in the top level. The bias deck
 gives irep, the node's voltage, the VDDL current with the servo closed, the bias cell's own VDDA
 current, a pb unit copy, the sink's error with irep forced to 0.12 V against 0.4 V, and the worst of
-five start-up cases (1 us ramps together or 5 us apart, 100 us ramps 50 us apart).
+five start-up cases (1 us ramps together or 5 us apart, 100 us ramps 50 us apart). The table below comes from
+`signoff sim signoff/sahbal.toml bias --corner tt,ss_cold,ff_hot,sf_hot,fs_cold --samples 0 -j 3` on commit 0aae8e7
+(replica with its 220 ohm source resistor, irep trimmed to 43 uA at tt).
 
 | Corner | irep (uA) | irep node (V) | VDDL (mA) | VDDA, bias (uA) | pb unit (uA) | Sink error at 0.12 V (%) | Start-up (us) |
 |---|---|---|---|---|---|---|---|
-| tt | 50.1 | 0.336 | 1.128 | 25.7 | 1.97 | 0.5 | 0.60 |
-| ss_cold | 39.6 | 0.193 | 0.829 | 20.4 | 1.55 | 1.3 | 0.85 |
-| ff_hot | 69.0 | 0.492 | 1.648 | 35.4 | 2.74 | -4.2 | 0.39 |
-| sf_hot | 58.1 | 0.315 | 1.324 | 29.9 | 2.29 | -5.0 | 0.58 |
-| fs_cold | 46.4 | 0.374 | 1.042 | 23.9 | 1.83 | 0.8 | 0.76 |
+| tt | 43.0 | 0.303 | 1.439 | 22.1 | 1.69 | 0.7 | 0.69 |
+| ss_cold | 34.1 | 0.164 | 1.066 | 17.5 | 1.33 | 1.4 | 0.95 |
+| ff_hot | 59.1 | 0.451 | 2.093 | 30.3 | 2.34 | -2.5 | 0.46 |
+| sf_hot | 50.0 | 0.276 | 1.690 | 25.7 | 1.97 | -3.2 | 0.64 |
+| fs_cold | 39.8 | 0.344 | 1.330 | 20.4 | 1.56 | 0.9 | 0.88 |
 
-In 20 fixed-seed mismatch samples at tt
-(`signoff sim signoff/sahbal.toml bias --corner tt --samples 20 -j 2`, schematic) irep has a mean of
+In 20 fixed-seed mismatch samples at tt on the cell before the replica's source resistor and the irep
+trim to 43 uA (`signoff sim signoff/sahbal.toml bias --corner tt --samples 20 -j 2`, schematic) irep has a mean of
 49.93 uA and a sigma of 0.904 uA, so sigma/mean is 1.81 %. The VDDL current of the same samples, which
 adds the replica's and M1's own mismatch, ranges from 1.069 to 1.190 mA (sigma/mean 2.76 %). At ss_cold
 the 20 samples give an irep sigma/mean of 2.09 % about 39.47 uA. The earlier cell of commit bcf8257 gave
