@@ -403,36 +403,37 @@ at ss with bcs passives, up to 0.81 dB, lies inside the trim range.
 
 `make mismatch` runs the cal bench at tt, ss_cold and sf_hot with five fixed-seed mismatch samples each
 and tabulates the imbalance with the codes of both passes (`build/mismatch/table.md`). The figures below
-are for commit 8d354ec: the tt rows from the CI run of section 1, the others from
-`signoff sim signoff/sahbal.toml cal --corner ss_cold,sf_hot --samples 5 -j 4` (the same runs as
-`make mismatch` less tt; core extracted, 2,944 s on eight cores shared with that CI run).
+come from `make mismatch JOBS=4` in a clean clone of commit 403cbce (core extracted), about 80 minutes on
+eight cores shared with `make crossings` and other runs.
 
 | Run | Untrimmed at code 12 (dB) | Pass codes | Final code | Tone imbalance (dB) | AC imbalance (dB) | Reported (dB) |
 |---|---|---|---|---|---|---|
-| tt | 0.010 | 12, 12 | 12 | 0.005 | 0.007 | 0.007 |
-| tt sample 1 | 0.061 | 6, 19 | 12 | 0.054 | 0.057 | 0.057 |
-| tt sample 2 | 0.051 | 10, 13 | 12 | 0.045 | 0.047 | 0.047 |
-| tt sample 3 | 0.025 | 10, 14 | 12 | 0.020 | 0.022 | 0.022 |
-| tt sample 4 | 0.030 | 9, 14 | 12 | 0.025 | 0.027 | 0.027 |
-| tt sample 5 | 0.046 | 8, 16 | 12 | 0.040 | 0.042 | 0.042 |
-| ss_cold | -0.260 | 12, 12 | 12 | -0.264 | -0.262 | 0.264 |
-| ss_cold sample 1 | -0.206 | 7, 19 | 13 | 0.017 | 0.022 | 0.022 |
-| ss_cold sample 2 | -0.208 | 12, 13 | 13 | 0.014 | 0.016 | 0.016 |
-| ss_cold sample 3 | -0.249 | 10, 15 | 13 | -0.019 | -0.014 | 0.019 |
-| ss_cold sample 4 | -0.235 | 11, 14 | 13 | -0.005 | -0.001 | 0.005 |
-| ss_cold sample 5 | stopped: cal: VDDL draws 1.017 mA, outside 20% of 1.278 mA | | | | | |
-| sf_hot | 0.029 | 12, 12 | 12 | 0.022 | 0.028 | 0.028 |
-| sf_hot sample 1 | 0.089 | 3, 24 | 12 | 0.075 | 0.086 | 0.086 |
-| sf_hot sample 2 | 0.080 | 11, 12 | 12 | 0.072 | 0.078 | 0.078 |
-| sf_hot sample 3 | 0.048 | 9, 13 | 11 | -0.183 | -0.177 | 0.183 |
-| sf_hot sample 4 | 0.049 | 8, 15 | 12 | 0.042 | 0.048 | 0.048 |
-| sf_hot sample 5 | 0.064 | 4, 22 | 12 | 0.053 | 0.060 | 0.060 |
+| tt | -0.011 | 11, 11 | 11 | -0.245 | -0.229 | 0.245 |
+| tt sample 1 | -0.053 | 9, 15 | 12 | -0.055 | -0.039 | 0.055 |
+| tt sample 2 | -0.001 | 13, 9 | 11 | -0.238 | -0.223 | 0.238 |
+| tt sample 3 | 0.013 | 12, 11 | 12 | 0.013 | 0.026 | 0.026 |
+| tt sample 4 | 0.001 | 12, 10 | 11 | -0.235 | -0.219 | 0.235 |
+| tt sample 5 | -0.005 | 13, 10 | 12 | -0.005 | 0.008 | 0.008 |
+| ss_cold | -0.279 | 13, 13 | 13 | -0.049 | -0.034 | 0.049 |
+| ss_cold sample 1 | -0.323 | 10, 16 | 13 | -0.093 | -0.075 | 0.093 |
+| ss_cold sample 2 | -0.265 | 14, 11 | 13 | -0.035 | -0.020 | 0.035 |
+| ss_cold sample 3 | -0.259 | 13, 12 | 13 | -0.025 | -0.008 | 0.025 |
+| ss_cold sample 4 | -0.267 | 13, 12 | 13 | -0.033 | -0.017 | 0.033 |
+| ss_cold sample 5 | -0.276 | 14, 11 | 13 | -0.044 | -0.030 | 0.044 |
+| sf_hot | 0.001 | 11, 11 | 11 | -0.214 | -0.199 | 0.214 |
+| sf_hot sample 1 | -0.044 | 7, 16 | 12 | -0.049 | -0.031 | 0.049 |
+| sf_hot sample 2 | 0.011 | 14, 9 | 12 | 0.009 | 0.023 | 0.023 |
+| sf_hot sample 3 | 0.013 | 12, 11 | 12 | 0.011 | 0.026 | 0.026 |
+| sf_hot sample 4 | 0.008 | 13, 10 | 12 | 0.007 | 0.019 | 0.019 |
+| sf_hot sample 5 | -0.001 | 13, 9 | 11 | -0.218 | -0.204 | 0.218 |
 
-The worst sample that finished is sf_hot sample 3, 0.18 dB after trim, where passes of 9 and 13 give code
-11 with the balance near 11.8. At ss_cold every sample reaches code 13, near its balance of about 13.2,
-while the nominal ss_cold run, whose passes agree at 12, keeps 12 (0.26 dB). ss_cold sample 5 stopped at
-the bench's operating-point check, with M1 carrying 20% less than 32 times its replica; it stands in
-`signoff/pending`.
+Every run finishes and meets the imbalance row; the worst is the nominal tt run, 0.245 dB after trim.
+The pass codes lie closer together than before the detector path was resized (7 and 16 at worst,
+against 3 and 24 on commit 8d354ec). Where the balance falls within a few hundredths of a dB of a code,
+as at tt, sf_hot and their samples 2, 4 and 5 (untrimmed within 0.011 dB at code 12), each pass keeps the
+code below it about half the time, and the mean of passes that land low together stays a step low,
+about 0.24 dB. At ss_cold, whose balance lies near code 13.2, every run reaches code 13. ss_cold sample
+5, which stopped at the operating-point check on commit 8d354ec, now ends at 0.044 dB.
 
 The whole `make mismatch` ran once before, on commit f8521be with the square-law mean (2,502 s): the
 final code then lay below the balance in 13 of the 14 samples that finished, and sf_hot sample 1 ended
