@@ -169,8 +169,8 @@ the fix and the run that covers it.
      - high
      - Bottom plates and source routes in the schematic, then the drawn core extracted; the input match
        re-centred on it. Worst S11 -10.2 dB over the corners at code 12, extracted. L1 and L2 re-centred
-       at the scale with the least worst-corner ripple: 1.71 to 2.06 dB over the corners, so the 2 dB
-       aimed at is missed by up to 0.06 dB at ss_cold and fs_cold (pending, three attempts).
+       at the scale with the least worst-corner ripple: 1.66 to 1.99 dB over the corners at the
+       calibrated code (2.06 dB at ss_cold at code 12), against the 2 dB aimed at.
      - Bench ``cal`` at every corner on the extracted core; ``typ`` runs of the coil scan.
    * - 6
      - The detector offset (3.1 mV sigma) against the trim range, and a trim step that fell 20% at

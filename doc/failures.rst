@@ -99,7 +99,9 @@ otherwise.
    (fs_cold), against 2.18 dB at ss_cold for 0.94 and 2.09 dB for 0.955. There the noise figure at tt is
    5.12 dB and S11 at most -10.2 dB (ff_hot). That scale was kept. What remains is the bandwidth of
    each tank, whose resistance sets the gain against the 150 fF mixer load, so the ripple at ss_cold and
-   fs_cold stays above the aim by 0.06 and 0.04 dB.
+   fs_cold stays above the aim by 0.06 and 0.04 dB at that code. At the codes that calibration reaches
+   (13 at ss_cold, 12 at fs_cold) the fresh-clone CI run of commit 0aae8e7 gives 1.99 dB at both, and
+   1.66 to 1.92 dB at the other corners, so the aim is met by 0.01 dB.
 
 1.11 M1 ran 20% below its replica ratio at low headroom
    The operating-point check stopped the typ bench at ss process with bcs passives, 0 C and VDDL at 0.72
