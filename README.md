@@ -333,7 +333,9 @@ OUTN tapped at the centre of its row. RFIN leaves at the left edge, SRC at the t
 right edge and OUTN and VSS at the bottom. The buses that carry the stack current (SRC, OUTP, OUTN and
 VSS) are 3 um of Metal2 and 3 um of Metal3 in parallel, which keeps them under 0.42 mA/um at 2.5 mA, and
 no contact column carries more than 0.1 mA. The core's block deck holds VX and the gate of M2 with bench
-sources and feeds the replica 47 uA, so that its row checks the mirror between M1 and the replica alone.
+sources and feeds the replica 43 uA, so that its row checks the mirror between M1 and the replica alone.
+The replica's source reaches VDDL through a 220 ohm rppd drawn below the n-well under the replica,
+whose well tie is split to let its source columns pass.
 
 Each row has its two current buses on opposite sides, so that no column passes the other net's bus. M1's
 source columns rise to the SRC bus above the row and its drain columns fall to the OUTP bus below it,
