@@ -149,6 +149,16 @@ the rail for 10 us, which sets the worst case.
 The servo margin and start-up at the crossings of process, passives, temperature and rails are in
 section 1.5.
 
+The two-tone bench (`iip3`) first finds the code of least small-signal imbalance at 4 GHz, as the
+calibration would, then runs two tones 10 MHz apart at -40 and -30 dBm each and once with no input. It
+reports an intercept only where both third-order products rise 2.7 to 3.3 dB per dB and stand 20 dB above
+the floor of the run with no input, and fails otherwise. In the CI run of section 1 (commit 0aae8e7) it
+found code 12, slopes of 3.05 on both sides, products 23.3 to 24.3 dB above the floor at -40 dBm and an
+IIP3 of 8.09 dBm (tt, core extracted). With the detectors' switches at 0 V the products rose 3.5 dB per
+dB between -30 and -20 dBm (`signoff sim signoff/sahbal.toml iip3 --corner tt --samples 0`, commit
+ed173ed, then with levels of -30 and -20 dBm), past the third-order range, so the levels were set 10 dB
+lower.
+
 ### 1.3 Block decks
 
 The trim deck (`benches/blocks/trim.sp`) drives OUTN at VX's DC level, sets the code through kit
