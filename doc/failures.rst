@@ -405,3 +405,13 @@ otherwise.
    ns after the swap. A 20u follower gave 1.31 mV with a slope of 1.51 mV/dB and 2.3 fF more load, and a
    26u one 1.15 mV with 2.5 to 6 fF more. Not mended: 1.2 mV needs about 8 um2 of follower, some 17 fF
    more on each output.
+
+6.9 Final code a step low where the balance lies on a code
+   In the fresh-clone CI run of commit 0aae8e7 the nominal tt, ff_hot and sf_hot calibrations ended at
+   code 11 with 0.21 to 0.25 dB after trim, where the untrimmed imbalance at code 12 was within 0.03 dB
+   of zero. Each pass keeps the highest code still below its crossing, so with the balance a hair above
+   12 both passes kept 11 about half the time, and passes that agree keep their own code. The 0.5 dB row
+   holds, and the mismatch samples show the same step (tt samples 2 and 4). Not mended: a mean that adds
+   a full step to passes that agree would put the code a step high whenever the balance lies just below a
+   code, so the fix belongs in the search (a last decision at the half step), which the controller does
+   not make yet.
