@@ -10,6 +10,7 @@ PYTHON   ?= python3
 PDK_ROOT ?= /opt/pdk
 KLAYOUT  ?= klayout
 
+comma     := ,
 corner_tt := tt
 corner_ss := ss_cold
 corner_ff := ff_hot
@@ -20,7 +21,7 @@ LOCKED    := $(or $(corner_$(CORNER)),$(CORNER))
 include rtl/cosim.mk
 include tests/logic/logic.mk
 
-.PHONY: all typ cal blocks layout pex plot crossings mismatch unit test clean
+.PHONY: all typ cal blocks layout pex plot crossings mismatch model model-cases unit test clean
 
 all: cosim
 
@@ -37,6 +38,25 @@ cal: cosim pex
 
 blocks: pex
 	signoff sim $(CONFIG) trim detector comparator bias ota --corner $(LOCKED) --samples 0 -j 2
+
+# ------------------------------------------------------------------------------
+# Behavioural model
+# ------------------------------------------------------------------------------
+# The model bench at the five corners, each with its 500 draws. model-cases
+# keeps each corner's parameters for the controller bench, which runs the
+# model on them.
+
+CORNERS        := tt ss_cold ff_hot sf_hot fs_cold
+MODEL_FIGURES  := --figure model=yield_pct,gain_error_db,model_gain_db,transistor_gain_db,code,pass1_code,pass2_code,worst_imbalance_db,clipped_pct,law_error_db,law_g0_codes,tone_shift_db,search_shift_db,detector_slope_mv_per_db,balance_sigma_db,step_sigma_pct,offset_mean_mv,offset_sigma_mv
+
+model: cosim pex
+	signoff sim $(CONFIG) model --corner $(subst $(eval) ,$(comma),$(CORNERS)) --samples 0 -j $(JOBS) --out build/model; \
+	$(PYTHON) tools/sweep_table.py build/model $(MODEL_FIGURES) > build/model/table.md
+
+model-cases:
+	for corner in $(CORNERS); do \
+	  cp build/model/spec/model/$$corner/parameters.json tests/cases/model_parameters_$$corner.json || exit 1; \
+	done
 
 # ------------------------------------------------------------------------------
 # Recorded sweeps, outside CI

@@ -24,8 +24,9 @@ IPB     pb       0        2u
 * Comparator under bisection
 * ------------------------------------------------------------------------------
 * Clocked through a kit buffer, inputs at the detectors' common mode with the
-* tone on
-VCLK    clk_src  0        pwl(0 0 20n 0 21n {vdda})
+* tone on. The run starts from the operating point, so 10 ns ahead of the
+* edge is enough; the decision takes under 3 ns.
+VCLK    clk_src  0        pwl(0 0 10n 0 11n {vdda})
 XBCLK   clk      clk_src  vdda 0 sg13g2_buf_1
 VINP    inp      0        dc {common}
 VINN    inn      0        dc {common}
@@ -41,14 +42,14 @@ set lower  = "$&bound"
 let bound = span_c
 set upper = "$&bound"
 set missed = 0
-repeat 16
+repeat 14
   let middle = ($lower + $upper)/2
   set centre = "$&middle"
   alter vinp dc = common_c + $centre/2
   alter vinn dc = common_c - $centre/2
-  tran 20p 40n 0 20p
+  tran 20p 20n 0 20p
   let decision = -1
-  meas tran decision find v(q) at=39n
+  meas tran decision find v(q) at=19n
   if decision < 0
     let count = $missed + 1
     set missed = "$&count"

@@ -6,6 +6,12 @@ LOGIC_DIR     := build/logic
 LOGIC_RTL     := rtl/sahbal_cal.sv
 IVERILOG      := iverilog -g2012 -Wall
 VVP           := vvp -n
+PYTHON        ?= python3
+
+# The model writes the bench's cases from its parameters at each corner into
+# the run folder, or into build/logic outside sign-off.
+MODEL_PARAMETERS := $(wildcard tests/cases/model_parameters_*.json)
+MODEL_CASES      := $(or $(SIGNOFF_DIR),$(LOGIC_DIR))/model_cases.txt
 
 .PHONY: logic reset logic_figures reset_figures cosim_smoke
 
@@ -13,8 +19,9 @@ VVP           := vvp -n
 # reads the figures, and logic and reset below stop on a nonzero one.
 logic_figures:
 	mkdir -p $(LOGIC_DIR)
+	$(PYTHON) model/cases.py --out $(MODEL_CASES) $(MODEL_PARAMETERS)
 	$(IVERILOG) -o $(LOGIC_DIR)/sahbal_cal_tb.vvp tests/logic/sahbal_cal_tb.sv $(LOGIC_RTL)
-	$(VVP) $(LOGIC_DIR)/sahbal_cal_tb.vvp
+	$(VVP) $(LOGIC_DIR)/sahbal_cal_tb.vvp +cases=$(MODEL_CASES)
 
 reset_figures:
 	mkdir -p $(LOGIC_DIR)

@@ -27,6 +27,7 @@ module sahbal_cal_tb;
 
   int failures    = 0;
   int cases       = 0;
+  int model_cases = 0;
   int most_cycles = 0;
 
   task automatic fail(input string message);
@@ -47,8 +48,11 @@ module sahbal_cal_tb;
   // offset as seen between OUTP and OUTN. With square_law set, the offset is
   // instead a fixed voltage on square-law detector A, scaled by the slope at
   // balance. In scripted mode the decisions steer the two passes onto chosen
-  // codes.
+  // codes. In table mode they are the behavioural model's answers at each code.
   bit  scripted      = 1'b0;
+  bit  from_table    = 1'b0;
+  logic [31:0] first_table  = '0;
+  logic [31:0] second_table = '0;
   bit  square_law    = 1'b0;
   real balance       = 12.0;
   real offset_db     = 0.0;
@@ -64,6 +68,7 @@ module sahbal_cal_tb;
     real b_db;
     real outn_squared;
     if (scripted) return outp_on_a ? (code > target_first) : (code <= target_second);
+    if (from_table) return outp_on_a ? first_table[code] : second_table[code];
     if (square_law) begin
       outn_squared = 10.0 ** (outn_db(code) / 10.0);
       return (outp_on_a ? 1.0 : outn_squared) + offset_db * $ln(10.0) / 10.0 >
@@ -202,7 +207,8 @@ module sahbal_cal_tb;
     #5 rst_n = 1'b1;
   endtask
 
-  task automatic calibrate(input string name, input int expect_first, input int expect_second);
+  task automatic calibrate(input string name, input int expect_first, input int expect_second,
+                           input int expect_final = -1, input int expect_cycles = -1);
     int   first;
     int   second;
     int   expected;
@@ -230,6 +236,10 @@ module sahbal_cal_tb;
     if (pulse_count != PULSES) fail($sformatf("%s: %0d decisions", name, pulse_count));
 
     final_code = trim;
+    if (expect_cycles >= 0 && cycles != expect_cycles)
+      fail($sformatf("%s: done after %0d cycles, the model expects %0d", name, cycles, expect_cycles));
+    if (expect_final >= 0 && final_code !== 5'(expect_final))
+      fail($sformatf("%s: final code %0d, the model expects %0d", name, final_code, expect_final));
     if (final_code !== 5'(expected))
       fail($sformatf("%s: final code %0d, expected %0d from passes %0d and %0d", name,
                      final_code, expected, first, second));
@@ -244,7 +254,7 @@ module sahbal_cal_tb;
         sel_b !== 1'b0 || pulse_count != PULSES)
       fail($sformatf("%s: outputs moved after done", name));
 
-    if (!scripted)
+    if (!scripted && !from_table)
       $display("case %-26s passes %2d %2d  final %2d  OUTN %+0.2f dB  cycles %0d", name,
                first, second, final_code, outn_db(final_code), cycles);
   endtask
@@ -252,6 +262,7 @@ module sahbal_cal_tb;
   task automatic model_case(input string name, input real balance_code, input real offset,
                             input int expect_first = -1, input int expect_second = -1,
                             input bit square = 1'b0);
+    from_table = 1'b0;
     scripted   = 1'b0;
     square_law = square;
     balance   = balance_code;
@@ -260,6 +271,7 @@ module sahbal_cal_tb;
   endtask
 
   task automatic scripted_case(input int first, input int second);
+    from_table    = 1'b0;
     scripted      = 1'b1;
     target_first  = first;
     target_second = second;
@@ -268,6 +280,7 @@ module sahbal_cal_tb;
 
   // reset asserted in the second pass must restore the reset state at once
   task automatic interrupted_case();
+    from_table = 1'b0;
     scripted   = 1'b0;
     square_law = 1'b0;
     balance   = 12.4;
@@ -280,6 +293,47 @@ module sahbal_cal_tb;
     #7 rst_n = 1'b0;
     #1 check_reset_state("reset in the second pass");
     cases++;
+  endtask
+
+  // the model's cases, one a line: corner, name, both passes' answers by code in
+  // hex, the pass codes, final code and cycles that the model expects
+  task automatic model_file_cases();
+    string       path;
+    int          file;
+    int          fields;
+    int          count;
+    reg [8*40:1] corner;
+    reg [8*40:1] name;
+    int          first;
+    int          second;
+    int          final_code;
+    int          cycles;
+    if (!$value$plusargs("cases=%s", path)) begin
+      fail("no +cases file of the model's cases");
+      return;
+    end
+    file = $fopen(path, "r");
+    if (file == 0) begin
+      fail($sformatf("cannot open %s", path));
+      return;
+    end
+    count = 0;
+    while (!$feof(file)) begin
+      fields = $fscanf(file, "%s %s %h %h %d %d %d %d\n", corner, name, first_table, second_table,
+                       first, second, final_code, cycles);
+      if (fields == 8) begin
+        scripted   = 1'b0;
+        from_table = 1'b1;
+        calibrate($sformatf("model %0s %0s", corner, name), first, second, final_code, cycles);
+        count++;
+      end else if (fields > 0) begin
+        fail($sformatf("%s: an unreadable case line after %0d cases", path, count));
+        break;
+      end
+    end
+    $fclose(file);
+    if (count == 0) fail($sformatf("%s holds no case", path));
+    model_cases = count;
   endtask
 
   // ----------------------------------------------------------------------------
@@ -309,12 +363,15 @@ module sahbal_cal_tb;
 
     interrupted_case();
 
+    model_file_cases();
+
     // every pair of pass codes against the reference mean
     for (int first = 0; first < 32; first++)
       for (int second = 0; second < 32; second++)
         scripted_case(first, second);
 
     $display("cases = %0d", cases);
+    $display("model_cases = %0d", model_cases);
     $display("done_cycles = %0d", most_cycles);
     $display("failures = %0d", failures);
     if (failures != 0) $display("the controller bench found %0d failures", failures);
