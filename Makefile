@@ -20,7 +20,7 @@ LOCKED    := $(or $(corner_$(CORNER)),$(CORNER))
 include rtl/cosim.mk
 include tests/logic/logic.mk
 
-.PHONY: all typ cal blocks layout pex plot crossings mismatch unit test clean
+.PHONY: all typ cal blocks layout pex plot crossings mismatch flow flow_figures unit test clean
 
 all: cosim
 
@@ -58,6 +58,21 @@ MISMATCH_FIGURES := --figure cal=imbalance_db,tone_imbalance_db,ac_imbalance_db,
 mismatch: cosim pex
 	signoff sim $(CONFIG) cal --corner tt,ss_cold,sf_hot --samples 5 -j $(JOBS) --out build/mismatch; \
 	$(PYTHON) tools/sweep_table.py build/mismatch $(MISMATCH_FIGURES) > build/mismatch/table.md
+
+# ------------------------------------------------------------------------------
+# Controller flow
+# ------------------------------------------------------------------------------
+
+# Under sign-off the bench runs the flow in its own run folder.
+FLOW_WORK := $(if $(SIGNOFF_DIR),$(SIGNOFF_DIR)/flow,build/flow)
+
+flow:
+	flow/run.sh $(FLOW_WORK)
+
+flow_figures: flow
+	$(PYTHON) flow/figures.py $(FLOW_WORK)
+
+# ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------
 
