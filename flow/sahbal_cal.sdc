@@ -43,12 +43,12 @@ set_load [expr {$inv_1_a + $buf_1_a + $wire}] [get_ports sel_b]
 
 set outside [at_mean_arrival clk]
 
-# cmp_clk leaves on the falling edge, and the comparator's decision returns on
-# cmp to be read on the next rising edge, so cmp counts from the falling edge:
-# 3 ns for cmp_clk to leave, 12 ns for two buffers and the comparator (its
-# decision for 1 mV takes 2.6 ns at ss_cold), 5 ns left for the path inside.
-set cmp_clk_budget 3.0
-set cmp_return     15.0
+# The comparator is clocked through cmp_clk from the falling edge and its
+# decision on cmp is read on the next rising edge, so both ports count from
+# the falling edge and share the half period after it.
+set cmp_clk_budget  3.0   ;# cmp_clk out of the controller
+set cmp_decision   12.0   ;# two buffers and the comparator, 2.6 ns for 1 mV at ss_cold
+set cmp_return     [expr {$cmp_clk_budget + $cmp_decision}]   ;# 5 ns left for the path inside
 
 set_output_delay {*}$outside -clock_fall -max [expr {$period - $cmp_clk_budget}] [get_ports cmp_clk]
 set_output_delay {*}$outside -clock_fall -min 0.0                                [get_ports cmp_clk]
@@ -63,8 +63,8 @@ set levels       [get_ports {trim[*] sel_a sel_b det_en done}]
 set_output_delay {*}$outside -max [expr {$period - $level_budget}] $levels
 set_output_delay {*}$outside -min 0.0                              $levels
 
-# rst_n is asynchronous and only enters the two-stage reset synchronizer.
-# Its assertion keeps a bound of half a period, and its release, which the
-# synchronizer retimes, gets no removal check.
+# rst_n is asynchronous and only enters the two-stage reset synchronizer,
+# which retimes its release. Its paths keep a bound of half a period and get
+# no removal check.
 set_max_delay [expr {$period / 2}] -ignore_clock_latency -from [get_ports rst_n]
 set_false_path -hold -from [get_ports rst_n]
