@@ -224,6 +224,18 @@ otherwise.
    Verilator took a comment that began with its own name as a pragma and stopped. The comment was
    reworded.
 
+4.3 The controller synthesised to 885 cells
+   The first flow run gave 885 cells, not the hundred or so that the sequencer alone needs, because the
+   code mean unrolls into 31 comparisons against a 14-bit product. Detailed routing then took 163 s of a
+   232 s run. Mapping for area (``ABC_AREA``) brought the routed controller to 754 cells and the whole
+   flow bench to about 2 minutes.
+
+4.4 OpenSTA's default activity gave 1.9 mW for the controller
+   Spread through the same product, OpenSTA's default switching activity gave 1.9 mW at the typical
+   Liberty corner whatever input activity was set, about twenty times what a simulated calibration
+   gives. Power is now read with the activity of a zero-delay simulation of the routed netlist over one
+   calibration, and the flow bench fails if any pin is left without it.
+
 5 Benches
 ---------
 
@@ -415,3 +427,34 @@ otherwise.
    a full step to passes that agree would put the code a step high whenever the balance lies just below a
    code, so the fix belongs in the search (a last decision at the half step), which the controller does
    not make yet.
+
+7 Model
+-------
+
+7.1 A one-port trim law missed the swept balance by 1.1 dB
+   The first model took OUTN alone as a Norton source into its node, with the trim array across OUTN
+   and VX. Against the AC at every code it was right within 0.13 dB at 4 GHz but 1.1 dB off at 3.4 and
+   4.5 GHz. Two things were wrong. The array shunts OUTN to ground (its units end on vss, and its vx pin
+   carries nothing), and OUTP moves with the code too, by 0.5 dB over the range at 4 GHz, because the
+   tanks share VX. The model now takes both branch currents into the network's impedances at OUTP,
+   OUTN and VX, from unit currents injected into OUTP and OUTN at the reset code, and moves the code by
+   a rank-one change of the admittance at OUTN. It then meets the sweep within 0.0001 dB at every code
+   and frequency (tt).
+
+7.2 The tone's balance moved 0.15 dB between two short windows
+   VX carries 1.3 to 2.8% of OUTP's swing at the tone, and it rings after the tone starts, so a phasor
+   over 10 ns moved the balance against ground by up to 0.15 dB from one window to the next. Across the
+   tanks (OUTP and OUTN against VX, as the cal bench takes it) it moved by 0.002 dB. The model reads
+   the tone over 20 to 40 ns and requires the two halves of that window to agree within 0.05 dB, both
+   against ground and across the tanks.
+
+7.3 The model bench spent minutes on operating points and idle transients
+   In the first model run each AC of the whole circuit solved its operating point again by gmin
+   stepping, about 4 s each, so the sweep over 32 codes took about 3 minutes, and each of the 20
+   comparator seeds bisected over 16 transients of 40 ns, 15 to 20 s a seed. With KLU in the model's own decks (none
+   runs ``.noise``) the 33 ACs of the sweep took 26 s in place of about 3 minutes. The comparator's
+   bisection now clocks 10 ns after the operating point, not 20, and reads the decision at 19 ns, and it
+   stops after 14 steps, whose bracket of 4.9 uV is still below the 10 uV that the offset bench asks
+   for. With the shorter transient one seed gave the same offset (0.0421 mV, 16 steps) in half the
+   time.
+

@@ -20,7 +20,7 @@ FIRST_DRAWS = 8
 CLIPPED_CASES = 2
 OFFSET_MULTIPLES = range(4, 41)
 BALANCE_GRID_DB = [step / 20 for step in range(-40, 41)]
-OFFSET_GRID = [step / 10 for step in range(-30, 31)]
+OFFSET_GRID = [sign * step / 10 for step in range(0, 81) for sign in (1, -1)]
 
 
 def word(answers):
@@ -28,7 +28,9 @@ def word(answers):
 
 
 def is_tie(first, second):
-    """The two pass codes' product in the controller's law is exactly one code's square."""
+    """Passes that disagree but whose product in the controller's law is exactly one code's square.
+
+    Only 3 and 19 do, (43 + 6)(43 + 38) = (43 + 20)^2; passes that agree tie trivially."""
     product = (43 + 2 * first) * (43 + 2 * second)
     root = math.isqrt(product)
     return first != second and root * root == product
@@ -59,7 +61,7 @@ def corner_cases(circuit, spread, corner):
             else:
                 raise model.ModelError(f"{corner}: no offset up to {OFFSET_MULTIPLES[-1]} sigma clips a pass")
 
-    tie = next(((balance, sigmas) for balance in BALANCE_GRID_DB for sigmas in OFFSET_GRID
+    tie = next(((balance, sigmas) for sigmas in OFFSET_GRID for balance in BALANCE_GRID_DB
                 if is_tie(*passes(circuit, spread, balance, sigmas))), None)
     if tie is None:
         raise model.ModelError(f"{corner}: no draw on the grid gives passes that tie")
