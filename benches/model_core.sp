@@ -4,16 +4,15 @@ sahbal branch gains and output impedances at every trim code
 * ==============================================================================
 * The whole circuit after calibration (detectors off, path A closed). One AC
 * at every code drives RFIN through 50 ohm. At the reset code a unit current
-* into OUTP, and then one into OUTN, with the source at rest give the
-* network's impedances at OUTP, OUTN and VX, so that the node voltages split
-* into the devices' currents and those impedances.
+* into OUTN with the source at rest gives OUTN's impedance and the
+* transimpedance from OUTN to OUTP, VX and RFIN. Every figure is per volt of
+* the source's EMF.
 
 .include rf_fixture.sp
 
 VS      emf     0     dc 0 ac 1
 RS      emf     rfin  50
 IOUTN   0       outn  dc 0 ac 0
-IOUTP   0       outp  dc 0 ac 0
 
 * KLU speeds the operating point of each analysis; these decks run no .noise
 .options klu
@@ -27,13 +26,9 @@ print v(rfin) v(xdut.vx) i(vddl) i(vdda) @n.xdut.xbias.xsink.xsink.nsg13_lv_nmos
 
 * reset code, as rf_fixture.sp sets it
 alter @vs[acmag] = 0
-alter @ioutp[acmag] = 1
-ac lin 12 3.4e9 4.5e9
-write model_outp.raw v(outp) v(outn) v(xdut.vx)
-alter @ioutp[acmag] = 0
 alter @ioutn[acmag] = 1
 ac lin 12 3.4e9 4.5e9
-write model_outn.raw v(outp) v(outn) v(xdut.vx)
+write model_outn.raw v(rfin) v(outp) v(outn) v(xdut.vx)
 alter @ioutn[acmag] = 0
 alter @vs[acmag] = 1
 

@@ -436,10 +436,13 @@ otherwise.
    and VX. Against the AC at every code it was right within 0.13 dB at 4 GHz but 1.1 dB off at 3.4 and
    4.5 GHz. Two things were wrong. The array shunts OUTN to ground (its units end on vss, and its vx pin
    carries nothing), and OUTP moves with the code too, by 0.5 dB over the range at 4 GHz, because the
-   tanks share VX. The model now takes both branch currents into the network's impedances at OUTP,
-   OUTN and VX, from unit currents injected into OUTP and OUTN at the reset code, and moves the code by
-   a rank-one change of the admittance at OUTN. It then meets the sweep within 0.0001 dB at every code
-   and frequency (tt).
+   tanks share VX. A second model solved both branch currents from unit currents into OUTP and OUTN; its
+   balance then matched, but its gain per volt at RFIN was 0.3 dB off at code 0, because RFIN itself moves
+   with the code through M1, and two currents cannot stand for a source that drives the input. The model
+   now keeps every node's voltage per volt of the source's EMF at the reset code and each node's
+   transimpedance from OUTN, and moves the code by the trim's extra current at OUTN, which is exact for a
+   linear network. It meets the AC at every code and frequency within 0.0001 dB in balance and in gain
+   (tt).
 
 7.2 The tone's balance moved 0.15 dB between two short windows
    VX carries 1.3 to 2.8% of OUTP's swing at the tone, and it rings after the tone starts, so a phasor

@@ -41,19 +41,18 @@ def ac_points(path, names):
             for name in names}
 
 
-NODE_VECTORS = ["v(outp)", "v(outn)", "v(xdut.vx)"]
+NODE_VECTORS = ["v(outp)", "v(outn)", "v(xdut.vx)", "v(rfin)"]
 
 
-def node_points(path, per_volt_at_rfin=True):
-    """OUTP, OUTN and VX at each of the model's frequencies, per volt at RFIN where the run drives it."""
-    points = ac_points(path, NODE_VECTORS + (["v(rfin)"] if per_volt_at_rfin else []))
-    rfin = points["v(rfin)"] if per_volt_at_rfin else [1.0] * len(FREQUENCIES)
-    return [[points[name][index] / rfin[index] for name in NODE_VECTORS] for index in range(len(FREQUENCIES))]
+def node_points(path):
+    """The model's nodes at each of its frequencies, as the run gives them (per volt of a unit source)."""
+    points = ac_points(path, NODE_VECTORS)
+    return [[points[name][index] for name in NODE_VECTORS] for index in range(len(FREQUENCIES))]
 
 
 def balance(nodes):
     """OUTP's tank voltage over OUTN's in dB, against VX as the cal bench takes it."""
-    outp, outn, vx = nodes
+    outp, outn, vx = nodes[:3]
     return measure.db20(outp - vx) - measure.db20(outn - vx)
 
 
@@ -74,26 +73,23 @@ def trim_arrays(header, netlist, folder):
 
 
 def core_sweep(header, netlist, folder):
-    """Node voltages per volt at RFIN at every code, and the impedances at the reset code (model_core.sp)."""
+    """Node voltages per volt of EMF at every code, and each node for a unit current into OUTN (model_core.sp)."""
     log = run("model_core.sp", "core", header, netlist, folder)
     cal.operating_point("core", log)
-    into_outp = node_points(folder / "model_outp.raw", per_volt_at_rfin=False)
-    into_outn = node_points(folder / "model_outn.raw", per_volt_at_rfin=False)
-    impedances = [[[into_outp[index][node], into_outn[index][node]] for node in range(len(model.NODES))]
-                  for index in range(len(FREQUENCIES))]
+    from_outn = node_points(folder / "model_outn.raw")
     voltages = [node_points(folder / f"model_rf_{code}.raw") for code in model.CODES]
-    return voltages, impedances
+    return voltages, from_outn
 
 
-def branches(voltages, impedances):
-    """Each frequency's branch currents, from the reset code's run."""
-    return [model.branch_parameters(frequency, voltages[model.RESET_CODE][index], impedances[index])
+def branches(voltages, from_outn):
+    """Each frequency's parameters from the reset code's runs."""
+    return [model.branch_parameters(frequency, voltages[model.RESET_CODE][index], from_outn[index])
             for index, frequency in enumerate(FREQUENCIES)]
 
 
 def node_balance(nodes):
     """OUTP's amplitude over OUTN's against ground, as the detectors see them."""
-    outp, outn, _ = nodes
+    outp, outn = nodes[:2]
     return measure.db20(outp) - measure.db20(outn)
 
 
@@ -191,12 +187,15 @@ def transistor_gain(code, header, netlist, folder):
 # ------------------------------------------------------------------------------
 
 def law_error(voltages, branch_set, arrays):
-    """Largest distance between the model's balance and the swept AC's over codes and frequencies."""
+    """Largest distance of the model's balance and gain from the swept AC's over codes and frequencies."""
     worst = 0.0
     for index in range(len(FREQUENCIES)):
         for code in model.CODES:
-            simulated = balance(voltages[code][index])
-            worst = max(worst, abs(model.balance_db(branch_set[index], arrays[index], code) - simulated))
+            outp, outn, _, rfin = voltages[code][index]
+            worst = max(worst,
+                        abs(model.balance_db(branch_set[index], arrays[index], code) - balance(voltages[code][index])),
+                        abs(model.differential_gain_db(branch_set[index], arrays[index], code)
+                            - measure.db20((outp - outn) / rfin)))
     return worst
 
 
@@ -221,8 +220,8 @@ def main():
     index = FREQUENCIES.index(TONE_HZ)
 
     arrays = trim_arrays(header, netlist, folder)
-    voltages, impedances = core_sweep(header, netlist, folder)
-    branch_set = branches(voltages, impedances)
+    voltages, from_outn = core_sweep(header, netlist, folder)
+    branch_set = branches(voltages, from_outn)
     code_at_balance = balance_code(branch_set[index], arrays[index])
     tank_shift_db, search_shift_db, outp_amplitude = tone_shift(code_at_balance, header, netlist, folder)
     detector, common_v = detector_curve(outp_amplitude, header, netlist, folder)

@@ -6,7 +6,6 @@
 # fitted by hand.
 
 import bisect
-import cmath
 import json
 import math
 from dataclasses import asdict, dataclass, field
@@ -32,22 +31,29 @@ def db20(value):
 # ------------------------------------------------------------------------------
 # Signal path
 # ------------------------------------------------------------------------------
-# M1 drives its current into OUTP and M2 into OUTN. Each node's voltage is
-# those currents times the network's transimpedances, which the shared node
-# VX couples: the tank at each output carries a little of the other branch.
-# The trim array is a shunt admittance from OUTN to ground, so moving the
-# code changes the impedances by a rank-one update at OUTN.
+# M2 drives its current into OUTN, whose impedance is its tank, M2's drain
+# and the detector load in parallel with the trim array, a shunt admittance
+# from OUTN to ground. Moving the code changes only that admittance, so OUTN
+# follows the law 1/(Y0 + Y(code)) and the trim's extra current reaches every
+# other node through its transimpedance from OUTN: OUTP through the shared
+# node VX, and the input through M1. Everything is per volt of the 50 ohm
+# source's EMF, so the input pin is a node like the others.
 
-NODES = ("outp", "outn", "vx")
+NODES = ("outp", "outn", "vx", "rfin")
+OUTN = NODES.index("outn")
 
 
 @dataclass
 class Branches:
-    """One frequency's branch currents and impedances at the reset code (model_core.sp)."""
+    """One frequency's node voltages and OUTN's transimpedances at the reset code (model_core.sp)."""
     frequency:    float
-    current_outp: complex   # A per volt at RFIN, M1's drain (common gate)
-    current_outn: complex   # A per volt at RFIN, M2's drain (common source)
-    impedance:    list      # ohm, [node][source]: OUTP, OUTN and VX for a unit current into OUTP, OUTN
+    voltages:     list      # V per volt of EMF at each node
+    from_outn:    list      # ohm, each node for a unit current into OUTN
+
+    @property
+    def outn_current(self):
+        """M2's current into OUTN with OUTN held at ground, per volt of EMF."""
+        return self.voltages[OUTN] / self.from_outn[OUTN]
 
 
 @dataclass
@@ -67,40 +73,37 @@ class TrimArray:
         return bare(RESET_CODE) + step_scale * (bare(code) - bare(RESET_CODE))
 
 
-def branch_parameters(frequency, voltages, impedance):
-    """Branch currents from the reset code's node voltages per volt at RFIN: solve OUTP and OUTN."""
-    (z_pp, z_pn), (z_np, z_nn) = impedance[0], impedance[1]
-    determinant = z_pp * z_nn - z_pn * z_np
-    if abs(determinant) == 0:
-        raise ModelError(f"the output impedances at {frequency:g} Hz are singular")
-    outp, outn = voltages[0], voltages[1]
-    return Branches(frequency=frequency,
-                    current_outp=(z_nn * outp - z_pn * outn) / determinant,
-                    current_outn=(z_pp * outn - z_np * outp) / determinant,
-                    impedance=[list(row) for row in impedance])
+def branch_parameters(frequency, voltages, from_outn):
+    if len(voltages) != len(NODES) or len(from_outn) != len(NODES):
+        raise ModelError(f"the model needs {len(NODES)} nodes at {frequency:g} Hz")
+    if abs(from_outn[OUTN]) == 0:
+        raise ModelError(f"OUTN's impedance at {frequency:g} Hz is zero")
+    return Branches(frequency=frequency, voltages=list(voltages), from_outn=list(from_outn))
+
+
+def outn_voltage(branches, trim, code, step_scale=1.0):
+    """M2's current times OUTN's impedance with the trim at the code."""
+    own = 1 / branches.from_outn[OUTN] - trim.admittance(RESET_CODE)
+    return branches.outn_current / (own + trim.admittance(code, step_scale))
 
 
 def node_voltages(branches, trim, code, step_scale=1.0):
-    """OUTP, OUTN and VX per volt at RFIN at a code: the impedances with the trim's change at OUTN."""
-    change = trim.admittance(code, step_scale) - trim.admittance(RESET_CODE)
-    z = branches.impedance
-    outn = NODES.index("outn")
-    factor = change / (1 + change * z[outn][outn])
-    currents = (branches.current_outp, branches.current_outn)
-    return [sum((z[node][source] - z[node][outn] * factor * z[outn][source]) * current
-                for source, current in enumerate(currents))
-            for node in range(len(NODES))]
+    """Each node at a code: its reset-code voltage less the trim's extra current through its transimpedance."""
+    outn = outn_voltage(branches, trim, code, step_scale)
+    extra = (trim.admittance(code, step_scale) - trim.admittance(RESET_CODE)) * outn
+    return [voltage - impedance * extra for voltage, impedance in zip(branches.voltages, branches.from_outn)]
 
 
 def tank_voltages(branches, trim, code, step_scale=1.0):
     """OUTP and OUTN against VX, as the balance is taken."""
-    outp, outn, vx = node_voltages(branches, trim, code, step_scale)
+    outp, outn, vx, _ = node_voltages(branches, trim, code, step_scale)
     return outp - vx, outn - vx
 
 
 def differential_gain_db(branches, trim, code):
-    outp, outn, _ = node_voltages(branches, trim, code)
-    return db20(outp - outn)
+    """Differential voltage gain from the input pin."""
+    outp, outn, _, rfin = node_voltages(branches, trim, code)
+    return db20((outp - outn) / rfin)
 
 
 def balance_db(branches, trim, code, step_scale=1.0):
@@ -111,7 +114,7 @@ def balance_db(branches, trim, code, step_scale=1.0):
 
 def node_balance_db(branches, trim, code, step_scale=1.0):
     """OUTP's amplitude over OUTN's against ground, as the detectors see them."""
-    outp, outn, _ = node_voltages(branches, trim, code, step_scale)
+    outp, outn, _, _ = node_voltages(branches, trim, code, step_scale)
     return db20(outp) - db20(outn)
 
 
@@ -126,8 +129,7 @@ def outn_law(branches, trim):
         sum((code - mean_code) ** 2 for code in range(n))
     if not k > 0:
         raise ModelError(f"the trim conductance does not rise with the code (k = {k:g} S)")
-    outn = NODES.index("outn")
-    own = (1 / branches.impedance[outn][outn] - trim.admittance(RESET_CODE)).real
+    own = (1 / branches.from_outn[OUTN] - trim.admittance(RESET_CODE)).real
     return (own + mean_g - k * mean_code) / k, k
 
 
@@ -324,10 +326,6 @@ def yield_pct(results, limit_db):
     return 100.0 * sum(imbalance_after_trim(result) <= limit_db for result in results) / len(results)
 
 
-def phase_deg(value):
-    return math.degrees(cmath.phase(value))
-
-
 # ------------------------------------------------------------------------------
 # Parameter files
 # ------------------------------------------------------------------------------
@@ -351,11 +349,9 @@ def from_json(text):
         data = json.loads(text)
         fields = data["circuit"]
         branch = fields["branches"]
-        circuit = Circuit(branches=Branches(frequency=float(branch["frequency"]),
-                                            current_outp=complex(*branch["current_outp"]),
-                                            current_outn=complex(*branch["current_outn"]),
-                                            impedance=[[complex(*value) for value in row]
-                                                       for row in branch["impedance"]]),
+        circuit = Circuit(branches=branch_parameters(float(branch["frequency"]),
+                                                     [complex(*value) for value in branch["voltages"]],
+                                                     [complex(*value) for value in branch["from_outn"]]),
                           trim=TrimArray(**fields["trim"]),
                           detector=Detector(**fields["detector"]),
                           outp_amplitude=float(fields["outp_amplitude"]),

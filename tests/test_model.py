@@ -32,8 +32,8 @@ def known_circuit(balance_code=BALANCE_CODE):
     trim = model.TrimArray(frequency=4e9, conductance=[STEP_S * code for code in model.CODES],
                            capacitance=[0.0] * 32)
     outn = 1 / (STEP_S * (G0_STEPS + model.RESET_CODE))
-    branches = model.Branches(frequency=4e9, current_outp=1.0, current_outn=-STEP_S * (G0_STEPS + balance_code),
-                              impedance=[[1.0, 0.0], [0.0, outn], [0.0, 0.0]])
+    branches = model.branch_parameters(4e9, [1.0, -(G0_STEPS + balance_code) / (G0_STEPS + model.RESET_CODE), 0.0, 1.0],
+                                       [0.0, outn, 0.0, 0.0])
     amplitudes = [0.01 * 10 ** (step / 20) for step in range(0, 41, 2)]
     detector = model.Detector(amplitudes=amplitudes,
                               drops=[SLOPE_V_PER_DB * 20 * math.log10(a / amplitudes[0]) for a in amplitudes])
@@ -108,23 +108,34 @@ def test_trim_law_gives_g0_in_steps():
 
 
 def test_shared_node_couples_the_trim_into_outp():
-    # a transimpedance from OUTN's current to OUTP: with the branch currents in antiphase,
-    # OUTP rises as the trim loads OUTN and takes that current's share away
+    # a transimpedance from OUTN to OUTP: with the outputs in antiphase, OUTP rises as the trim
+    # loads OUTN and takes its current's share away
     circuit = known_circuit()
-    circuit.branches.impedance[0][1] = 0.5 * circuit.branches.impedance[1][1]
-    outp_low = model.node_voltages(circuit.branches, circuit.trim, 0)[0]
-    outp_high = model.node_voltages(circuit.branches, circuit.trim, 31)[0]
-    outp_reset = model.node_voltages(circuit.branches, circuit.trim, model.RESET_CODE)[0]
-    assert abs(outp_low) < abs(outp_reset) < abs(outp_high)
+    circuit.branches.from_outn[0] = 0.5 * circuit.branches.from_outn[1]
+    outp = [abs(model.node_voltages(circuit.branches, circuit.trim, code)[0]) for code in (0, 12, 31)]
+    assert outp[0] < outp[1] < outp[2]
+    assert outp[1] == pytest.approx(1.0)
 
 
-def test_branch_currents_return_the_voltages():
-    impedance = [[100 + 20j, 15 - 5j], [12 + 4j, 150 - 30j], [3 + 1j, -4 + 2j]]
-    voltages = [3.0 + 1.0j, -2.5 + 0.5j, 0.1j]
-    branches = model.branch_parameters(4e9, voltages, impedance)
-    outp = impedance[0][0] * branches.current_outp + impedance[0][1] * branches.current_outn
-    outn = impedance[1][0] * branches.current_outp + impedance[1][1] * branches.current_outn
-    assert outp == pytest.approx(voltages[0]) and outn == pytest.approx(voltages[1])
+def test_trim_moves_every_node_by_one_update():
+    # a network solved by hand: OUTN's own admittance and a transimpedance from OUTN to RFIN
+    circuit = known_circuit()
+    circuit.branches.from_outn[3] = 0.2 * circuit.branches.from_outn[1]
+    nodes = model.node_voltages(circuit.branches, circuit.trim, 0)
+    own = STEP_S * G0_STEPS
+    current = -STEP_S * (G0_STEPS + BALANCE_CODE)
+    assert nodes[1] == pytest.approx(current / own)
+    rfin = 1.0 - circuit.branches.from_outn[3] * (-12 * STEP_S) * nodes[1]
+    assert nodes[3] == pytest.approx(rfin)
+    expected = (nodes[0] - nodes[1]) / nodes[3]
+    assert model.differential_gain_db(circuit.branches, circuit.trim, 0) == pytest.approx(20 * math.log10(abs(expected)))
+
+
+def test_parameters_need_every_node():
+    with pytest.raises(model.ModelError):
+        model.branch_parameters(4e9, [1.0, -1.0, 0.0], [0.0, 100.0, 0.0])
+    with pytest.raises(model.ModelError):
+        model.branch_parameters(4e9, [1.0, -1.0, 0.0, 1.0], [0.0, 0.0, 0.0, 0.0])
 
 
 def test_step_scale_pivots_on_the_reset_code():

@@ -1,0 +1,400 @@
+======================================================================
+sahbal: self-calibrating balun LNA for 3.4 to 4.5 GHz, IHP SG13G2
+======================================================================
+
+1 Description
+=============
+
+sahbal is a single-ended to differential low-noise amplifier for the 3.4 to 4.5 GHz band of an
+impulse-radio UWB receiver, in IHP SG13G2. A PMOS common-gate device (M1) matches the 50 ohm input and
+drives OUTP. An AC-coupled NMOS common-source device (M2) senses the same input, cancels M1's noise and
+drives OUTN in antiphase. Both carry one DC current from the 0.8 V LNA rail and meet at the shared node
+VX, which a 15 pF capacitor holds at signal ground and an OTA servo holds at half the rail. M2's noise
+cancellation holds while the outputs balance, so at power-up a controller compares the two outputs with a
+pair of envelope detectors and a StrongARM comparator, searches a 5-bit trim on OUTN's load twice with
+the detector inputs swapped between the passes, and keeps the mean of the two codes. The detectors then
+turn off.
+
+The analog macro (``sahbal``) and its calibration controller (``sahbal_cal``, SystemVerilog) are
+delivered together. The LNA core, the trim array and the decoupling capacitor are drawn; the other
+blocks are schematics. The coils (Q of 10) lie outside the drawn core.
+
+2 Block diagram
+===============
+
+The diagram below shows the signal path and the calibration loop.
+
+::
+
+   VDDL                                                     VDDA: bias, servo, detectors, comparator, logic
+    |
+   L3 1.31 nH           L1 2.94 nH
+    |                  +------------------+
+   RFIN - Cdc -+- src - M1 (PMOS CG) - OUTP -+         bias (constant gm) --> replica --> M1 gate
+               |                          VX --- decap 15 pF; OTA (VX against VDDL/2) --> Rb --> M2 gate
+               Cc                             |
+               |                          L2 2.78 nH || trim array (5 bit, OUTN to ground)
+               +--- M2 (NMOS CS) ------- OUTN -+
+   OUTP, OUTN: 150 fF mixer load each --> swap --> envdet A, envdet B --> StrongARM --> sahbal_cal
+
+3 Pins
+======
+
+The macro's pins are listed below. The controller's pins of the same names connect to them; its own
+clock, reset and done pins are given after.
+
+============ ======== ========= ======== ===================================================
+Pin          Type     Direction Domain   Voltage and function
+============ ======== ========= ======== ===================================================
+RFIN         RF       in        VDDL     0 V DC; 50 ohm input, 100 fF pad assumed
+OUTP, OUTN   RF       out       VDDL     VDDL/2 DC; differential output into 150 fF each
+VDDL         supply   in                 0.72 to 0.88 V, LNA rail
+VDDA         supply   in                 1.08 to 1.32 V, bias, servo, detectors, logic
+VSS          ground   in                 0 V
+TRIM0..4     digital  in        VDDA     trim code, a larger code loads OUTN more
+SEL_A, SEL_B digital  in        VDDA     detector swap; SEL_B high swaps, both low after done
+DET_EN       digital  in        VDDA     detector and comparator bias
+CMP_CLK      digital  in        VDDA     comparator clock
+CMP          digital  out       VDDA     comparator decision, high when OUTP's detector A sees more
+============ ======== ========= ======== ===================================================
+
+============ ======== ========= ======== ===================================================
+Pin          Type     Direction Domain   Function (controller only)
+============ ======== ========= ======== ===================================================
+CLK          digital  in        VDDA     25 MHz clock
+RST_N        digital  in        VDDA     asynchronous reset, active low
+DONE         digital  out       VDDA     calibration finished
+============ ======== ========= ======== ===================================================
+
+4 Operating conditions
+======================
+
+The default conditions of every figure are those of the typical corner below, with a 50 ohm source, a
+100 fF pad, 150 fF on each output and a 25 MHz clock with 1 ns edges. Calibration needs a -25 dBm
+4 GHz tone from the source. Each figure in section 6 holds at the five corners unless its row says
+otherwise.
+
+======== ======= ========= ========= ====== ==================
+Corner   Process VDDL (V)  VDDA (V)  T (C)  Passives
+======== ======= ========= ========= ====== ==================
+tt       tt      0.80      1.20      27     typical
+ss_cold  ss      0.72      1.08      0      worst case
+ff_hot   ff      0.88      1.32      85     best case
+sf_hot   sf      0.72      1.08      85     typical
+fs_cold  fs      0.88      1.32      0      typical
+======== ======= ========= ========= ====== ==================
+
+5 Start-up and calibration
+==========================
+
+RST_N must stay low until 20 us after both rails have reached 90%. The bias and the shared node settle
+within 9.8 us of the later rail at every corner and ramp (section 6). While RST_N is low the controller
+holds code 12, the detectors on and SEL_A high. After release the sequence below runs on the 25 MHz
+clock; each trial code is set on a rising edge, the comparator is clocked on the next falling edge and
+its decision is read on the rising edge after that.
+
+============================== =========== ===========================================
+Step                           Cycles      Action
+============================== =========== ===========================================
+Reset synchroniser             2           RST_N passes two flip-flops
+Start                          1           first trial code 16
+Pass 1                         10          5 bits, OUTP on detector A
+Swap                           2           SEL_A low, SEL_B high, one idle bit
+Pass 2                         10          5 bits, OUTN on detector A, sense inverted
+Mean and finish                1           final code set, detectors off, DONE high
+Total                          26          1.04 us
+============================== =========== ===========================================
+
+The two passes land on either side of the balance by the detectors' and comparator's offset, and the
+mean cancels it. The final code c is the one whose 21 + c lies nearest the geometric mean of 21.5 plus
+each pass's code, a tie going to the lower code, because OUTN follows 1/(G0 + code) and the detectors
+are close to square law. It is held until the next reset.
+
+6 Characteristics
+=================
+
+The table below gives every row of the specification with its limit, the worst value over the five
+corners, the corner where it falls, the margin to the limit and where the figure comes from. Transistor
+rows come from the fresh-clone CI run named under the table, with the LNA core, the trim array and the
+decoupling capacitor simulated from their extracted netlists and every other block from its schematic;
+the controller is co-simulated in the calibration transient. Gain, noise and S11 are taken at the code
+that calibration reaches at each corner.
+
+.. characteristics: generated by tools/datasheet_table.py from signoff's spec/table.md
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Conditions
+     - Limit
+     - Worst
+     - Corner
+     - Margin
+     - Unit
+     - Source
+     - Status
+   * - Differential gain of the 4 GHz tone after calibration (transient, controller co-simulated)
+     - tt only
+     - at least 12
+     - 18.453
+     - tt
+     - 6.45
+     - dB
+     - extracted core
+     - met
+   * - Differential gain of the 4 GHz tone after calibration (transient, controller co-simulated)
+     - five corners
+     - at least 12
+     - 17.768
+     - ss_cold
+     - 5.77
+     - dB
+     - extracted core
+     - met
+   * - Differential voltage gain from the input pin, least over 3.4 to 4.5 GHz, at the calibrated code
+     - five corners
+     - at least 12
+     - 15.886
+     - ss_cold
+     - 3.89
+     - dB
+     - extracted core
+     - met
+   * - Noise figure from .noise on the differential output, worst over 3.4 to 4.5 GHz, at the calibrated code
+     - five corners
+     - at most 6
+     - 5.5899
+     - ff_hot
+     - 0.41
+     - dB
+     - extracted core
+     - met
+   * - Input reflection S11, worst over 3.4 to 4.5 GHz, at the calibrated code
+     - five corners
+     - at most -7
+     - -10.041
+     - ff_hot
+     - 3.04
+     - dB
+     - extracted core
+     - met
+   * - Output amplitude imbalance at 4 GHz after trim, magnitude (transient, controller co-simulated)
+     - five corners
+     - at most 0.5
+     - 0.24916
+     - ff_hot
+     - 0.251
+     - dB
+     - extracted core
+     - met
+   * - Output amplitude imbalance at 4 GHz after trim
+     - 5 mismatch samples at tt
+     - at most 0.5
+     - 0.23835
+     - tt sample 2
+     - 0.262
+     - dB
+     - extracted core
+     - met
+   * - Clock cycles of 25 MHz from reset release to calibration done
+     - five corners
+     - at most 40
+     - 26
+     - tt
+     - 14
+     - cycles
+     - extracted core
+     - met
+   * - Total power on both rails after calibration
+     - tt only
+     - at most 2.4
+     - 1.1993
+     - tt
+     - 1.2
+     - mW
+     - extracted core
+     - met
+   * - Model: share of 500 mismatch draws within 0.6 dB imbalance after trim
+     - five corners
+     - at least 99
+     - 
+     - 
+     - 
+     - %
+     - model
+     - not measured
+   * - Model against transistors: magnitude of the difference in differential gain at 4 GHz
+     - five corners
+     - at most 0.5
+     - 
+     - 
+     - 
+     - dB
+     - model and extracted core
+     - not measured
+   * - Phase margin of the shared-node servo loop
+     - five corners
+     - at least 45
+     - 60.558
+     - fs_cold
+     - 15.6
+     - deg
+     - extracted core
+     - met
+   * - Phase margin of the bias cell's irep regulation loop, loaded by the replica and M1's gate
+     - five corners
+     - at least 45
+     - 76.633
+     - ff_hot
+     - 31.6
+     - deg
+     - extracted core
+     - met
+   * - Rails at 90% to bias current and shared node settled
+     - five corners
+     - at most 20
+     - 9.764
+     - fs_cold
+     - 10.2
+     - us
+     - extracted core
+     - met
+   * - Output amplitude imbalance at 4 GHz before trim, signed
+     - tt only, stretch
+     - no limit
+     - -0.010943
+     - tt
+     - 
+     - dB
+     - extracted core
+     - measured, stretch
+   * - Input third-order intercept
+     - tt only, stretch
+     - at least -14
+     - 8.085
+     - tt
+     - 22.1
+     - dBm
+     - extracted core
+     - met, stretch
+   * - Noise figure, worst over the band
+     - tt only, stretch
+     - at most 5
+     - 5.1265
+     - tt
+     - -0.127
+     - dB
+     - extracted core
+     - missed, stretch
+   * - Failed checks of the self-checking controller bench
+     - five corners
+     - at most 0
+     - 0
+     - tt
+     - 0
+     - 
+     - RTL, Icarus
+     - met
+   * - Controller outputs unknown after reset, Icarus
+     - five corners
+     - at most 0
+     - 0
+     - tt
+     - 0
+     - 
+     - RTL, Icarus
+     - met
+   * - Routing violations after the OpenROAD flow
+     - five corners
+     - at most 0
+     - 
+     - 
+     - 
+     - 
+     - routed controller
+     - not measured
+   * - Worst setup or hold slack at the slow Liberty corner, 5% derate
+     - five corners
+     - at least 0
+     - 
+     - 
+     - 
+     - ns
+     - routed controller
+     - not measured
+   * - Worst setup or hold slack at the fast Liberty corner, 5% derate
+     - five corners
+     - at least 0
+     - 
+     - 
+     - 
+     - ns
+     - routed controller
+     - not measured
+
+.. end of characteristics
+
+Run: RUN_NAME.
+
+The untrimmed imbalance at code 12 before reset release is reported, with no limit: RANGE_UNTRIMMED dB over
+the five corners. The stretch rows (IIP3 and noise figure at tt) gate nothing; the noise figure stretch
+is missed by 0.13 dB (section 11).
+
+
+7 Model records
+===============
+
+RECORDS
+
+8 Controller
+============
+
+The controller ``sahbal_cal`` is delivered as SystemVerilog (``rtl/sahbal_cal.sv``) and has been taken
+through the kit's OpenROAD flow at 25 MHz on the VDDA cells, with the slow (1.08 V, 125 C) and fast
+(1.32 V, -40 C) Liberty corners and a 5% derate. The table below gives the routed result, from the flow
+bench of the run named in section 6.
+
+================================================ ==========================
+Figure                                           Value
+================================================ ==========================
+Routing violations                               FLOW_VIOLATIONS
+Worst slack, slow corner                         FLOW_SLOW ns
+Worst slack, fast corner                         FLOW_FAST ns
+Power, typical corner, over one calibration      FLOW_POWER uW
+Cells, of which flip-flops                       754, 28
+Die                                              192.5 by 192.5 um
+================================================ ==========================
+
+The controller's power is a separate line from the macro's 1.2 mW: the calibration transient runs the
+controller in d_cosim, which gives no power. It is read by OpenSTA with the switching activity of a
+zero-delay simulation of one calibration; after DONE only the clock tree toggles, which was not
+simulated. The flow's own LVS step fails as installed in the kit and was not run.
+
+9 Curves
+=======
+
+CURVES
+
+10 Layout
+=========
+
+The LNA core, the trim array and the decoupling capacitor are drawn from the kit's PCells. Each is clean
+of the kit's DRC rules (antenna rules not run) and matches its schematic in LVS, and the benches
+simulate its extracted netlist with wire capacitance; wire resistance and the coils are not extracted.
+Figure 5 shows the three cells.
+
+.. figure:: layout.png
+   :width: 100%
+
+   Figure 5. Drawn blocks, left to right: decap (111.2 by 110.7 um), trim_array (149.0 by 107.6 um) and
+   lna_core (125.6 by 166.2 um), from ``make plot`` (KLayout, kit layer colours).
+
+The coils (L1 2.94 nH, L2 2.78 nH, L3 1.31 nH, Q of 10), the bias, OTA, reference, detectors,
+comparator, swap switches and the top-level wiring are not drawn; the top level's routes to the coils
+are estimated wire loads.
+
+11 Not met and not checked
+==========================
+
+OPEN

@@ -451,6 +451,99 @@ final code then lay below the balance in 13 of the 14 samples that finished, and
 at 0.60 dB after trim from passes of 3 and 24 (code 9), which missed the imbalance row. That run's
 failure is section 6.6 of the design failures.
 
+### 1.7 Behavioural model
+
+`model/sahbal_model.py` is the behavioural model. M2 drives its current into OUTN, whose impedance is
+its tank, M2's drain and the detector load in parallel with the trim array, a shunt admittance from OUTN
+to ground with the array's own conductance and capacitance per code; OUTN thus follows 1/(Y0 + Y(code)).
+The trim's extra current at OUTN reaches every other node through its transimpedance from OUTN: OUTP
+through the shared node and the input pin through M1. The detectors compare the outputs' amplitudes against ground
+through their transfer curve, the comparator trips at the pair's and its own offset, and the controller's
+two passes, swap and mean are those of `rtl/sahbal_cal.sv`. The balance that the passes see is the one
+at the detectors, with the tone's compression and the detectors' load; the imbalance judged after trim is
+the worse of the small-signal and the tone balance across the tanks, as in the cal bench.
+
+The command bench `model` (`model/bench.py`, `make model` for all five corners) takes every parameter
+from block runs at the corner that signoff gives, with the drawn blocks extracted, and fails when any run
+fails:
+
+| Run | Deck | Gives |
+|---|---|---|
+| Core sweep | `benches/model_core.sp` | OUTP, OUTN, VX and RFIN per volt of the source's EMF at all 32 codes (3.4, 4.0 and 4.5 GHz), and each node's response to a unit current into OUTN at code 12 |
+| Trim array | `benches/blocks/trim.sp` | the array's conductance and capacitance at every code |
+| Tone | `benches/model_tone.sp` | the -25 dBm tone's balance less the small-signal one, across the tanks and at the detectors (detectors on against off), and OUTP's tone amplitude |
+| Detector curve | `benches/model_detector.sp` | the detector output from 6 dB below to 6 dB above OUTP's tone amplitude |
+| Offsets | `benches/offset_pair.sp`, `benches/offset_comparator.sp` | pair and comparator offset over the offset bench's 20 fixed seeds |
+| Core mismatch | `benches/model_mismatch.sp` | balance at code 12 and the span from code 0 to 31 over 20 fixed seeds (201 to 220) |
+| Agreement | `benches/ac.sp` | the transistors' differential gain at 4 GHz at the model's code |
+
+The model then draws 500 fixed-seed Gaussian samples of the untrimmed balance, the trim span and the
+total detector offset, runs the calibration on each and prints `yield_pct`, the share within 0.6 dB
+after trim, with the worst draw and the share of passes that end on code 0 or 31 (`clipped_pct`). It
+writes the draws to `draws.csv` and its parameters to `parameters.json` in the run folder. Not modelled:
+comparator noise, which no bench measures, and the swap switches' mismatch at 4 GHz, since the offset
+bench takes the pair at DC. The table below comes from `make model JOBS=5` on the circuits of commit
+bbbc44b with the model of this commit (decap, trim array and LNA core extracted, other blocks
+schematic), 12 minutes for the five corners on eight cores shared with other runs.
+
+| Corner | Yield (%) | Worst draw (dB) | Its offset (mV) | Its passes | Passes clipped (%) | Model code | Gain (dB) | Difference from transistors (dB) | G0 (steps) | Slope at the tone (mV/dB) | OUTP tone (mV) | Offset sigma (mV) | Balance sigma (dB) |
+|---|---|---|---|---|---|---|---|---|---|---|---|---|---|
+| tt | 100 | 0.301 | -4.25 | 7, 18 | 0 | 11 | 18.502 | 2e-06 | 26.8 | 3.87 | 68.3 | 2.03 | 0.030 |
+| ss_cold | 100 | 0.284 | -0.04 | 12, 12 | 0 | 12 | 17.935 | 2e-08 | 27.0 | 3.77 | 64.5 | 2.00 | 0.035 |
+| ff_hot | 100 | 0.291 | 3.54 | 18, 7 | 0 | 11 | 19.039 | 7e-06 | 27.7 | 3.47 | 71.2 | 2.12 | 0.031 |
+| sf_hot | 100 | 0.281 | -5.00 | 5, 22 | 0 | 11 | 18.469 | 7e-06 | 30.1 | 3.23 | 68.4 | 2.08 | 0.041 |
+| fs_cold | 100 | 0.296 | -0.04 | 11, 11 | 0 | 11 | 18.593 | 4e-06 | 25.0 | 4.22 | 68.6 | 2.01 | 0.031 |
+
+Both model rows hold at every corner. Against the swept AC the model lies within 0.00003 dB in balance
+and gain at every code and frequency (`law_error_db`), so its gain agrees with the transistors' AC at
+its own code to 0.00001 dB. That agreement tests the trim law, the array's admittance from the trim
+deck set into OUTN's node, and not the transistors' gain itself, which the model takes from the AC at
+code 12. The worst draws are of two kinds: offsets of 3.5 to 5 mV, whose passes lie 11 to 17 codes apart, and draws
+whose passes agree a few hundredths of a dB below a code's balance, the step of design failures section
+6.9. The calibration amplitude at OUTP is 64 to 71 mV, not the 45 mV of the plan's budget, and there the
+detector's slope is 3.2 to 4.2 mV/dB, so the offset of 2.0 to 2.1 mV sigma is 0.48 to 0.64 dB. OUTN's own
+conductance is 25 to 30 steps, not the 21 of the controller's table; for the worst draws' passes (5 and
+22 at sf_hot) that moves the mean by a fifth of a step. At ss_cold and fs_cold the transistors' calibration (fresh-clone
+CI of commit 0aae8e7) ends a step higher than the model's nominal draw, 13 and 12, where the detectors'
+balance at that code is +0.035 and +0.095 dB, which a total offset of 0.13 and 0.4 mV turns.
+
+The controller bench stands around the model: `tests/cases/model_parameters_CORNER.json` keep each
+corner's parameters from that run (`make model-cases`, generated), and each run of the bench has
+`model/cases.py` write into its run folder the model's comparator answers at every code for the first 8
+draws, two draws with a clipped pass (an offset raised until one clips, where no draw does) and a draw
+whose passes tie (codes 3 and 19, whose product is 63 squared) at each corner, 55 cases with the final
+code and cycles that the model expects. The bench checks the controller's trial codes, final code, cycle
+count and pins against them, beside its own cases. The planted fault `detector_twin_off` draws detector
+B's follower 12 um wide against A's 16 um. The offset's mean moves to -9.7 mV at tt, 28% of the passes
+end on code 0 or 31 and the yield falls to 95.6% (`signoff sim ... model --corner tt` on a patched copy),
+so row `yield` fails. The fault runs with `signoff run --release` only, since its row costs five model
+runs.
+
+### 1.8 Controller flow
+
+`make flow` takes `rtl/sahbal_cal.sv` through the kit's OpenROAD flow (`flow/run.sh` with its own
+`flow/config.mk` and `flow/sahbal_cal.sdc`): 25 MHz on the VDDA cells, CORNERS = slow fast with a hold
+margin of 0.2 ns, a 5% derate, each output loaded by the kit gate that it drives in the top level plus
+5 fF, `cmp_clk` within 3 ns of the falling edge and `cmp` arriving 15 ns after it. OpenSTA then times the
+routed netlist with one Liberty corner loaded at a time, and gives the power at the typical corner with
+the switching activity of a zero-delay simulation of one calibration. The flow's own `make lvs` fails as
+installed and is left out. The bench `flow` (`make flow_figures`) prints the figures below, from the flow's
+own reports; they come from `signoff sim signoff/sahbal.toml flow` on commit 13e0aef, 2 minutes on two
+cores.
+
+| Figure | Value |
+|---|---|
+| Routing violations | 0 |
+| Worst slack at slow_1p08V_125C | 0.474 ns (hold; setup 1.921 ns) |
+| Worst slack at fast_1p32V_m40C | 0.198 ns (hold; setup 2.549 ns) |
+| Power at typ_1p20V_25C over one calibration | 88.1 uW |
+| Cells | 754, of which 28 flip-flops |
+| Cell area, die | 7,718 um2, 192.5 by 192.5 um |
+
+The code mean unrolls into 31 comparisons against a 14-bit product, most of the cells (design failures,
+section 4.3). The controller's power is that of its cells from VDDA, outside the transistor power row,
+which d_cosim cannot give; after done only the clock tree toggles, which was not simulated.
+
 ## 2 Use
 
 Two commands serve on a fresh machine of this project's kind:
