@@ -482,8 +482,7 @@ total detector offset, runs the calibration on each and prints `yield_pct`, the 
 after trim, with the worst draw and the share of passes that end on code 0 or 31 (`clipped_pct`). It
 writes the draws to `draws.csv` and its parameters to `parameters.json` in the run folder. Not modelled:
 comparator noise, which no bench measures, and the swap switches' mismatch at 4 GHz, since the offset
-bench takes the pair at DC. The table below comes from `make model JOBS=5` on the circuits of commit
-bbbc44b with the model of this commit (decap, trim array and LNA core extracted, other blocks
+bench takes the pair at DC. The table below comes from `make model JOBS=5` on commit 7296808 (decap, trim array and LNA core extracted, other blocks
 schematic), 12 minutes for the five corners on eight cores shared with other runs.
 
 | Corner | Yield (%) | Worst draw (dB) | Its offset (mV) | Its passes | Passes clipped (%) | Model code | Gain (dB) | Difference from transistors (dB) | G0 (steps) | Slope at the tone (mV/dB) | OUTP tone (mV) | Offset sigma (mV) | Balance sigma (dB) |
