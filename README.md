@@ -553,14 +553,19 @@ Two commands serve on a fresh machine of this project's kind:
 | `bash .ci/run` | installs what is missing and runs `make test`: the controller's build, the unit tests of the project's measurements, and `signoff run` on each configuration in `signoff/` |
 
 `make typ` runs the small-signal benches alone at code 12, and `make blocks` the trim and detector block
-decks. `make layout` draws the decap, the trim array and the LNA core, `make pex` extracts them into
+decks. `make model` runs the behavioural model at the five corners and `make model-cases` keeps its
+parameters for the controller bench; `make model-records` gives the records of section 1.9, `make flow`
+takes the controller through OpenROAD, `make powerup` runs the power-up transients of section 1.10 and
+`make plots` redraws the datasheet's curves. `make layout` draws the decap, the trim array and the LNA core, `make pex` extracts them into
 `build/extracted` and merges each device's fingers into `build/reduced`, which the benches simulate, and `make plot` redraws Figure 1. `make crossings` and `make mismatch` are the recorded
 sweeps of sections 1.5 and 1.6, which take too long for CI.
 
 ## 3 Tools
 
 The project needs ngspice 45 with OSDI, Verilator (through `ngspice vlnggen`), Icarus Verilog, GNU make,
-Python 3 with pytest, the IHP SG13G2 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command.
+Python 3 with pytest and NumPy, the IHP SG13G2 kit under `$PDK_ROOT`, the OpenROAD flow scripts under
+`$FLOW_HOME` with OpenROAD, Yosys and OpenSTA, and `signoff`, the project's sign-off command.
+`make plots` also needs matplotlib, which it installs when it is missing.
 `signoff run` ends in one verdict line, and only SIGNOFF PASS is signed off. SIGNOFF OPEN means that every
 failure stands in `signoff/pending`.
 
