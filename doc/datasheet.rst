@@ -397,4 +397,25 @@ are estimated wire loads.
 11 Not met and not checked
 ==========================
 
-OPEN
+Every binding row of section 6 is met. The points below are missed or were not checked.
+
+- The noise figure stretch row (at most 5 dB at tt) is missed: 5.13 dB at the calibrated code. Three
+  resizings of the core are recorded in the design failures (sections 1.7 to 1.9); M2 still gives 1.48
+  of F - 1 = 2.26 at 3.4 GHz. It gates nothing.
+- The detector path misses three of the plan's own budgets, which are no rows of the specification:
+  the offset at 45 mV (mean plus 3 sigma of 4.4 dB at ff_hot against the trim range of 3.9 dB), the
+  slope at 45 mV (1.50 to 2.07 mV/dB against 2.5) and the load's step at done (1.0 to 1.5 fF against
+  1 fF). At the calibration tone's own amplitude (64 to 71 mV at OUTP) the slope is 3.2 to 4.2 mV/dB,
+  and the model keeps every one of its 500 draws within 0.6 dB at every corner.
+- Where the balance lies a few hundredths of a dB above a code, both passes keep the code below and
+  the final code stays a step low, 0.21 to 0.25 dB after trim (tt, ff_hot, sf_hot). The imbalance row
+  holds; a last decision at the half step would remove it and is not in the controller.
+- Noise is from .noise at the calibrated code with the detectors off. ngspice has no periodic noise
+  analysis, so the comparator's noise during calibration is neither simulated nor in the model.
+- The model takes the detector pair's offset at DC; the swap switches' mismatch at 4 GHz, which differs
+  between the passes, is not in it.
+- Only the LNA core, the trim array and the decoupling capacitor are drawn. Antenna rules, wire
+  resistance and the coils are not extracted, and the top level's routes to the coils are estimated.
+- The controller's LVS was not run, because the flow's own LVS step fails as installed. Its power after
+  DONE, with only the clock toggling, was not simulated.
+- No phase-balance trim is built; the specification leaves it for later.

@@ -2,13 +2,7 @@
 # power.tcl    controller power at the typical Liberty corner
 # ==============================================================================
 
-read_liberty $::env(SAHBAL_LIBERTY)
-read_verilog $::env(SAHBAL_NETLIST)
-link_design sahbal_cal
-read_spef $::env(SAHBAL_SPEF)
-
-set ::clock_tree_built 1
-read_sdc $::env(SAHBAL_SDC)
+source [file join [file dirname [info script]] design.tcl]
 read_spef $::env(SAHBAL_SPEF)
 
 # Activity of one calibration, from a zero-delay run of the routed netlist

@@ -2,13 +2,7 @@
 # timing.tcl    setup and hold at one Liberty corner
 # ==============================================================================
 
-read_liberty $::env(SAHBAL_LIBERTY)
-read_verilog $::env(SAHBAL_NETLIST)
-link_design sahbal_cal
-read_spef $::env(SAHBAL_SPEF)
-
-set ::clock_tree_built 1
-read_sdc $::env(SAHBAL_SDC)
+source [file join [file dirname [info script]] design.tcl]
 
 # Loads set after the first timing update count only once the SPEF is read again.
 read_spef $::env(SAHBAL_SPEF)
