@@ -28,7 +28,7 @@ The diagram below shows the signal path and the calibration loop.
 
    VDDL                                                     VDDA: bias, servo, detectors, comparator, logic
     |
-   L3 1.31 nH           L1 2.94 nH
+   L3 1.31 nH           R1 || L1 2.94 nH
     |                  +------------------+
    RFIN - Cdc -+- src - M1 (PMOS CG) - OUTP -+         bias (constant gm) --> replica --> M1 gate
                |                          VX --- decap 15 pF; OTA (VX against VDDL/2) --> Rb --> M2 gate
@@ -46,7 +46,7 @@ clock, reset and done pins are given after.
 ============ ======== ========= ======== ===================================================
 Pin          Type     Direction Domain   Voltage and function
 ============ ======== ========= ======== ===================================================
-RFIN         RF       in        VDDL     0 V DC; 50 ohm input, 100 fF pad assumed
+RFIN         RF       in        VDDL     AC-coupled inside, 0 V DC; 50 ohm input, 100 fF pad
 OUTP, OUTN   RF       out       VDDL     VDDL/2 DC; differential output into 150 fF each
 VDDL         supply   in                 0.72 to 0.88 V, LNA rail
 VDDA         supply   in                 1.08 to 1.32 V, bias, servo, detectors, logic

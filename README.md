@@ -11,12 +11,12 @@ sets a 5-bit trim on OUTN's load so that the outputs balance.
 ```
  VDDL                                                      VDDA: bias, servo, detectors, comparator, logic
   |
- L3 1.31 nH           R1 || L1 3.09 nH
+ L3 1.31 nH           R1 || L1 2.94 nH
   |                  +------------------+
  RFIN - Cdc -+- src - M1 (PMOS CG) - OUTP -+           bias (constant gm) --> replica --> M1 gate
              |                          VX --- decap 15 pF; ota(VX, VDDL/2) --> Rb --> M2 gate
              Cc                             |
-             |                          L2 2.93 nH || trim_array (5 bit)
+             |                          L2 2.78 nH || trim_array (5 bit)
              +--- M2 (NMOS CS) ------- OUTN -+
  OUTP, OUTN: 150 fF mixer load each; swap --> envdet A, envdet B --> strongarm --> sahbal_cal (SystemVerilog)
 ```
