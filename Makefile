@@ -4,6 +4,7 @@
 
 CONFIG   := signoff/sahbal.toml
 CROSSING := benches/crossings/sahbal.toml
+POWERUP  := benches/powerup/sahbal.toml
 JOBS     ?= 6
 CORNER   ?= tt
 PYTHON   ?= python3
@@ -20,7 +21,7 @@ LOCKED    := $(or $(corner_$(CORNER)),$(CORNER))
 include rtl/cosim.mk
 include tests/logic/logic.mk
 
-.PHONY: all typ cal blocks layout pex plot crossings mismatch unit test clean
+.PHONY: all typ cal blocks layout pex plot crossings mismatch powerup unit test clean
 
 all: cosim
 
@@ -58,6 +59,17 @@ MISMATCH_FIGURES := --figure cal=imbalance_db,tone_imbalance_db,ac_imbalance_db,
 mismatch: cosim pex
 	signoff sim $(CONFIG) cal --corner tt,ss_cold,sf_hot --samples 5 -j $(JOBS) --out build/mismatch; \
 	$(PYTHON) tools/sweep_table.py build/mismatch $(MISMATCH_FIGURES) > build/mismatch/table.md
+
+# Bench cal gives each corner's settled code, against which the table judges
+# the code reached after each of the four ramps.
+POWERUP_BENCHES := cal powerup_1us_vddl_first powerup_1us_vdda_first powerup_100us_vddl_first \
+                   powerup_100us_vdda_first
+
+powerup: cosim pex
+	signoff sim $(POWERUP) $(POWERUP_BENCHES) --corner tt,ss_cold,ff_hot --samples 0 -j $(JOBS) --out build/powerup; \
+	$(PYTHON) tools/powerup_table.py build/powerup > build/powerup/table.md
+
+# ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------
 
