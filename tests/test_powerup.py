@@ -169,7 +169,8 @@ def make_run(root, bench, corner, text):
 def test_table_compares_with_the_settled_code(tmp_path):
     make_run(tmp_path, "cal", "tt", "code = 11\ndone_cycles = 26\n")
     make_run(tmp_path, "cal", "ss_cold", "code = 13\n")
-    make_run(tmp_path, "powerup_1us_vddl_first", "tt", "code = 11\ndone_cycles = 26\nramp_cpu_s = 40\ntran_cpu_s = 900\n")
+    make_run(tmp_path, "powerup_1us_vddl_first", "tt", "vx_release_v = 0.40915\nvddl_release_ma = 1.44389\n"
+             "code = 11\ndone_cycles = 26\nramp_cpu_s = 40\ntran_cpu_s = 900\n")
     make_run(tmp_path, "powerup_100us_vdda_first", "ss_cold",
              "code = 14\ndone_cycles = 26\nramp_cpu_s = 60\ntran_cpu_s = 1000\n")
     make_run(tmp_path, "powerup_1us_vdda_first", "tt", "vx_release_v = 0.3\nError: VX at 0.3 V, not half of 0.8 V\n")
@@ -179,7 +180,8 @@ def test_table_compares_with_the_settled_code(tmp_path):
     assert found["ss_cold", 100, "VDDA"]["status"] == "fails: code +1 from settled"
     assert found["tt", 1, "VDDA"]["status"].startswith("fails: VX at 0.3 V")
     text = powerup_table.table(powerup_table.rows([tmp_path / "spec"]))
-    assert "| tt | 1 | VDDL | 11 | 11 | 26 | 940 | pass |" in text
+    assert "| tt | 1 | VDDL | 0.4092 | 1.444 | 11 | 11 | 26 | 940 | pass |" in text
+    assert "| tt | 1 | VDDA | 0.3000 | - | - | 11 | - | - | fails: VX at 0.3 V" in text
 
 
 def test_table_fails_without_the_settled_run(tmp_path):

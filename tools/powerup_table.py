@@ -59,6 +59,7 @@ def rows(specs):
             reference = settled.get(run.name, "no cal run")
             row = {"corner": run.name, "ramp_us": int(ramp), "first": first.upper(), "settled": reference,
                    "code": found.get("code"), "cycles": found.get("done_cycles"),
+                   "vx_v": found.get("vx_release_v"), "vddl_ma": found.get("vddl_release_ma"),
                    "cpu_s": found.get("ramp_cpu_s", 0.0) + found["tran_cpu_s"] if "tran_cpu_s" in found else None}
             row["status"] = status(row, error_of(run))
             found_rows.append(row)
@@ -85,10 +86,12 @@ def table(found_rows):
     def cell(value, form):
         return "-" if value is None else (form.format(value) if not isinstance(value, str) else value)
 
-    lines = ["| Corner | Ramp (us) | First rail | Code | Settled code | Cycles | CPU (s) | Status |",
-             "|---|---|---|---|---|---|---|---|"]
+    lines = ["| Corner | Ramp (us) | First rail | VX at release (V) | VDDL at release (mA) | Code | Settled code "
+             "| Cycles | CPU (s) | Status |",
+             "|---|---|---|---|---|---|---|---|---|---|"]
     for row in found_rows:
-        lines.append(f"| {row['corner']} | {row['ramp_us']} | {row['first']} | {cell(row['code'], '{:.0f}')} | "
+        lines.append(f"| {row['corner']} | {row['ramp_us']} | {row['first']} | {cell(row['vx_v'], '{:.4f}')} | "
+                     f"{cell(row['vddl_ma'], '{:.3f}')} | {cell(row['code'], '{:.0f}')} | "
                      f"{cell(row['settled'], '{}')} | {cell(row['cycles'], '{:.0f}')} | "
                      f"{cell(row['cpu_s'], '{:.0f}')} | {row['status']} |")
     return "\n".join(lines)
