@@ -281,6 +281,24 @@ otherwise.
    18.21 dB) and the tone imbalance moved by 0.05 dB. The imbalance row is read to hundredths of a dB,
    so the tolerance stays at 1e-4 and CI's time stays over its aim.
 
+5.8 A breakpoint source to bound the step made four times the points
+   The power-up run needs a 10 ps step only from the tone's start, but ngspice keeps one maximum step
+   for a whole transient. A pulse source with an edge every 10 ps was tried in a small deck (50 ohm, 1
+   pF, 2 nH and 100 ohm, 4 GHz tone, ngspice 45). ngspice cuts the step after every breakpoint to a
+   tenth of the gap to the next one, so the 50 ns after the start took 21,689 points (median step 1.8
+   ps) where a 10 ps maximum step takes 4,950. With a zero pulse width the source made no edges at all,
+   since a zero width reads as its default, and with 1 fs it made 64,350 points. A digital oscillator
+   (``d_osc`` at 50 GHz) bounds nothing and left steps of 22.5 ps. The power-up run is now two decks.
+   ``powerup_ramp.sp`` ramps the rails with steps of up to 50 ns and stops 200 ns before release, and
+   ``powerup.sp`` starts from every node's voltage at that point, held by ``.ic`` through its operating
+   point, with the tone and a 10 ps maximum step from time 0.
+
+5.9 KLU aborted the hand-over on an .ic at a node held by a source alone
+   The first hand-over put an ``.ic`` on every node of the ramp run. ngspice warned that KLU cannot
+   create a new matrix element for an ``.ic`` and aborted the transient (``doAnalyses: out of memory``).
+   The done pin is driven by its B source and nothing else, so its node has no diagonal entry. Nodes
+   set by the stimulus (rails, sources, bridge outputs and done) now get no ``.ic``.
+
 6 Detector path
 ---------------
 
