@@ -451,6 +451,65 @@ final code then lay below the balance in 13 of the 14 samples that finished, and
 at 0.60 dB after trim from passes of 3 and 24 (code 9), which missed the imbalance row. That run's
 failure is section 6.6 of the design failures.
 
+### 1.7 Calibration after power-up
+
+`make powerup` calibrates with the tone on after both rails have been ramped from 0 V, at tt, ss_cold and
+ff_hot. Each rail ramps linearly to its final value (VDDL 0.8 V and VDDA 1.2 V at tt) in 1 us or in
+100 us, one rail first and the other starting when the first has arrived. Reset is held low until 20 us
+after both rails pass 90 %, and the 25 MHz clock runs from VDDA throughout. The controller is
+co-simulated from 0 V, and its pins are scaled by VDDA so that they never rise above the rail that
+supplies its cells. Bench `cal` runs in the same target and gives each corner's settled code, which
+every power-up run must reach again.
+
+Each run is two decks. `powerup_ramp.sp` ramps the rails with steps of up to 50 ns, without the tone, and
+stops 200 ns before reset release. `powerup.sp` starts from every node's voltage at that point, held by
+`.ic` through its operating point. The -25 dBm tone at 4 GHz starts with it, 200 ns before release, and
+from there the step is 10 ps at most, as in bench `cal`. ngspice keeps one maximum step for a whole
+transient, and a 10 ps step over the 210 us of a slow run would take about two days (design failures,
+section 5.8). The controller holds reset throughout the first deck, so it hands over no state of its own.
+
+A run fails when the rails are not at their final values at the hand-over, when the pins do not hold
+code 12 with the detectors on, when VX in the 20 ns before release is more than 20 mV from half of VDDL
+or the VDDL current is more than 20 % from the replica's budget, or when done does not rise within 26 to
+40 clock cycles of release. The second deck stops 28 cycles after release, so a later done also fails.
+The table is written to `build/powerup/table.md` by `tools/powerup_table.py`, which exits non-zero when
+any run fails or ends on another code than bench `cal` at its corner.
+
+The table below comes from the benches of commit ff79278, with the three drawn blocks (LNA core, trim
+array and decap) extracted and the others as schematics. The same benches and configuration as `make
+powerup` ran in six `signoff sim` calls of one to three jobs, about 95 minutes on four cores of a machine
+shared with other runs, and `tools/powerup_table.py` joined their folders. CPU time is that of both
+transients on one thread. Bench `cal` took 814, 859 and 698 s for its transient at tt, ss_cold and
+ff_hot.
+
+| Corner | Ramp (us) | First rail | VX at release (V) | VDDL at release (mA) | Code | Settled code | Cycles | CPU (s) | Status |
+|---|---|---|---|---|---|---|---|---|---|
+| tt | 1 | VDDL | 0.4092 | 1.444 | 11 | 11 | 26 | 992 | pass |
+| tt | 1 | VDDA | 0.4092 | 1.444 | 11 | 11 | 26 | 919 | pass |
+| tt | 100 | VDDL | 0.4092 | 1.444 | 11 | 11 | 26 | 1582 | pass |
+| tt | 100 | VDDA | 0.4092 | 1.444 | 11 | 11 | 26 | 1554 | pass |
+| ss_cold | 1 | VDDL | 0.3694 | 1.072 | 13 | 13 | 26 | 996 | pass |
+| ss_cold | 1 | VDDA | 0.3694 | 1.072 | 13 | 13 | 26 | 932 | pass |
+| ss_cold | 100 | VDDL | 0.3694 | 1.072 | 13 | 13 | 26 | 1617 | pass |
+| ss_cold | 100 | VDDA | 0.3694 | 1.072 | 13 | 13 | 26 | 1876 | pass |
+| ff_hot | 1 | VDDL | 0.4486 | 2.097 | 11 | 11 | 26 | 730 | pass |
+| ff_hot | 1 | VDDA | 0.4486 | 2.097 | 11 | 11 | 26 | 751 | pass |
+| ff_hot | 100 | VDDL | 0.4486 | 2.097 | 11 | 11 | 26 | 1261 | pass |
+| ff_hot | 100 | VDDA | 0.4486 | 2.097 | 11 | 11 | 26 | 1631 | pass |
+
+Every run reaches its corner's settled code, 11 at tt and ff_hot and 13 at ss_cold, with both passes on
+that code, and raises done on the 26th clock edge after release. At the hand-over, before the tone,
+VX equals the settled operating point of bench `cal` within 1 uV at every corner (0.40917, 0.36945
+and 0.44865 V). In the 20 ns before release, with the tone on, VX lies within 0.03 mV of it, and the
+VDDL current lies 0.2 to 0.6 % above the settled operating point's, which has no tone. Both ramps in
+either order thus leave the circuit where bench `cal` starts, and the tone's earlier start (200 ns
+before release against 50 ns) moves no decision. The step after the tone's start stays under 8.6 ps.
+
+Not covered: the sf_hot and fs_cold corners, the crossings of section 1.5, mismatch samples, rails
+ramped together or slower than 100 us, and a done later than 28 cycles. The ramp deck writes only its
+last 40 ns, so the pins' levels during the ramp follow from the deck's scaling and were not read
+back.
+
 ## 2 Use
 
 Two commands serve on a fresh machine of this project's kind:
@@ -462,8 +521,8 @@ Two commands serve on a fresh machine of this project's kind:
 
 `make typ` runs the small-signal benches alone at code 12, and `make blocks` the trim and detector block
 decks. `make layout` draws the decap, the trim array and the LNA core, `make pex` extracts them into
-`build/extracted` and merges each device's fingers into `build/reduced`, which the benches simulate, and `make plot` redraws Figure 1. `make crossings` and `make mismatch` are the recorded
-sweeps of sections 1.5 and 1.6, which take too long for CI.
+`build/extracted` and merges each device's fingers into `build/reduced`, which the benches simulate, and `make plot` redraws Figure 1. `make crossings`, `make mismatch` and `make powerup` are
+the recorded sweeps of sections 1.5 to 1.7, which take too long for CI.
 
 ## 3 Tools
 
