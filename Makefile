@@ -20,7 +20,7 @@ LOCKED    := $(or $(corner_$(CORNER)),$(CORNER))
 include rtl/cosim.mk
 include tests/logic/logic.mk
 
-.PHONY: all typ cal blocks layout pex plot crossings mismatch unit test clean
+.PHONY: all typ cal blocks layout pex plot plots crossings mismatch model-records unit test clean
 
 all: cosim
 
@@ -58,6 +58,28 @@ MISMATCH_FIGURES := --figure cal=imbalance_db,tone_imbalance_db,ac_imbalance_db,
 mismatch: cosim pex
 	signoff sim $(CONFIG) cal --corner tt,ss_cold,sf_hot --samples 5 -j $(JOBS) --out build/mismatch; \
 	$(PYTHON) tools/sweep_table.py build/mismatch $(MISMATCH_FIGURES) > build/mismatch/table.md
+
+# Single-tone level records at the codes that calibration reached in the CI
+# run of 0aae8e7; override them with CODE_<corner>=N.
+CODE_tt      ?= 11
+CODE_ss_cold ?= 13
+CODE_ff_hot  ?= 11
+
+model-records: pex
+	SAHBAL_CODE_tt=$(CODE_tt) SAHBAL_CODE_ss_cold=$(CODE_ss_cold) SAHBAL_CODE_ff_hot=$(CODE_ff_hot) \
+	  signoff sim $(CONFIG) records --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/records
+
+# ------------------------------------------------------------------------------
+# Datasheet plots, outside CI
+# ------------------------------------------------------------------------------
+# SPEC_RUN is a signoff run folder with cal/<corner>, DRAWS_RUN a model run
+# folder with <corner>/draws.csv. Either or both are given.
+
+plots:
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) tools/plots.py $(if $(SPEC_RUN),--spec $(SPEC_RUN)) $(if $(DRAWS_RUN),--draws $(DRAWS_RUN))
+
+# ------------------------------------------------------------------------------
 # Layout
 # ------------------------------------------------------------------------------
 

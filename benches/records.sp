@@ -1,0 +1,44 @@
+sahbal single-tone level steps at one code
+* ==============================================================================
+* records.sp    single tone stepped through nine input levels
+* ==============================================================================
+
+.include rf_fixture.sp
+
+.param tone_hz=4e9 dwell=20n ramp=0.5n
+.param level0=-45 level1=-40 level2=-35 level3=-30 level4=-25
+.param level5=-20 level6=-15 level7=-10 level8=-5
+.func emf(dbm) {sqrt(8*50*10**((dbm-30)/10))}
+
+* ------------------------------------------------------------------------------
+* Stepped tone
+* ------------------------------------------------------------------------------
+* Peak EMF of the available power, stepped by a PWL envelope with short ramps
+* so that each step rings the tanks as little as possible.
+VENV    envelope 0  pwl(0 {emf(level0)}
++                 {1*dwell-ramp} {emf(level0)} {1*dwell} {emf(level1)}
++                 {2*dwell-ramp} {emf(level1)} {2*dwell} {emf(level2)}
++                 {3*dwell-ramp} {emf(level2)} {3*dwell} {emf(level3)}
++                 {4*dwell-ramp} {emf(level3)} {4*dwell} {emf(level4)}
++                 {5*dwell-ramp} {emf(level4)} {5*dwell} {emf(level5)}
++                 {6*dwell-ramp} {emf(level5)} {6*dwell} {emf(level6)}
++                 {7*dwell-ramp} {emf(level6)} {7*dwell} {emf(level7)}
++                 {8*dwell-ramp} {emf(level7)} {8*dwell} {emf(level8)})
+BS      emf      0  v = v(envelope) * sin(2 * pi * {tone_hz} * time)
+RS      emf      rfin  50
+
+.csparam stop={9*dwell}
+.save v(rfin) v(outp) v(outn) v(xdut.vx) i(vddl) i(vdda) @n.xdut.xbias.xsink.xsink.nsg13_lv_nmos[ids]
+
+* KLU cuts the step time several-fold; this deck runs no .noise
+.options klu
+
+.control
+op
+print v(rfin) v(xdut.vx) i(vddl) i(vdda) @n.xdut.xbias.xsink.xsink.nsg13_lv_nmos[ids]
+tran 1p $&stop 0 10p
+rusage time traniter tranpoints
+set filetype=ascii
+write records.raw v(rfin) v(outp) v(outn) v(xdut.vx)
+.endc
+.end
