@@ -114,3 +114,30 @@ def test_a_corner_without_draws_fails(tmp_path):
         plots.model_corners(tmp_path / "run")
     with pytest.raises(measure.MeasureError):
         plots.model_corners(tmp_path / "empty")
+
+
+# ------------------------------------------------------------------------------
+# Run folder captions
+# ------------------------------------------------------------------------------
+
+def test_caption_facts_of_a_run(tmp_path):
+    (tmp_path / "header.spice").write_text("* ss_cold\n.temp 0\n.param vdd=0.72\n.param vdda=1.08\n")
+    (tmp_path / "cells.spice").write_text("* The cells of bench cal\n* lna_core, extracted by the project\n"
+                                          "* lna_core\n* trim_array, extracted by the project\n* coil\n")
+    (tmp_path / "cal.sp").write_text(".param tone_dbm=-25\nVS emf 0 sin(0 1 4e9)\n.param tone_dbm=-35\n")
+    (tmp_path / "command.log").write_text("code = 12\ngain_min_db = 16.6\ncode = 13\n")
+    assert plots.corner_conditions(tmp_path) == {"temp": 0.0, "vdd": 0.72, "vdda": 1.08}
+    assert plots.netlist_source(tmp_path).startswith("extracted lna_core, trim_array ")
+    assert plots.tone_level(tmp_path) == -35.0
+    assert plots.printed_code(tmp_path) == 13
+
+
+def test_missing_caption_facts_fail(tmp_path):
+    (tmp_path / "header.spice").write_text(".temp 27\n.param vdd=0.8\n")
+    with pytest.raises(measure.MeasureError):
+        plots.corner_conditions(tmp_path)
+    with pytest.raises(measure.MeasureError):
+        plots.netlist_source(tmp_path)
+    (tmp_path / "command.log").write_text("gain_min_db = 16.6\n")
+    with pytest.raises(measure.MeasureError):
+        plots.printed_code(tmp_path)

@@ -60,6 +60,14 @@ def printed_code(folder):
     return int(found[-1])
 
 
+def tone_level(folder):
+    """The calibration tone's level in dBm, the last value the composed deck gives it."""
+    found = re.findall(r"(?m)^\.param\s+tone_dbm=(\S+)", read_text(folder / "cal.sp"))
+    if not found:
+        raise measure.MeasureError(f"{folder / 'cal.sp'} sets no tone_dbm")
+    return float(found[-1])
+
+
 def read_text(path):
     try:
         return Path(path).read_text(errors="replace")
@@ -233,8 +241,8 @@ def calibration(run, folder, corner="tt"):
         raise measure.MeasureError(f"{place / 'cal.raw'}: no reset release or no done")
 
     canvas, (upper, lower) = pyplot().subplots(2, 1, sharex=True, figsize=SIZE_IN, dpi=DPI)
-    upper.set_title(f"Calibration transient at {corner_label(corner, conditions)}, -25 dBm tone at 4 GHz",
-                    fontsize=11)
+    upper.set_title(f"Calibration transient at {corner_label(corner, conditions)}, "
+                    f"{tone_level(place):g} dBm tone at 4 GHz", fontsize=11)
     upper.step([moment * 1e9 for moment in time], codes, where="post")
     upper.set_ylabel("Trim code")
     upper.set_ylim(-1, 1 << TRIM_BITS)
