@@ -16,20 +16,20 @@ sys.path.insert(0, str(Path(__file__).resolve().parent))
 import cal      # noqa: E402
 import measure  # noqa: E402
 
-TONES_HZ = {"3g4": 3.4e9, "4g0": 4.0e9, "4g5": 4.5e9}
-BALANCE_TONE = "4g0"
-LEVELS_DBM = (-45, -40, -35, -30, -25, -20, -15, -10, -5)
+TONES_HZ           = {"3g4": 3.4e9, "4g0": 4.0e9, "4g5": 4.5e9}
+BALANCE_TONE       = "4g0"
+LEVELS_DBM         = (-45, -40, -35, -30, -25, -20, -15, -10, -5, 0)
 BALANCE_LEVELS_DBM = (-45, -40, -35, -30, -25, -20)
-FIT_LEVELS_DBM = (-45, -40, -35, -30)
-DWELL_S = 40e-9
-RAMP_S = 0.5e-9
-WINDOW_S = 5e-9
-SOURCE_OHMS = 50.0
-GAIN_SETTLE_DB = 0.01
-BALANCE_SETTLE_DB = 0.005
+FIT_LEVELS_DBM     = (-45, -40, -35, -30)
+DWELL_S            = 20e-9
+RAMP_S             = 0.5e-9
+WINDOW_S           = 5e-9
+SOURCE_OHMS        = 50.0
+GAIN_SETTLE_DB     = 0.01
+BALANCE_SETTLE_DB  = 0.005
 P1DB_BELOW_IIP3_DB = -20 * math.log10(math.sqrt(1 - 10 ** (-1 / 20)))
-CSV_FIELDS = ("tone_ghz", "level_dbm", "emf_v", "rfin_v", "outp_v", "outn_v", "vx_v", "diff_v",
-              "gain_db", "transducer_db", "cubic_db", "imbalance_db", "gain_settle_db", "imbalance_settle_db")
+CSV_FIELDS         = ("tone_ghz", "level_dbm", "emf_v", "rfin_v", "outp_v", "outn_v", "vx_v", "diff_v",
+                      "gain_db", "transducer_db", "cubic_db", "imbalance_db", "gain_settle_db", "imbalance_settle_db")
 
 
 # ------------------------------------------------------------------------------

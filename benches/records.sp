@@ -7,7 +7,7 @@ sahbal single-tone level steps at one code
 
 .param tone_hz=4e9 dwell=20n ramp=0.5n
 .param level0=-45 level1=-40 level2=-35 level3=-30 level4=-25
-.param level5=-20 level6=-15 level7=-10 level8=-5
+.param level5=-20 level6=-15 level7=-10 level8=-5 level9=0
 .func emf(dbm) {sqrt(8*50*10**((dbm-30)/10))}
 
 * ------------------------------------------------------------------------------
@@ -23,11 +23,12 @@ VENV    envelope 0  pwl(0 {emf(level0)}
 +                 {5*dwell-ramp} {emf(level4)} {5*dwell} {emf(level5)}
 +                 {6*dwell-ramp} {emf(level5)} {6*dwell} {emf(level6)}
 +                 {7*dwell-ramp} {emf(level6)} {7*dwell} {emf(level7)}
-+                 {8*dwell-ramp} {emf(level7)} {8*dwell} {emf(level8)})
++                 {8*dwell-ramp} {emf(level7)} {8*dwell} {emf(level8)}
++                 {9*dwell-ramp} {emf(level8)} {9*dwell} {emf(level9)})
 BS      emf      0  v = v(envelope) * sin(2 * pi * {tone_hz} * time)
 RS      emf      rfin  50
 
-.csparam stop={9*dwell}
+.csparam stop={10*dwell}
 .save v(rfin) v(outp) v(outn) v(xdut.vx) i(vddl) i(vdda) @n.xdut.xbias.xsink.xsink.nsg13_lv_nmos[ids]
 
 * KLU cuts the step time several-fold; this deck runs no .noise
@@ -36,6 +37,10 @@ RS      emf      rfin  50
 .control
 op
 print v(rfin) v(xdut.vx) i(vddl) i(vdda) @n.xdut.xbias.xsink.xsink.nsg13_lv_nmos[ids]
+* At the configuration's reltol of 1e-4 the steps average 6.5 ps and the tone
+* comes out 0.2 dB below the AC gain at 4 GHz. At 1e-6 they average 1.5 ps and
+* the tone comes within 0.03 dB of it, for five times the run time.
+option reltol=1e-6 vntol=1e-9
 tran 1p $&stop 0 10p
 rusage time traniter tranpoints
 set filetype=ascii
