@@ -37,11 +37,13 @@ RS      emf      rfin  50
 .control
 op
 print v(rfin) v(xdut.vx) i(vddl) i(vdda) @n.xdut.xbias.xsink.xsink.nsg13_lv_nmos[ids]
-* At the configuration's reltol of 1e-4 the steps average 6.5 ps and the tone
-* comes out 0.2 dB below the AC gain at 4 GHz. At 1e-6 they average 1.5 ps and
-* the tone comes within 0.03 dB of it, for five times the run time.
+* The step is held to 1 ps. With a 10 ps limit the truncation control sets the
+* step by the tone's amplitude, and the gain then moves with level by up to
+* 0.13 dB at tt from -45 to -25 dBm (reltol 1e-6, opposite signs below and
+* above the tanks' peak) or sits 0.2 dB below the AC gain (reltol 1e-4). Either
+* hides the third-order compression, about 0.001 dB at -30 dBm.
 option reltol=1e-6 vntol=1e-9
-tran 1p $&stop 0 10p
+tran 1p $&stop 0 1p
 rusage time traniter tranpoints
 set filetype=ascii
 write records.raw v(rfin) v(outp) v(outn) v(xdut.vx)
