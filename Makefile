@@ -22,7 +22,7 @@ LOCKED    := $(or $(corner_$(CORNER)),$(CORNER))
 include rtl/cosim.mk
 include tests/logic/logic.mk
 
-.PHONY: all typ cal blocks layout pex plot crossings mismatch model model-cases flow flow_figures powerup unit test clean
+.PHONY: all typ cal blocks layout pex plot plots crossings mismatch model model-cases model-records flow flow_figures powerup unit test clean
 
 all: cosim
 
@@ -101,6 +101,29 @@ flow:
 
 flow_figures: flow
 	$(PYTHON) flow/figures.py $(FLOW_WORK)
+
+# ------------------------------------------------------------------------------
+# Model records, outside CI
+# ------------------------------------------------------------------------------
+# Single-tone level records at the codes that calibration reached in the CI
+# run of 0aae8e7; override them with CODE_<corner>=N.
+CODE_tt      ?= 11
+CODE_ss_cold ?= 13
+CODE_ff_hot  ?= 11
+
+model-records: pex
+	SAHBAL_CODE_tt=$(CODE_tt) SAHBAL_CODE_ss_cold=$(CODE_ss_cold) SAHBAL_CODE_ff_hot=$(CODE_ff_hot) \
+	  signoff sim $(CONFIG) records --corner tt,ss_cold,ff_hot --samples 0 -j 2 --out build/records
+
+# ------------------------------------------------------------------------------
+# Datasheet plots, outside CI
+# ------------------------------------------------------------------------------
+# SPEC_RUN is a signoff run folder with cal/<corner>, DRAWS_RUN a model run
+# folder with <corner>/draws.csv. Either or both are given.
+
+plots:
+	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
+	$(PYTHON) tools/plots.py $(if $(SPEC_RUN),--spec $(SPEC_RUN)) $(if $(DRAWS_RUN),--draws $(DRAWS_RUN))
 
 # ------------------------------------------------------------------------------
 # Layout
