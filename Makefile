@@ -119,11 +119,13 @@ model-records: pex
 # Datasheet plots, outside CI
 # ------------------------------------------------------------------------------
 # SPEC_RUN is a signoff run folder with cal/<corner>, DRAWS_RUN a model run
-# folder with <corner>/draws.csv. Either or both are given.
+# folder with <corner>/draws.csv. Either or both are given; SPEC_LABEL and
+# DRAWS_LABEL name the runs in the captions.
 
 plots:
 	$(PYTHON) -c "import matplotlib" 2>/dev/null || $(PYTHON) -m pip install --quiet matplotlib
-	$(PYTHON) tools/plots.py $(if $(SPEC_RUN),--spec $(SPEC_RUN)) $(if $(DRAWS_RUN),--draws $(DRAWS_RUN))
+	$(PYTHON) tools/plots.py $(if $(SPEC_RUN),--spec $(SPEC_RUN)) $(if $(DRAWS_RUN),--draws $(DRAWS_RUN)) \
+	  $(if $(SPEC_LABEL),--spec-label "$(SPEC_LABEL)") $(if $(DRAWS_LABEL),--draws-label "$(DRAWS_LABEL)")
 
 # ------------------------------------------------------------------------------
 # Layout

@@ -110,6 +110,12 @@ mean cancels it. The final code c is the one whose 21 + c lies nearest the geome
 each pass's code, a tie going to the lower code, because OUTN follows 1/(G0 + code) and the detectors
 are close to square law. It is held until the next reset.
 
+Calibration after a real power-up was run at tt, ss_cold and ff_hot with both rails ramped from 0 V in
+1 us and in 100 us, each rail first, reset released 20 us after both rails reached 90% and the tone on
+from 200 ns before release (``make powerup``'s benches, commit ff79278). All twelve runs ended on the
+settled calibration's code (11, 13 and 11) after 26 cycles, with VX within 0.03 mV of its settled value
+at release.
+
 6 Characteristics
 =================
 
@@ -218,21 +224,21 @@ that calibration reaches at each corner.
    * - Model: share of 500 mismatch draws within 0.6 dB imbalance after trim
      - five corners
      - at least 99
-     - 
-     - 
-     - 
+     - 100
+     - tt
+     - 1
      - %
      - model
-     - not measured
+     - met
    * - Model against transistors: magnitude of the difference in differential gain at 4 GHz
      - five corners
      - at most 0.5
-     - 
-     - 
-     - 
+     - 7.229e-06
+     - ff_hot
+     - 0.5
      - dB
      - model and extracted core
-     - not measured
+     - met
    * - Phase margin of the shared-node servo loop
      - five corners
      - at least 45
@@ -308,36 +314,42 @@ that calibration reaches at each corner.
    * - Routing violations after the OpenROAD flow
      - five corners
      - at most 0
-     - 
-     - 
-     - 
+     - 0
+     - tt
+     - 0
      - 
      - routed controller
-     - not measured
+     - met
    * - Worst setup or hold slack at the slow Liberty corner, 5% derate
      - five corners
      - at least 0
-     - 
-     - 
-     - 
+     - 0.474
+     - tt
+     - 0.474
      - ns
      - routed controller
-     - not measured
+     - met
    * - Worst setup or hold slack at the fast Liberty corner, 5% derate
      - five corners
      - at least 0
-     - 
-     - 
-     - 
+     - 0.198
+     - tt
+     - 0.198
      - ns
      - routed controller
-     - not measured
+     - met
 
 .. end of characteristics
 
-Run: RUN_NAME.
+The power row counts both rails of the macro with the tone on after calibration. The controller's
+cells add 88.1 uW from VDDA at the typical Liberty corner during calibration (section 8), which the
+transistor run cannot give.
 
-The untrimmed imbalance at code 12 before reset release is reported, with no limit: RANGE_UNTRIMMED dB over
+Run: ``bash .ci/run`` in a fresh clone of commit b052ab0 (31 minutes on eight cores), whose
+``signoff run signoff/sahbal.toml`` ended in SIGNOFF PASS. The model rows come from the model bench of
+the same run at each corner.
+
+The untrimmed imbalance at code 12 before reset release is reported, with no limit: -0.279 to +0.001 dB over
 the five corners. The stretch rows (IIP3 and noise figure at tt) gate nothing; the noise figure stretch
 is missed by 0.13 dB (section 11).
 
@@ -345,7 +357,27 @@ is missed by 0.13 dB (section 11).
 7 Model records
 ===============
 
-RECORDS
+The records below take longer than CI allows. They come from the level records bench (``make
+model-records``, section 1.9 of the README) with the code held where calibration put it, a single tone
+stepped from -45 to 0 dBm, and an odd cubic fitted over -45 to -30 dBm for the IIP3. Only tt ran with the
+1 ps step that these need; at ss_cold and ff_hot the 10 ps runs give the imbalance and the compression
+point but no valid IIP3.
+
+=========== ====== ===================== ====================== ========================
+Corner      Tone   IIP3, cubic (dBm)     P1dB, source (dBm)     P1dB at the pin (dBm)
+=========== ====== ===================== ====================== ========================
+tt          3.4    +11.4 (cubic expands) -5.2                   -7.6
+tt          4.0    +9.8                  -9.4                   -11.2
+tt          4.5    +8.3                  -7.3                   -9.0
+ss_cold     band   not valid             -9.6 (worst, 4.0 GHz)
+ff_hot      band   not valid             -9.0 (worst, 4.0 GHz)
+=========== ====== ===================== ====================== ========================
+
+The two-tone bench gives an IIP3 of +8.1 dBm at tt (section 6), 1.7 dB below the cubic's at 4 GHz. The
+imbalance at 4 GHz with the calibrated code held moves by at most 0.057 dB between -45 and -20 dBm
+(tt -0.230 to -0.281 dB, ss_cold -0.032 to -0.089 dB, ff_hot -0.237 to -0.275 dB). The model's yield
+over 500 mismatch draws is 100% at every corner, the worst draw 0.30 dB after trim (``make model``,
+commit 7296808, Figure 5).
 
 8 Controller
 ============
@@ -358,10 +390,10 @@ bench of the run named in section 6.
 ================================================ ==========================
 Figure                                           Value
 ================================================ ==========================
-Routing violations                               FLOW_VIOLATIONS
-Worst slack, slow corner                         FLOW_SLOW ns
-Worst slack, fast corner                         FLOW_FAST ns
-Power, typical corner, over one calibration      FLOW_POWER uW
+Routing violations                               0
+Worst slack, slow corner                         0.474 ns (hold)
+Worst slack, fast corner                         0.198 ns (hold)
+Power, typical corner, over one calibration      88.1 uW
 Cells, of which flip-flops                       754, 28
 Die                                              192.5 by 192.5 um
 ================================================ ==========================
@@ -372,9 +404,35 @@ zero-delay simulation of one calibration; after DONE only the clock tree toggles
 simulated. The flow's own LVS step fails as installed in the kit and was not run.
 
 9 Curves
-=======
+========
 
-CURVES
+The curves below are drawn by ``tools/plots.py`` (``make plots``). Figures 1 to 4 come from the run named
+in section 6, Figure 5 from ``make model`` on commit 7296808.
+
+.. figure:: gain.png
+   :width: 100%
+
+   Figure 1. Differential voltage gain from the input pin at the calibrated code, five corners.
+
+.. figure:: nf.png
+   :width: 100%
+
+   Figure 2. Noise figure on the differential output at the calibrated code, five corners.
+
+.. figure:: s11.png
+   :width: 100%
+
+   Figure 3. Input reflection at the calibrated code, five corners.
+
+.. figure:: calibration.png
+   :width: 100%
+
+   Figure 4. Calibration at tt: the trim code and the tone's imbalance over 5 ns windows against time.
+
+.. figure:: imbalance_draws.png
+   :width: 100%
+
+   Figure 5. Imbalance before and after trim over the model's 500 mismatch draws, five corners.
 
 10 Layout
 =========
@@ -382,12 +440,12 @@ CURVES
 The LNA core, the trim array and the decoupling capacitor are drawn from the kit's PCells. Each is clean
 of the kit's DRC rules (antenna rules not run) and matches its schematic in LVS, and the benches
 simulate its extracted netlist with wire capacitance; wire resistance and the coils are not extracted.
-Figure 5 shows the three cells.
+Figure 6 shows the three cells.
 
 .. figure:: layout.png
    :width: 100%
 
-   Figure 5. Drawn blocks, left to right: decap (111.2 by 110.7 um), trim_array (149.0 by 107.6 um) and
+   Figure 6. Drawn blocks, left to right: decap (111.2 by 110.7 um), trim_array (149.0 by 107.6 um) and
    lna_core (125.6 by 166.2 um), from ``make plot`` (KLayout, kit layer colours).
 
 The coils (L1 2.94 nH, L2 2.78 nH, L3 1.31 nH, Q of 10), the bias, OTA, reference, detectors,

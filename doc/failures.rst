@@ -311,6 +311,27 @@ otherwise.
    The done pin is driven by its B source and nothing else, so its node has no diagonal entry. Nodes
    set by the stimulus (rails, sources, bridge outputs and done) now get no ``.ic``.
 
+5.10 The stepped tone's gain moved with level at a 10 ps step
+   In the level records the transient's gain drifted by up to 0.13 dB at tt between -45 and -25 dBm
+   (reltol 1e-6), in opposite directions below and above the tanks' peak, and at reltol 1e-4 the 4 GHz
+   gain sat 0.2 dB below the AC's. The cubic fit then gave an IIP3 anywhere from -12 to +15 dBm, of
+   either sign. The truncation control picks the step from the tone's amplitude. The records deck now
+   holds the step to 1 ps, and its gain agrees with the AC to 0.001 to 0.005 dB and stays flat within
+   0.003 dB up to -25 dBm.
+
+5.11 P1dB at 4.5 GHz lay beyond -5 dBm
+   At tt and ss_cold the gain was down only 0.90 and 0.84 dB at -5 dBm, the top of the first sweep. The
+   sweep now ends with a 0 dBm step.
+
+5.12 A phasor that drops the end of its window
+   ``measure.phasor`` integrates up to the last sample inside the window, which moved a 5 ns gain by
+   0.016 dB at 10 ps steps. The records bench uses its own phasor, interpolated at the window's edges.
+   ``measure.phasor`` is unchanged: over the cal bench's 20 ns windows it errs by about 0.004 dB at most,
+   and less in the two-tone bench.
+
+5.13 The first records run stopped at its operating-point check
+   Its ``.save`` left out ``i(vddl)``, which the check reads. The missing vectors were added.
+
 6 Detector path
 ---------------
 

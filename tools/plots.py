@@ -190,7 +190,7 @@ def save(canvas, path, footnote, source):
     print(f"wrote {path}")
 
 
-def small_signal(run, corners, folder):
+def small_signal(run, corners, folder, label=None):
     """Gain, NF and S11 against frequency of each corner's calibrated code."""
     curves = {}
     for corner in corners:
@@ -211,7 +211,7 @@ def small_signal(run, corners, folder):
     sources = {netlist_source(run / "cal" / corner) for corner in corners}
     if len(sources) != 1:
         raise measure.MeasureError(f"the corners of {run} were run on different netlists")
-    footnote = f"{CONDITIONS}. Netlist: {sources.pop()}. Run: {run}"
+    footnote = f"{CONDITIONS}. Netlist: {sources.pop()}. Run: {label or run}"
     titles = {"gain": ("Differential voltage gain (OUTP - OUTN) / RFIN", "Gain (dB)"),
               "nf": ("Noise figure, differential output, 290 K source", "NF (dB)"),
               "s11": ("Input reflection S11", "S11 (dB)")}
@@ -225,7 +225,7 @@ def small_signal(run, corners, folder):
         save(canvas, folder / f"{key}.png", footnote, run)
 
 
-def calibration(run, folder, corner="tt"):
+def calibration(run, folder, corner="tt", label=None):
     """Trim code and balance of the 4 GHz tone through the calibration transient."""
     place = run / "cal" / corner
     conditions = corner_conditions(place)
@@ -255,11 +255,11 @@ def calibration(run, folder, corner="tt"):
         axes.axvline(finished[0] * 1e9, color="tab:red", linestyle="--", label="done")
     upper.legend(fontsize=8, loc="lower right")
     footnote = (f"Code from trim0..trim4 at VDDA/2. Imbalance 20 log10 |(OUTP - VX)/(OUTN - VX)| of the tone over "
-                f"{BALANCE_SPAN * 1e9:g} ns windows. Netlist: {netlist_source(place)}. Run: {run}")
+                f"{BALANCE_SPAN * 1e9:g} ns windows. Netlist: {netlist_source(place)}. Run: {label or run}")
     save(canvas, folder / "calibration.png", footnote, run)
 
 
-def draws(run, folder):
+def draws(run, folder, label=None):
     """Histograms of the imbalance before and after trim over each corner's draws."""
     found = model_corners(run)
     canvas, panels = pyplot().subplots(1, len(found), sharey=True, figsize=SIZE_IN, dpi=DPI, squeeze=False)
@@ -275,7 +275,7 @@ def draws(run, folder):
     panels[0][0].set_ylabel("Draws")
     panels[0][0].legend(fontsize=8)
     canvas.suptitle("Output imbalance at 4 GHz before and after trim, mismatch draws", fontsize=11)
-    footnote = f"Imbalance 20 log10 |(OUTP - VX)/(OUTN - VX)|. Source: model. Run: {run}"
+    footnote = f"Imbalance 20 log10 |(OUTP - VX)/(OUTN - VX)|. Source: model. Run: {label or run}"
     save(canvas, folder / "imbalance_draws.png", footnote, run)
 
 
@@ -283,6 +283,8 @@ def main():
     parser = argparse.ArgumentParser(description="datasheet plots in doc/")
     parser.add_argument("--spec", type=Path, help="signoff run folder holding cal/<corner>")
     parser.add_argument("--draws", type=Path, help="model run folder holding <corner>/draws.csv")
+    parser.add_argument("--spec-label", help="the run's name in the captions, in place of its folder")
+    parser.add_argument("--draws-label", help="the model run's name in the captions, in place of its folder")
     parser.add_argument("--out", type=Path, default=Path("doc"))
     arguments = parser.parse_args()
     if not arguments.spec and not arguments.draws:
@@ -292,10 +294,10 @@ def main():
         missing = [corner for corner in CORNERS if not (arguments.spec / "cal" / corner).is_dir()]
         if missing:
             raise measure.MeasureError(f"{arguments.spec} has no cal run at {', '.join(missing)}")
-        small_signal(arguments.spec, CORNERS, arguments.out)
-        calibration(arguments.spec, arguments.out)
+        small_signal(arguments.spec, CORNERS, arguments.out, arguments.spec_label)
+        calibration(arguments.spec, arguments.out, label=arguments.spec_label)
     if arguments.draws:
-        draws(arguments.draws, arguments.out)
+        draws(arguments.draws, arguments.out, arguments.draws_label)
 
 
 if __name__ == "__main__":
