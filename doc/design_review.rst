@@ -237,3 +237,19 @@ the fix and the run that covers it.
        the replica's larger VSD. The ratio lies within 0.93 to 1.10 over the corners and crossings, and
        the irep loop's worst margin is 76.6 degrees.
      - ``make crossings`` (96 runs), ``make mismatch``, bench ``bias_loop`` at every corner.
+   * - 14
+     - Found by the model: the controller's table takes OUTN's own conductance as 21 steps, while the
+       core and trim deck give 25 to 30 steps over the corners, so the mean of passes far apart lands off
+       the law's own mean.
+     - low
+     - None. For the model's worst draws (passes 5 and 22 at sf_hot) the shift is a fifth of a step, and
+       every draw stays within 0.31 dB after trim.
+     - Bench ``model`` (row ``yield``, 500 draws at every corner), which prints the law's G0.
+   * - 15
+     - Found by the model: the detectors see the outputs against ground, not across the tanks, and VX
+       carries 1.3 to 2.8% of OUTP's swing, so the balance that the passes find differs from the one
+       that the imbalance row judges by 0.03 to 0.17 dB over codes 8 to 16.
+     - low
+     - None; it is under a step. The model searches on the balance against ground and judges the
+       tank balance, as the circuit does.
+     - Bench ``model``; bench ``cal`` at every corner.

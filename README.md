@@ -675,4 +675,7 @@ failure stands in `signoff/pending`.
 ## 4 Open items
 
 `signoff/pending` lists every row not yet met and every part of the specification not yet built, with its
-reason. CI prints it with each run.
+reason. CI prints it with each run. Every part of the specification is built and every binding row is
+met. Four items stay open, each after three recorded attempts: the noise-figure stretch row at tt
+(5.13 dB against 5 dB), and the detector path's offset, slope and load step at 45 mV against the plan's
+own budgets, which the model shows leave the yield at 100%. The datasheet is `doc/datasheet.rst`.
