@@ -1,3 +1,7 @@
+.. ==============================================================================
+.. datasheet.rst    sahbal datasheet
+.. ==============================================================================
+
 ======================================================================
 sahbal: self-calibrating balun LNA for 3.4 to 4.5 GHz, IHP SG13G2
 ======================================================================
@@ -55,7 +59,7 @@ TRIM0..4     digital  in        VDDA     trim code, a larger code loads OUTN mor
 SEL_A, SEL_B digital  in        VDDA     detector swap; SEL_B high swaps, both low after done
 DET_EN       digital  in        VDDA     detector and comparator bias
 CMP_CLK      digital  in        VDDA     comparator clock
-CMP          digital  out       VDDA     comparator decision, high when OUTP's detector A sees more
+CMP          digital  out       VDDA     comparator decision, high when detector A sees more
 ============ ======== ========= ======== ===================================================
 
 ============ ======== ========= ======== ===================================================
