@@ -363,49 +363,28 @@ is missed by 0.13 dB (section 11).
 
 The records below take longer than CI allows. They come from the level records bench (``make
 model-records``, section 1.9 of the README) with the code held where calibration put it, a single tone
-stepped from -45 to 0 dBm, and an odd cubic fitted over -45 to -30 dBm for the IIP3. Only tt ran with the
-1 ps step that these need; at ss_cold and ff_hot the 10 ps runs give the imbalance and the compression
-point but no valid IIP3.
+stepped from -45 to 0 dBm with the step held to 1 ps, and an odd cubic fitted over -45 to -30 dBm for
+the IIP3. At 3.4 GHz the cubic expands, so its intercept there only bounds the third-order term.
 
 =========== ====== ===================== ====================== ========================
 Corner      Tone   IIP3, cubic (dBm)     P1dB, source (dBm)     P1dB at the pin (dBm)
 =========== ====== ===================== ====================== ========================
-tt          3.4    +11.4 (cubic expands) -5.2                   -7.6
+tt          3.4    +11.4 (expands)       -5.2                   -7.6
 tt          4.0    +9.8                  -9.4                   -11.2
 tt          4.5    +8.3                  -7.3                   -9.0
-ss_cold     band   not valid             -9.6 (worst, 4.0 GHz)
-ff_hot      band   not valid             -9.0 (worst, 4.0 GHz)
+ss_cold     3.4    +14.7 (expands)       -6.5                   -8.1
+ss_cold     4.0    +7.4                  -9.7                   -11.9
+ss_cold     4.5    +8.3                  -7.2
+ff_hot      3.4    +17.7 (expands)       -4.8                   -7.3
+ff_hot      4.0    +8.8                  -9.2                   -10.5
+ff_hot      4.5    +7.7                  -7.6
 =========== ====== ===================== ====================== ========================
 
 The two-tone bench gives an IIP3 of +8.1 dBm at tt (section 6), 1.7 dB below the cubic's at 4 GHz. The
-imbalance at 4 GHz with the calibrated code held moves by at most 0.057 dB between -45 and -20 dBm
-(tt -0.230 to -0.281 dB, ss_cold -0.032 to -0.089 dB, ff_hot -0.237 to -0.275 dB). The model's yield
-over 500 mismatch draws is 100% at every corner, the worst draw 0.30 dB after trim (``make model``,
-commit 7296808, Figure 5).
-
-8 Controller
-============
-
-The controller ``sahbal_cal`` is delivered as SystemVerilog (``rtl/sahbal_cal.sv``) and has been taken
-through the kit's OpenROAD flow at 25 MHz on the VDDA cells, with the slow (1.08 V, 125 C) and fast
-(1.32 V, -40 C) Liberty corners and a 5% derate. The table below gives the routed result, from the flow
-bench of the run named in section 6.
-
-================================================ ==========================
-Figure                                           Value
-================================================ ==========================
-Routing violations                               0
-Worst slack, slow corner                         0.474 ns (hold)
-Worst slack, fast corner                         0.198 ns (hold)
-Power, typical corner, over one calibration      88.1 uW
-Cells, of which flip-flops                       754, 28
-Die                                              192.5 by 192.5 um
-================================================ ==========================
-
-The controller's power is a separate line from the macro's 1.2 mW: the calibration transient runs the
-controller in d_cosim, which gives no power. It is read by OpenSTA with the switching activity of a
-zero-delay simulation of one calibration; after DONE only the clock tree toggles, which was not
-simulated. The flow's own LVS step fails as installed in the kit and was not run.
+imbalance at 4 GHz with the calibrated code held moves by at most 0.055 dB between -45 and -20 dBm
+(tt -0.230 to -0.281 dB, ss_cold -0.034 to -0.089 dB, ff_hot -0.240 to -0.275 dB). sf_hot and fs_cold
+were not recorded. The model's yield over 500 mismatch draws is 100% at every corner, the worst draw
+0.30 dB after trim (``make model``, commit 7296808, Figure 5).
 
 9 Curves
 ========

@@ -556,33 +556,38 @@ point is read from the measured gain curve, both against the source's available 
 
 The step is held to 1 ps. With a 10 ps maximum step the transient's gain moved by up to 0.13 dB with
 level, opposite ways either side of the tanks' peak, and the cubic's IIP3 fell anywhere from -12 to
-+15 dBm (design failures, section 5.10). At 1 ps the gain at -45 dBm equals the AC's to 0.005 dB. Only
-tt has been run at 1 ps (three single-tone runs of about 600 s each with the benches of commit d2262c7,
-as `signoff sim` calls of bench `records`); the
-ss_cold and ff_hot runs of `make model-records` at 10 ps keep their imbalance figures, which agree with
-the 1 ps run at tt within 0.002 dB, but not their IIP3.
++15 dBm (design failures, section 5.10). At 1 ps the gain at -45 dBm equals the AC's to 0.005 dB. The
+figures below come from bench `records` at 1 ps on commit d2262c7's benches: tt as three single-tone
+`signoff sim` runs, ss_cold and ff_hot from `signoff sim signoff/sahbal.toml records --corner
+ss_cold,ff_hot -j 2` on commit c9bbbf5, about 35 minutes beside other runs. At 3.4 GHz the cubic
+expands (a3 of a1's sign), so its IIP3 says only that the third-order term is small there.
 
 | Corner | Tone | Gain at -45 dBm (dB) | IIP3, cubic (dBm) | P1dB, source (dBm) | P1dB at the pin (dBm) |
 |---|---|---|---|---|---|
-| tt | 3.4 GHz | 16.58 | +11.4 (the cubic expands) | -5.2 | -7.6 |
+| tt | 3.4 GHz | 16.58 | +11.4 (expands) | -5.2 | -7.6 |
 | tt | 4.0 GHz | 18.50 | +9.8 | -9.4 | -11.2 |
 | tt | 4.5 GHz | 17.05 | +8.3 | -7.3 | -9.0 |
-| ss_cold (10 ps) | 3.4, 4.0, 4.5 GHz | | not valid | -7.0, -9.6, -6.6 | |
-| ff_hot (10 ps) | 3.4, 4.0, 4.5 GHz | | not valid | -5.8, -9.0, -6.7 | |
+| ss_cold | 3.4 GHz | 15.92 | +14.7 (expands) | -6.5 | -8.1 |
+| ss_cold | 4.0 GHz | 17.84 | +7.4 | -9.7 | -11.9 |
+| ss_cold | 4.5 GHz | 15.88 | +8.3 | -7.2 | |
+| ff_hot | 3.4 GHz | 17.38 | +17.7 (expands) | -4.8 | -7.3 |
+| ff_hot | 4.0 GHz | 19.04 | +8.8 | -9.2 | -10.5 |
+| ff_hot | 4.5 GHz | 18.08 | +7.7 | -7.6 | |
 
-At 4 GHz the gain stays flat within 0.003 dB up to -25 dBm and then compresses steeply: 0.06 dB at -15,
-0.72 dB at -10 and 3.1 dB at -5 dBm. The cubic's IIP3 of +9.8 dBm lies 1.7 dB above the two-tone bench's
-8.1 dBm (at code 12, section 1.2); at -30 dBm the cubic moves the gain by only 0.0014 dB, so the two agree
-as well as a single tone can show. The imbalance after trim at 4 GHz against the input level, the
-calibration code held, is below.
+At 4 GHz at tt the gain stays flat within 0.003 dB up to -25 dBm and then compresses steeply: 0.06 dB at
+-15, 0.72 dB at -10 and 3.1 dB at -5 dBm. The worst compression point over the band and corners is
+-9.7 dBm of source power at 4 GHz (ss_cold). The cubic's IIP3 of +9.8 dBm at tt lies 1.7 dB above the
+two-tone bench's 8.1 dBm (at code 12, section 1.2); at -30 dBm the cubic moves the gain by only
+0.0014 dB, so the two agree as well as a single tone can show. The imbalance after trim at 4 GHz against
+the input level, the calibration code held, is below.
 
 | Corner | -45 dBm | -40 dBm | -35 dBm | -30 dBm | -25 dBm | -20 dBm | Spread (dB) |
 |---|---|---|---|---|---|---|---|
-| tt (1 ps) | -0.230 | -0.230 | -0.231 | -0.235 | -0.246 | -0.281 | 0.052 |
-| ss_cold (10 ps) | -0.032 | -0.034 | -0.035 | -0.040 | -0.052 | -0.089 | 0.057 |
-| ff_hot (10 ps) | -0.237 | -0.239 | -0.241 | -0.244 | -0.251 | -0.275 | 0.038 |
+| tt | -0.230 | -0.230 | -0.231 | -0.235 | -0.246 | -0.281 | 0.052 |
+| ss_cold | -0.034 | -0.035 | -0.036 | -0.040 | -0.052 | -0.089 | 0.055 |
+| ff_hot | -0.240 | -0.240 | -0.241 | -0.243 | -0.251 | -0.275 | 0.035 |
 
-Over -45 to -20 dBm the imbalance moves by at most 0.057 dB, so a code calibrated at -25 dBm holds within
+Over -45 to -20 dBm the imbalance moves by at most 0.055 dB, so a code calibrated at -25 dBm holds within
 0.3 dB over that range at these corners.
 
 
