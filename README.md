@@ -559,7 +559,7 @@ level, opposite ways either side of the tanks' peak, and the cubic's IIP3 fell a
 +15 dBm (design failures, section 5.10). At 1 ps the gain at -45 dBm equals the AC's to 0.005 dB. The
 figures below come from bench `records` at 1 ps on commit d2262c7's benches: tt as three single-tone
 `signoff sim` runs, ss_cold and ff_hot from `signoff sim signoff/sahbal.toml records --corner
-ss_cold,ff_hot -j 2` on commit c9bbbf5, about 35 minutes beside other runs. At 3.4 GHz the cubic
+ss_cold,ff_hot -j 2` on commit 79ba6a7, about 40 minutes beside other runs. At 3.4 GHz the cubic
 expands (a3 of a1's sign), so its IIP3 says only that the third-order term is small there.
 
 | Corner | Tone | Gain at -45 dBm (dB) | IIP3, cubic (dBm) | P1dB, source (dBm) | P1dB at the pin (dBm) |
