@@ -185,23 +185,35 @@ def test_spread_needs_finite_samples():
 # Readers of the block runs
 # ------------------------------------------------------------------------------
 
-CASES = ROOT / "tests/cases"
+KNOWN = {0: (1.0, 0.5), 6: (2.0, -1.0), 11: (3.0, 0.0)}
 
 
-def test_ac_points_reads_the_model_frequencies():
-    points = bench.ac_points(CASES / "model_ac.raw", ["v(outp)"])
+def ac_raw(path):
+    """An ASCII raw file of 12 points from 3.4 to 4.5 GHz with known values at the model's three."""
+    lines = ["Title: model reader case", "Plotname: AC Analysis", "Flags: complex", "No. Variables: 2",
+             "No. Points: 12", "Variables:", "\t0\tfrequency\tfrequency", "\t1\tv(outp)\tvoltage", "Values:"]
+    for point in range(12):
+        real, imaginary = KNOWN.get(point, (0.1 * point, 0.0))
+        lines += [f" {point}\t{3.4e9 + point * 0.1e9:.15e},0.0", f"\t{real:.6e},{imaginary:.6e}", ""]
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+def test_ac_points_reads_the_model_frequencies(tmp_path):
+    points = bench.ac_points(ac_raw(tmp_path / "ac.raw"), ["v(outp)"])
     assert points["v(outp)"] == [complex(1.0, 0.5), complex(2.0, -1.0), complex(3.0, 0.0)]
 
 
 def test_ac_points_fails_on_missing_or_garbled_output(tmp_path):
     with pytest.raises(measure.MeasureError):
         bench.ac_points(tmp_path / "absent.raw", ["v(outp)"])
+    raw = ac_raw(tmp_path / "ac.raw")
     garbled = tmp_path / "garbled.raw"
-    garbled.write_text((CASES / "model_ac.raw").read_text().replace("2.000000e+00,-1", "2.0x0,-1"))
+    garbled.write_text(raw.read_text().replace("2.000000e+00,-1", "2.0x0,-1"))
     with pytest.raises(measure.MeasureError):
         bench.ac_points(garbled, ["v(outp)"])
     with pytest.raises(measure.MeasureError):
-        bench.ac_points(CASES / "model_ac.raw", ["v(outn)"])
+        bench.ac_points(raw, ["v(outn)"])
 
 
 def detector_log(**changes):

@@ -31,7 +31,9 @@ The table below is copied from signoff's `spec/table.md` by `tools/readme_table.
 corner. It comes from the fresh-clone CI run named in it, in which the decap, the trim array and the LNA
 core are simulated from their extracted netlists (Magic's, with each device's fingers merged by
 `tools/reduce_pex.py`) and every other block from its schematic; signoff marks such mixed runs "on the
-schematic". The run took 31 minutes on eight cores, two of which the level records below used for its
+schematic". The two model rows come from the behavioural model, whose parameters are block runs of
+that same mixed netlist; the logic and flow rows come from the RTL and the routed controller. The run
+took 31 minutes on eight cores, two of which the level records below used for its
 first half. Every row is met, the noise-figure stretch row aside, and all four configurations end in
 SIGNOFF PASS. The circuits are those of the run of commit 0aae8e7, whose transistor figures it repeats
 to the last digit; it adds the model, the controller bench around it and the flow.
