@@ -12,9 +12,10 @@ sahbal irep regulation loop gain
 VDDL    vddl    0      dc {vdd}
 VDDA    vdda    0      dc {vdda}
 
-* RF input terminated, trim held at code 12
+* RF input terminated, trim held at the reset code (fine bit off, array at 12)
 RS      rfin    0      50
 CPAD    rfin    0      100f
+VTF     tf      0      dc 0
 VT0     t0      0      dc 0
 VT1     t1      0      dc 0
 VT2     t2      0      dc {vdda}
@@ -24,7 +25,7 @@ VT4     t4      0      dc 0
 * signal path, servo and bias core of the top level
 .include ../circuits/sahbal.spice
 .include ../circuits/bias.spice
-XRF     rfin outp outn vx vg2 irep t0 t1 t2 t3 t4 vddl 0  sahbal_rf
+XRF     rfin outp outn vx vg2 irep tf t0 t1 t2 t3 t4 vddl 0  sahbal_rf
 XVREF   vddl 0 vref                            vref
 XOTA    vx vref vg2 pb vdda 0                  ota
 XCORE   vdda 0 nb pb                           bias_core

@@ -22,6 +22,9 @@ TOLERANCE = 0.20
 SERVO_TOLERANCE_V = 0.02
 BAND = (3.4e9, 4.5e9)
 TONE_HZ = 4.0e9
+# trim0 is the half-unit LSB, so the reset code 24 is the array's code 12
+BITS = 6
+RESET_CODE = 24
 RELEASE_S = 50e-9
 UNTRIMMED_WINDOW_S = (25e-9, 45e-9)
 SETTLE_AFTER_DONE_S = 20e-9
@@ -156,9 +159,9 @@ def noise_groups(roles):
 # ------------------------------------------------------------------------------
 
 def code_params(code):
-    if not 0 <= code <= 31:
+    if not 0 <= code < 1 << BITS:
         raise measure.MeasureError(f"trim code {code} out of range")
-    return {f"b{bit}": (code >> bit) & 1 for bit in range(5)}
+    return {f"b{bit}": (code >> bit) & 1 for bit in range(BITS)}
 
 
 def small_signal(code, header, netlist, folder):
@@ -230,10 +233,10 @@ def calibration(header, netlist, folder):
               ("v(rfin)", "v(outp)", "v(outn)", "v(xdut.vx)", "v(clk)", "v(rst_n)", "v(done)")}
     level = 0.5 * supply_high
     before = time.index(next(moment for moment in time if moment >= UNTRIMMED_WINDOW_S[0]))
-    held = [measure.vector(run, name)[before] > level for name in ("v(trim2)", "v(trim3)", "v(det_en)")]
-    held += [measure.vector(run, name)[before] < level for name in ("v(trim0)", "v(trim1)", "v(trim4)")]
+    held = [measure.vector(run, name)[before] > level for name in ("v(trim3)", "v(trim4)", "v(det_en)")]
+    held += [measure.vector(run, name)[before] < level for name in ("v(trim0)", "v(trim1)", "v(trim2)", "v(trim5)")]
     if not all(held):
-        raise measure.MeasureError("reset does not hold code 12 with the detectors on before release")
+        raise measure.MeasureError(f"reset does not hold code {RESET_CODE} with the detectors on before release")
     figures = {"done_cycles": measure.done_cycles(time, signal["v(clk)"], signal["v(rst_n)"], signal["v(done)"], level)}
     finished = [moment for moment in measure.crossings(time, signal["v(done)"], level) if moment > RELEASE_S][0]
     start = finished + SETTLE_AFTER_DONE_S
@@ -260,7 +263,7 @@ def calibration(header, netlist, folder):
     supply = {rail: measure.average(time, measure.vector(run, f"i({rail})"), *window) for rail in ("vddl", "vdda")}
     figures["power_mw"] = -1e3 * (supply["vddl"] * float(os.environ["SIGNOFF_VDD"]) + supply["vdda"] * float(os.environ["SIGNOFF_VDDA"]))
 
-    bits = [measure.vector(run, f"v(trim{bit})") for bit in range(5)]
+    bits = [measure.vector(run, f"v(trim{bit})") for bit in range(BITS)]
     at_end = [values[time.index(next(moment for moment in time if moment >= window[1]))] for values in bits]
     code = sum(1 << bit for bit, value in enumerate(at_end) if value > level)
     if any(level * 0.4 < value < level * 1.6 for value in at_end):

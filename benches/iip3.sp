@@ -11,7 +11,7 @@ sahbal two-tone intermodulation
 .include ../circuits/sahbal.spice
 
 .param tone_dbm=-40 drive=1 emf={drive*sqrt(8*50*10**((tone_dbm-30)/10))}
-.param b0=0 b1=0 b2=1 b3=1 b4=0
+.param b0=0 b1=0 b2=0 b3=1 b4=1 b5=0
 
 VDDL    vddl    0     dc {vdd}
 VDDA    vdda    0     dc {vdda}
@@ -26,8 +26,9 @@ VT1     t1      0     dc {b1*vdda}
 VT2     t2      0     dc {b2*vdda}
 VT3     t3      0     dc {b3*vdda}
 VT4     t4      0     dc {b4*vdda}
+VT5     t5      0     dc {b5*vdda}
 VLO     lo      0     dc 0
-XDUT    rfin outp outn vddl vdda 0 t0 t1 t2 t3 t4 lo lo lo lo cmp sahbal
+XDUT    rfin outp outn vddl vdda 0 t0 t1 t2 t3 t4 t5 lo lo lo lo cmp sahbal
 
 .save v(rfin) v(outp) v(outn) v(xdut.vx)
 
@@ -37,8 +38,8 @@ XDUT    rfin outp outn vddl vdda 0 t0 t1 t2 t3 t4 lo lo lo lo cmp sahbal
 .control
 * balance code: least small-signal imbalance at 4 GHz, as calibration seeks
 let best = 100
-let bestcode = 12
-foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31
+let bestcode = 24
+foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25 26 27 28 29 30 31 32 33 34 35 36 37 38 39 40 41 42 43 44 45 46 47 48 49 50 51 52 53 54 55 56 57 58 59 60 61 62 63
   let bit = $code
   let b0v = bit % 2
   let bit = floor(bit / 2)
@@ -47,12 +48,15 @@ foreach code 0 1 2 3 4 5 6 7 8 9 10 11 12 13 14 15 16 17 18 19 20 21 22 23 24 25
   let b2v = bit % 2
   let bit = floor(bit / 2)
   let b3v = bit % 2
-  let b4v = floor(bit / 2)
+  let bit = floor(bit / 2)
+  let b4v = bit % 2
+  let b5v = floor(bit / 2)
   alterparam b0 = $&b0v
   alterparam b1 = $&b1v
   alterparam b2 = $&b2v
   alterparam b3 = $&b3v
   alterparam b4 = $&b4v
+  alterparam b5 = $&b5v
   reset
   ac lin 1 4e9 4e9
   let imbalance = abs(db((v(outp)-v(xdut.vx))/(v(outn)-v(xdut.vx))))
@@ -73,12 +77,15 @@ let bit = floor(bit / 2)
 let b2v = bit % 2
 let bit = floor(bit / 2)
 let b3v = bit % 2
-let b4v = floor(bit / 2)
+let bit = floor(bit / 2)
+let b4v = bit % 2
+let b5v = floor(bit / 2)
 alterparam b0 = $&b0v
 alterparam b1 = $&b1v
 alterparam b2 = $&b2v
 alterparam b3 = $&b3v
 alterparam b4 = $&b4v
+alterparam b5 = $&b5v
 set filetype=ascii
 
 * lower level

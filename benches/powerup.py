@@ -17,7 +17,7 @@ RAIL_FRACTION = 0.9
 LEAD_S = 200e-9
 CLOCK_PERIOD_S = 40e-9
 CLOCK_DELAY_S = 9.5e-9
-CYCLES = (26, 40)
+CYCLES = (30, 40)
 RELEASE_WINDOW_S = 20e-9
 HANDOVER_TOLERANCE_S = 1e-12
 RAIL_TOLERANCE_V = 1e-3
@@ -25,7 +25,7 @@ RAIL_TOLERANCE_V = 1e-3
 # voltage source alone (done, a bridge output or the clock's unit pulse) and
 # aborts the run.
 DRIVEN = {"vddl", "vdda", "emf", "clk_unit", "clk_src", "rst_src", "done",
-          "qtrim0", "qtrim1", "qtrim2", "qtrim3", "qtrim4", "qsel_a", "qsel_b", "qdet_en", "qcmp_clk", "qdone"}
+          "qtrim0", "qtrim1", "qtrim2", "qtrim3", "qtrim4", "qtrim5", "qsel_a", "qsel_b", "qdet_en", "qcmp_clk", "qdone"}
 CPU = re.compile(r"(?im)^\s*total analysis time \(seconds\)\s*=\s*([\d.eE+-]+)")
 
 
@@ -81,7 +81,7 @@ def end_state(vectors, stop):
 
 
 def check_end_state(state, vdd, vdda):
-    """Rails at their final values, reset still low and the pins at code 12 with the detectors on."""
+    """Rails at their final values, reset still low and the pins at code 24 with the detectors on."""
     def level(node):
         if node not in state:
             raise measure.MeasureError(f"the ramp run saved no node {node}")
@@ -92,10 +92,10 @@ def check_end_state(state, vdd, vdda):
             raise measure.MeasureError(f"{node} ends at {level(node):.4f} V, not {rail} V")
     if level("rst_n") > 0.1 * vdda:
         raise measure.MeasureError(f"reset is at {level('rst_n'):.3f} V before release")
-    high = [level(node) > 0.5 * vdda for node in ("trim2", "trim3", "det_en", "sel_a")]
-    low = [level(node) < 0.5 * vdda for node in ("trim0", "trim1", "trim4", "sel_b")]
+    high = [level(node) > 0.5 * vdda for node in ("trim3", "trim4", "det_en", "sel_a")]
+    low = [level(node) < 0.5 * vdda for node in ("trim0", "trim1", "trim2", "trim5", "sel_b")]
     if not all(high + low):
-        raise measure.MeasureError("the pins do not hold code 12 with the detectors on at the end of the ramp")
+        raise measure.MeasureError("the pins do not hold code 24 with the detectors on at the end of the ramp")
 
 
 def initial_conditions(state):
@@ -128,7 +128,7 @@ def calibration(time, run, level):
     if not swaps:
         raise measure.MeasureError("the swap never follows reset release")
 
-    bits = [measure.vector(run, f"v(trim{bit})") for bit in range(5)]
+    bits = [measure.vector(run, f"v(trim{bit})") for bit in range(6)]
     moment = finished + cal.SETTLE_AFTER_DONE_S
     if time[-1] < moment:
         raise measure.MeasureError(f"the run ends {(moment - time[-1]) * 1e9:.1f} ns before the code settles after done")

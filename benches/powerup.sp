@@ -34,11 +34,12 @@ CRST    rst_n    0        50f
 * Controller
 * ------------------------------------------------------------------------------
 ABRIN   [clk rst_n cmp] [dclk drst dcmp] to_digital
-ACAL    [dclk drst dcmp] [dt4 dt3 dt2 dt1 dt0 dsa dsb den dck ddone] controller
-ABROUT  [dt4 dt3 dt2 dt1 dt0 dsa dsb den dck ddone]
-+       [qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 qsel_a qsel_b qdet_en qcmp_clk qdone] to_analog
+ACAL    [dclk drst dcmp] [dt5 dt4 dt3 dt2 dt1 dt0 dsa dsb den dck ddone] controller
+ABROUT  [dt5 dt4 dt3 dt2 dt1 dt0 dsa dsb den dck ddone]
++       [qtrim5 qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 qsel_a qsel_b qdet_en qcmp_clk qdone] to_analog
 
 * pins scaled by the rail as in powerup_ramp.sp, which here is steady
+BT5     ptrim5   0        v=v(qtrim5)*v(vdda)/{vdda}
 BT4     ptrim4   0        v=v(qtrim4)*v(vdda)/{vdda}
 BT3     ptrim3   0        v=v(qtrim3)*v(vdda)/{vdda}
 BT2     ptrim2   0        v=v(qtrim2)*v(vdda)/{vdda}
@@ -50,6 +51,7 @@ BEN     pdet_en  0        v=v(qdet_en)*v(vdda)/{vdda}
 BCK     pcmp_clk 0        v=v(qcmp_clk)*v(vdda)/{vdda}
 BDN     done     0        v=v(qdone)*v(vdda)/{vdda}
 
+RT5     ptrim5   trim5    50
 RT4     ptrim4   trim4    50
 RT3     ptrim3   trim3    50
 RT2     ptrim2   trim2    50
@@ -69,17 +71,17 @@ RCK     pcmp_clk cmp_clk  50
 * ------------------------------------------------------------------------------
 * DUT
 * ------------------------------------------------------------------------------
-XDUT    rfin outp outn vddl vdda 0 trim0 trim1 trim2 trim3 trim4
+XDUT    rfin outp outn vddl vdda 0 trim0 trim1 trim2 trim3 trim4 trim5
 +       sel_a sel_b det_en cmp_clk cmp sahbal
 
 .save v(rfin) v(outp) v(outn) v(xdut.vx) v(clk) v(rst_n) v(done)
-+     v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(det_en) v(sel_a) v(cmp) i(vddl) i(vdda)
++     v(trim0) v(trim1) v(trim2) v(trim3) v(trim4) v(trim5) v(det_en) v(sel_a) v(cmp) i(vddl) i(vdda)
 +     @n.xdut.xbias.xsink.xsink.nsg13_lv_nmos[ids]
 
 * The transient's operating point holds every node at its .ic, so it starts
-* from the ramp's end state. 28 clock cycles follow release.
+* from the ramp's end state. 32 clock cycles follow release.
 .control
-tran 1p 1.32u 0 10p
+tran 1p 1.48u 0 10p
 rusage time traniter tranpoints
 set filetype=ascii
 write powerup.raw

@@ -31,12 +31,13 @@ CRST    rst_n    0        50f
 * Controller
 * ------------------------------------------------------------------------------
 ABRIN   [clk rst_n cmp] [dclk drst dcmp] to_digital
-ACAL    [dclk drst dcmp] [dt4 dt3 dt2 dt1 dt0 dsa dsb den dck ddone] controller
-ABROUT  [dt4 dt3 dt2 dt1 dt0 dsa dsb den dck ddone]
-+       [qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 qsel_a qsel_b qdet_en qcmp_clk qdone] to_analog
+ACAL    [dclk drst dcmp] [dt5 dt4 dt3 dt2 dt1 dt0 dsa dsb den dck ddone] controller
+ABROUT  [dt5 dt4 dt3 dt2 dt1 dt0 dsa dsb den dck ddone]
++       [qtrim5 qtrim4 qtrim3 qtrim2 qtrim1 qtrim0 qsel_a qsel_b qdet_en qcmp_clk qdone] to_analog
 
 * The bridges' levels are fixed at the final VDDA. The controller's cells sit
 * on VDDA, so each pin is scaled by the rail to keep it from rising above it.
+BT5     ptrim5   0        v=v(qtrim5)*v(vdda)/{vdda}
 BT4     ptrim4   0        v=v(qtrim4)*v(vdda)/{vdda}
 BT3     ptrim3   0        v=v(qtrim3)*v(vdda)/{vdda}
 BT2     ptrim2   0        v=v(qtrim2)*v(vdda)/{vdda}
@@ -48,6 +49,7 @@ BEN     pdet_en  0        v=v(qdet_en)*v(vdda)/{vdda}
 BCK     pcmp_clk 0        v=v(qcmp_clk)*v(vdda)/{vdda}
 BDN     done     0        v=v(qdone)*v(vdda)/{vdda}
 
+RT5     ptrim5   trim5    50
 RT4     ptrim4   trim4    50
 RT3     ptrim3   trim3    50
 RT2     ptrim2   trim2    50
@@ -67,7 +69,7 @@ RCK     pcmp_clk cmp_clk  50
 * ------------------------------------------------------------------------------
 * DUT
 * ------------------------------------------------------------------------------
-XDUT    rfin outp outn vddl vdda 0 trim0 trim1 trim2 trim3 trim4
+XDUT    rfin outp outn vddl vdda 0 trim0 trim1 trim2 trim3 trim4 trim5
 +       sel_a sel_b det_en cmp_clk cmp sahbal
 
 * Only the last 40 ns are written, every node, for the hand-over.

@@ -5,9 +5,10 @@
 * The signal path is a subcircuit of its own so that the loop benches can
 * break the servo between it and the OTA.
 
-.subckt sahbal_rf rfin outp outn vx vg2 irep t0 t1 t2 t3 t4 vddl vss
+.subckt sahbal_rf rfin outp outn vx vg2 irep tf t0 t1 t2 t3 t4 vddl vss
 XCORE   rfin src outp outn vx vg2 irep vddl vss  lna_core
 XTRIM   outn vx t0 t1 t2 t3 t4 vss             trim_array
+XFINE   outn tf vss                            trim_fine
 XDECAP  vx vss                                  decap
 
 * off-core coils, Q of 10
@@ -55,13 +56,13 @@ XDETB   db detb en pb vdda vss                  envdet
 XCMP    detb deta ck q pb vdda vss              strongarm
 .ends sahbal_det
 
-.subckt sahbal rfin outp outn vddl vdda vss trim0 trim1 trim2 trim3 trim4
+.subckt sahbal rfin outp outn vddl vdda vss trim0 trim1 trim2 trim3 trim4 trim5
 + sel_a sel_b det_en cmp_clk cmp
 
 * ------------------------------------------------------------------------------
 * Signal path
 * ------------------------------------------------------------------------------
-XRF     rfin outp outn vx vg2 irep t0 t1 t2 t3 t4 vddl vss  sahbal_rf
+XRF     rfin outp outn vx vg2 irep tf t0 t1 t2 t3 t4 vddl vss  sahbal_rf
 
 * ------------------------------------------------------------------------------
 * Bias and shared-node servo
@@ -78,9 +79,11 @@ XDET    outp outn pb sel_a sel_b det_en cmp_clk cmp vdda vss  sahbal_det
 * ------------------------------------------------------------------------------
 * Trim pins
 * ------------------------------------------------------------------------------
-XBT0    t0  trim0   vdda vss  sg13g2_buf_1
-XBT1    t1  trim1   vdda vss  sg13g2_buf_1
-XBT2    t2  trim2   vdda vss  sg13g2_buf_1
-XBT3    t3  trim3   vdda vss  sg13g2_buf_1
-XBT4    t4  trim4   vdda vss  sg13g2_buf_1
+* trim0 is the half-unit LSB; trim1 to trim5 are the array's bits 0 to 4.
+XBTF    tf  trim0   vdda vss  sg13g2_buf_1
+XBT0    t0  trim1   vdda vss  sg13g2_buf_1
+XBT1    t1  trim2   vdda vss  sg13g2_buf_1
+XBT2    t2  trim3   vdda vss  sg13g2_buf_1
+XBT3    t3  trim4   vdda vss  sg13g2_buf_1
+XBT4    t4  trim5   vdda vss  sg13g2_buf_1
 .ends sahbal

@@ -11,7 +11,9 @@ SAHBAL_FLOW := $(patsubst %/,%,$(dir $(abspath $(lastword $(MAKEFILE_LIST)))))
 export DESIGN_NAME        = sahbal_cal
 export DESIGN_NICKNAME    = sahbal_cal
 export PLATFORM           = ihp-sg13g2
-export VERILOG_FILES      = $(SAHBAL_FLOW)/../rtl/sahbal_cal.sv
+export VERILOG_FILES      = $(SAHBAL_FLOW)/../rtl/sahbal_cal.sv $(SAHBAL_FLOW)/../rtl/sahbal_clock_gate.sv
+# the clock gate is the kit's latch-based cell here, a behavioural model in simulation
+export VERILOG_DEFINES    = -D SAHBAL_KIT_CELLS
 export SYNTH_HDL_FRONTEND = slang
 export SDC_FILE           = $(SAHBAL_FLOW)/sahbal_cal.sdc
 export SAHBAL_SDC         = $(SAHBAL_FLOW)/sahbal_cal.sdc

@@ -10,7 +10,8 @@ from pathlib import Path
 ROUTE_LOG    = "logs/ihp-sg13g2/sahbal_cal/base/5_2_route.log"
 SLOW_REPORT  = "sta/slow.rpt"
 FAST_REPORT  = "sta/fast.rpt"
-POWER_REPORT = "sta/typ_power.rpt"
+POWER_REPORT = "sta/typ_power_calibration.rpt"
+AFTER_DONE_REPORT = "sta/typ_power_after_done.rpt"
 
 
 class ReportError(Exception):
@@ -106,6 +107,7 @@ def main(arguments):
             "slack_slow_ns": worst_slack(read(work / SLOW_REPORT)),
             "slack_fast_ns": worst_slack(read(work / FAST_REPORT)),
             "power_uw":      total_power_uw(read(work / POWER_REPORT)),
+            "power_after_done_uw": total_power_uw(read(work / AFTER_DONE_REPORT)),
         }
     except ReportError as error:
         print(f"figures.py: {error}", file=sys.stderr)

@@ -10,7 +10,7 @@ module power_tb;
   logic       clk   = 1'b0;
   logic       rst_n = 1'b0;
   logic       cmp   = 1'b0;
-  logic [4:0] trim;
+  logic [5:0] trim;
   logic       sel_a;
   logic       sel_b;
   logic       det_en;
@@ -29,12 +29,21 @@ module power_tb;
     sequence_bits = {sequence_bits[6:0], sequence_bits[7] ^ sequence_bits[5] ^ sequence_bits[4] ^ sequence_bits[3]};
   end
 
-  // The activity window runs from the release of reset to done, and the run
-  // stops there because $dumpoff would write every signal as a change to x.
+  // The activity window runs from the release of reset to done, or with
+  // +after_done over the 100 cycles that follow it, and the run stops at its
+  // end because $dumpoff would write every signal as a change to x.
+  localparam int AFTER_DONE_CYCLES = 100;
+
+  string vcd_file;
+
   initial begin
-    $dumpfile(`VCD_FILE);
+    if (!$value$plusargs("VCD_FILE=%s", vcd_file)) begin
+      $display("power_tb: no +VCD_FILE");
+      $fatal(1);
+    end
+    $dumpfile(vcd_file);
     #(2.25 * PERIOD) rst_n = 1'b1;
-    $dumpvars(0, dut);
+    if (!$test$plusargs("after_done")) $dumpvars(0, dut);
     fork
       @(posedge done);
       #(200 * PERIOD) begin
@@ -43,6 +52,12 @@ module power_tb;
       end
     join_any
     $display("calibration_ns = %0.1f", $realtime - 2.25 * PERIOD);
+    if ($test$plusargs("after_done")) begin
+      @(negedge clk);
+      $dumpvars(0, dut);
+      #(AFTER_DONE_CYCLES * PERIOD);
+      $display("after_done_ns = %0.1f", AFTER_DONE_CYCLES * PERIOD);
+    end
     $finish;
   end
 

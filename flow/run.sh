@@ -55,14 +55,18 @@ done
 # ------------------------------------------------------------------------------
 # Power at the typical corner
 # ------------------------------------------------------------------------------
+# One window over the calibration and one over the 100 cycles after done,
+# when the clock gate holds the flops still.
 
-export SAHBAL_VCD=$work/gate/calibration.vcd
-
-iverilog -g2012 -DVCD_FILE="\"$SAHBAL_VCD\"" -o gate/power_tb.vvp \
+iverilog -g2012 -o gate/power_tb.vvp \
   "$root/flow/power_tb.sv" "$SAHBAL_NETLIST" "$FLOW_HOME/platforms/ihp-sg13g2/verilog/sg13g2_stdcell.v" \
   > gate/iverilog.log 2>&1 || fail "iverilog failed, see $work/gate/iverilog.log"
-vvp -n gate/power_tb.vvp > gate/power_tb.log 2>&1 || fail "the activity run failed, see $work/gate/power_tb.log"
 
-SAHBAL_LIBERTY=$libraries/sg13g2_stdcell_typ_1p20V_25C.lib \
-  sta -no_init -no_splash -exit "$root/flow/power.tcl" > sta/typ_power.rpt 2>&1 \
-  || fail "sta failed on power, see $work/sta/typ_power.rpt"
+for window in calibration after_done; do
+  vcd=$work/gate/$window.vcd
+  vvp -n gate/power_tb.vvp +VCD_FILE="$vcd" $([[ $window == after_done ]] && echo +after_done) \
+    > "gate/power_tb_$window.log" 2>&1 || fail "the activity run failed, see $work/gate/power_tb_$window.log"
+  SAHBAL_VCD=$vcd SAHBAL_LIBERTY=$libraries/sg13g2_stdcell_typ_1p20V_25C.lib \
+    sta -no_init -no_splash -exit "$root/flow/power.tcl" > "sta/typ_power_$window.rpt" 2>&1 \
+    || fail "sta failed on power, see $work/sta/typ_power_$window.rpt"
+done

@@ -7,7 +7,6 @@
 # pass codes, final code and clock cycles that the model expects.
 
 import argparse
-import math
 import sys
 from pathlib import Path
 
@@ -27,13 +26,10 @@ def word(answers):
     return sum(1 << code for code, answer in enumerate(answers) if answer)
 
 
-def is_tie(first, second):
-    """Passes that disagree but whose product in the controller's law is exactly one code's square.
-
-    Only 3 and 19 do, (43 + 6)(43 + 38) = (43 + 20)^2; passes that agree tie trivially."""
-    product = (43 + 2 * first) * (43 + 2 * second)
-    root = math.isqrt(product)
-    return first != second and root * root == product
+def is_adjacent(first, second):
+    """Passes one code apart: their product (86 + 2 first)(86 + 2 second) lies one below the square
+    (85 + 2 c)^2 of a rounding threshold, the closest that the controller's mean ever meets."""
+    return abs(first - second) == 1
 
 
 def case(circuit, draw):
@@ -43,7 +39,7 @@ def case(circuit, draw):
 
 
 def corner_cases(circuit, spread, corner):
-    """The first draws, draws whose passes clip, and a draw whose passes tie."""
+    """The first draws, draws whose passes clip, and a draw whose passes lie one code apart."""
     draws = model.draws(spread, model.DRAWS, numpy.random.default_rng(model.DRAW_SEED))
     chosen = [(f"draw{number}", draw) for number, draw in enumerate(draws[:FIRST_DRAWS])]
 
@@ -61,12 +57,12 @@ def corner_cases(circuit, spread, corner):
             else:
                 raise model.ModelError(f"{corner}: no offset up to {OFFSET_MULTIPLES[-1]} sigma clips a pass")
 
-    tie = next(((balance, sigmas) for sigmas in OFFSET_GRID for balance in BALANCE_GRID_DB
-                if is_tie(*passes(circuit, spread, balance, sigmas))), None)
-    if tie is None:
-        raise model.ModelError(f"{corner}: no draw on the grid gives passes that tie")
-    chosen.append(("tie", model.Draw(balance_offset_db=tie[0],
-                                     offset_v=spread.offset_mean_v + tie[1] * spread.offset_sigma_v)))
+    adjacent = next(((balance, sigmas) for sigmas in OFFSET_GRID for balance in BALANCE_GRID_DB
+                     if is_adjacent(*passes(circuit, spread, balance, sigmas))), None)
+    if adjacent is None:
+        raise model.ModelError(f"{corner}: no draw on the grid gives passes one code apart")
+    chosen.append(("adjacent", model.Draw(balance_offset_db=adjacent[0],
+                                          offset_v=spread.offset_mean_v + adjacent[1] * spread.offset_sigma_v)))
     return chosen
 
 
@@ -86,7 +82,7 @@ def lines(parameter_paths):
         circuit, spread, corner = model.from_json(text)
         for name, draw in corner_cases(circuit, spread, corner):
             first_word, second_word, result = case(circuit, draw)
-            out.append(f"{corner} {name} {first_word:08x} {second_word:08x} "
+            out.append(f"{corner} {name} {first_word:016x} {second_word:016x} "
                        f"{result.first} {result.second} {result.code} {model.DONE_CYCLES}")
     return out
 

@@ -4,7 +4,7 @@
 
 COSIM_DIR     := build/cosim
 COSIM_LIB     := $(COSIM_DIR)/sahbal_cal_cosim.so
-COSIM_SOURCES := rtl/sahbal_cal_cosim.sv rtl/sahbal_cal.sv
+COSIM_SOURCES := rtl/sahbal_cal_cosim.sv rtl/sahbal_cal.sv rtl/sahbal_clock_gate.sv
 
 .PHONY: cosim
 cosim: $(COSIM_LIB)
@@ -18,5 +18,5 @@ $(COSIM_LIB): $(COSIM_SOURCES) rtl/cosim.mk
 	mkdir -p $(COSIM_DIR)
 	ln -s $(abspath rtl/sahbal_cal_cosim.sv) $(COSIM_DIR)/sahbal_cal_cosim.v
 	cd $(COSIM_DIR) && ngspice vlnggen -- --top-module sahbal_cal_cosim \
-	    sahbal_cal_cosim.v $(abspath rtl/sahbal_cal.sv)
+	    sahbal_cal_cosim.v $(abspath rtl/sahbal_cal.sv) $(abspath rtl/sahbal_clock_gate.sv)
 	test -f $@

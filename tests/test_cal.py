@@ -46,10 +46,11 @@ def test_operating_point_needs_every_print():
 
 
 def test_code_pins():
-    assert cal.code_params(12) == {"b0": 0, "b1": 0, "b2": 1, "b3": 1, "b4": 0}
-    assert cal.code_params(17) == {"b0": 1, "b1": 0, "b2": 0, "b3": 0, "b4": 1}
-    with pytest.raises(measure.MeasureError):
-        cal.code_params(32)
+    assert cal.code_params(24) == {"b0": 0, "b1": 0, "b2": 0, "b3": 1, "b4": 1, "b5": 0}
+    assert cal.code_params(35) == {"b0": 1, "b1": 1, "b2": 0, "b3": 0, "b4": 0, "b5": 1}
+    for code in (-1, 64):
+        with pytest.raises(measure.MeasureError):
+            cal.code_params(code)
 
 
 def test_shared_node_check_takes_either_window():

@@ -105,13 +105,15 @@ def make_run(root):
     (root / figures.SLOW_REPORT).write_text(case("flow_timing.rpt"))
     (root / figures.FAST_REPORT).write_text(paths_reversed(case("flow_timing.rpt")))
     (root / figures.POWER_REPORT).write_text(case("flow_power.rpt"))
+    (root / figures.AFTER_DONE_REPORT).write_text(case("flow_power_after_done.rpt"))
 
 
 def test_run_prints_the_figures(tmp_path, capsys):
     make_run(tmp_path)
     assert figures.main([str(tmp_path)]) == 0
     assert capsys.readouterr().out.splitlines() == [
-        "violations = 0", "slack_slow_ns = 0.474", "slack_fast_ns = 0.474", "power_uw = 88.07"]
+        "violations = 0", "slack_slow_ns = 0.474", "slack_fast_ns = 0.474", "power_uw = 88.07",
+        "power_after_done_uw = 0.5293"]
 
 
 def test_run_with_a_missing_report_fails(tmp_path, capsys):

@@ -47,8 +47,8 @@ def test_schedule_refuses(ramp, first):
 # ------------------------------------------------------------------------------
 
 def ramp_end(**changes):
-    nodes = {"vddl": 0.8, "vdda": VDDA, "rst_n": 0.0, "trim0": 0.0, "trim1": 0.0, "trim2": VDDA, "trim3": VDDA,
-             "trim4": 0.0, "det_en": VDDA, "sel_a": VDDA, "sel_b": 0.0, "xdut.vx": 0.4}
+    nodes = {"vddl": 0.8, "vdda": VDDA, "rst_n": 0.0, "trim0": 0.0, "trim1": 0.0, "trim2": 0.0, "trim3": VDDA,
+             "trim4": VDDA, "trim5": 0.0, "det_en": VDDA, "sel_a": VDDA, "sel_b": 0.0, "xdut.vx": 0.4}
     nodes |= changes
     vectors = {"time": [21.66e-6, 21.7e-6]}
     vectors |= {f"v({node})": [0.0, value] for node, value in nodes.items()}
@@ -69,8 +69,8 @@ def test_end_state_must_reach_the_stop():
         powerup.end_state(ramp_end(), 21.9e-6)
 
 
-@pytest.mark.parametrize("wrong", [{"vdda": 0.6}, {"vddl": 0.4}, {"rst_n": VDDA}, {"trim2": 0.0}, {"trim0": VDDA},
-                                   {"det_en": 0.0}])
+@pytest.mark.parametrize("wrong", [{"vdda": 0.6}, {"vddl": 0.4}, {"rst_n": VDDA}, {"trim3": 0.0}, {"trim0": VDDA},
+                                   {"trim5": VDDA}, {"det_en": 0.0}])
 def test_end_state_refuses(wrong):
     with pytest.raises(measure.MeasureError):
         powerup.check_end_state(powerup.end_state(ramp_end(**wrong), 21.7e-6), 0.8, VDDA)
@@ -107,7 +107,7 @@ def synthetic(final=12, done_edge=1210, stop=1320, level_of_bits=VDDA):
     run["v(done)"] = [VDDA if ns >= done_edge else 0.0 for ns in range(stop + 1)]
     run["v(sel_a)"] = [0.0 if 700 <= ns < done_edge else VDDA for ns in range(stop + 1)]
     run["v(cmp)"] = [0.0] * (stop + 1)
-    for bit in range(5):
+    for bit in range(6):
         run[f"v(trim{bit})"] = [level_of_bits if code_at(ns) >> bit & 1 else 0.0 for ns in range(stop + 1)]
     return time, run
 
@@ -119,8 +119,8 @@ def test_calibration_reads_code_cycles_and_passes():
 
 
 def test_calibration_reads_another_code():
-    time, run = synthetic(final=24)
-    assert powerup.calibration(time, run, 0.5 * VDDA)["code"] == 24
+    time, run = synthetic(final=44)
+    assert powerup.calibration(time, run, 0.5 * VDDA)["code"] == 44
 
 
 def test_calibration_refuses_a_short_run_or_a_pin_between_levels():

@@ -17,15 +17,16 @@ vunit vunit 0 {vdda}
 * Bias cell into the signal path's replica, servo closed
 * ------------------------------------------------------------------------------
 * irep loads the replica, M1's gate and its 4 pF as in the top level, with the
-* trim at code 12 and the RF input terminated.
+* trim at the reset code and the RF input terminated.
 .include ../../circuits/sahbal.spice
 xbias vdda 0 irep nb pb bias
 vsink irepn irep 0
-xrf   rfin outp outn vx vg2 irepn t0 t1 t2 t3 t4 vddl 0 sahbal_rf
+xrf   rfin outp outn vx vg2 irepn tf t0 t1 t2 t3 t4 vddl 0 sahbal_rf
 xvref vddl 0 vref vref
 xota  vx vref vg2 pb vddo 0 ota
 rs    rfin 0  50
 cpad  rfin 0  100f
+vtf   tf   0  0
 vt0   t0   0  0
 vt1   t1   0  0
 vt2   t2   0  {vdda}

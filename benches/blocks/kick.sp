@@ -21,7 +21,7 @@ CPAD    rfin     0        100f
 * ------------------------------------------------------------------------------
 * Controller pins, 1 ns edges through 50 ohm
 * ------------------------------------------------------------------------------
-* Reset state at the operating point (code 12, detectors on, path A), then
+* Reset state at the operating point (code 24, detectors on, path A), then
 * the state after done at toff, and back at ton. At tswap the second pass's
 * state is taken (path B), and at tdone done is reached from it as the
 * controller does. The clock stays low.
@@ -34,9 +34,10 @@ VSA     sa_src   0        pwl(0 {vdda} {toff} {vdda} {toff+1n} 0 {ton} 0 {ton+1n
 VSB     sb_src   0        pwl(0 0 {tswap+1n} 0 {tswap+2n} {vdda} {tdone} {vdda} {tdone+1n} 0)
 RT0     lo_src   trim0    50
 RT1     lo_src   trim1    50
-RT2     hi_src   trim2    50
+RT2     lo_src   trim2    50
 RT3     hi_src   trim3    50
-RT4     lo_src   trim4    50
+RT4     hi_src   trim4    50
+RT5     lo_src   trim5    50
 RSA     sa_src   sel_a    50
 RSB     sb_src   sel_b    50
 REN     en_src   det_en   50
@@ -48,7 +49,7 @@ CEN     det_en   0        50f
 * ------------------------------------------------------------------------------
 * DUT, its comparator output into one kit gate
 * ------------------------------------------------------------------------------
-XDUT    rfin outp outn vddl vdda 0 trim0 trim1 trim2 trim3 trim4
+XDUT    rfin outp outn vddl vdda 0 trim0 trim1 trim2 trim3 trim4 trim5
 +       sel_a sel_b det_en cmp_clk cmp sahbal
 XLOADQ  cmpb cmp vdda 0 sg13g2_inv_1
 

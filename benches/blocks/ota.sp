@@ -15,10 +15,11 @@ vddl  vddl  0 {vdd}
 vvx   vx    0 {vdd/2}
 .include ../../circuits/sahbal.spice
 xbias vddab 0 irep nb pb bias
-xrf   rfin outp outn vx out irep t0 t1 t2 t3 t4 vddl 0 sahbal_rf
+xrf   rfin outp outn vx out irep tf t0 t1 t2 t3 t4 vddl 0 sahbal_rf
 xvref vddl 0 vr vref
 rs    rfin 0  50
 cpad  rfin 0  100f
+vtf   tf   0  0
 vt0   t0   0  0
 vt1   t1   0  0
 vt2   t2   0  {vdda}

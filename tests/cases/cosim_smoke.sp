@@ -6,12 +6,12 @@ cosim_smoke: calibration controller in d_cosim against a behavioural comparator
 
 * Run from the project root after the cosim build:
 *   ngspice -b tests/cases/cosim_smoke.sp
-* With the values below the same law gives passes at codes 11 and 15, so the
-* controller must end at code 13.
+* With the values below the same law gives passes at codes 22 and 30, so the
+* controller must end at code 27.
 
 .param vdda      = 1.2
-.param g0        = 21
-.param balance   = 13.3
+.param g0        = 42
+.param balance   = 26.6
 .param offset_db = 0.5
 .param outp_amp  = 0.06
 
@@ -33,16 +33,16 @@ abridge_in [clk_pin reset_pin cmp_pin] [clk rst_n decision] to_digital
 * ------------------------------------------------------------------------------
 
 acontroller [clk rst_n cmp]
-+ [trim4 trim3 trim2 trim1 trim0 sel_a sel_b det_en cmp_clk done] controller
++ [trim5 trim4 trim3 trim2 trim1 trim0 sel_a sel_b det_en cmp_clk done] controller
 
-abridge_out [trim4 trim3 trim2 trim1 trim0 sel_a sel_b det_en cmp_clk done]
-+ [v_trim4 v_trim3 v_trim2 v_trim1 v_trim0 v_sel_a v_sel_b v_det_en v_cmp_clk v_done] to_analog
+abridge_out [trim5 trim4 trim3 trim2 trim1 trim0 sel_a sel_b det_en cmp_clk done]
++ [v_trim5 v_trim4 v_trim3 v_trim2 v_trim1 v_trim0 v_sel_a v_sel_b v_det_en v_cmp_clk v_done] to_analog
 
 * ------------------------------------------------------------------------------
 * Behavioural LNA outputs, swap and detectors (bench-only stand-ins)
 * ------------------------------------------------------------------------------
 
-bcode   code      0 v = (16*v(v_trim4) + 8*v(v_trim3) + 4*v(v_trim2) + 2*v(v_trim1) + v(v_trim0)) / {vdda}
+bcode   code      0 v = (32*v(v_trim5) + 16*v(v_trim4) + 8*v(v_trim3) + 4*v(v_trim2) + 2*v(v_trim1) + v(v_trim0)) / {vdda}
 boutn   outn_amp  0 v = {outp_amp} * ({g0} + {balance}) / ({g0} + v(code))
 
 bswap_a input_a   0 v = (v(v_sel_a) * {outp_amp} + v(v_sel_b) * v(outn_amp)) / {vdda}
@@ -81,14 +81,14 @@ alatch  decision cmp_clk null null cmp null strongarm_latch
 
 .control
 set num_threads=1
-tran 0.2n 1.2u 0 0.5n
+tran 0.2n 1.4u 0 0.5n
 
 meas tran reset_code find v(code) at=45n
 meas tran done_time  when v(v_done)=0.6 rise=1
-meas tran final_code find v(code) at=1.18u
+meas tran final_code find v(code) at=1.38u
 
 let done_cycles = (done_time - 50n) / 40n
-let mismatches  = (abs(reset_code - 12) gt 0.1) + (abs(final_code - 13) gt 0.1) + (done_cycles gt 40)
+let mismatches  = (abs(reset_code - 24) gt 0.1) + (abs(final_code - 27) gt 0.1) + (done_cycles gt 40)
 echo "done_cycles = $&done_cycles"
 echo "final_code = $&final_code"
 echo "smoke_failures = $&mismatches"

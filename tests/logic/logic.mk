@@ -3,7 +3,7 @@
 # ==============================================================================
 
 LOGIC_DIR     := build/logic
-LOGIC_RTL     := rtl/sahbal_cal.sv
+LOGIC_RTL     := rtl/sahbal_cal.sv rtl/sahbal_clock_gate.sv
 IVERILOG      := iverilog -g2012 -Wall
 VVP           := vvp -n
 PYTHON        ?= python3

@@ -10,7 +10,7 @@ module sahbal_cal_reset_tb;
   logic       clk   = 1'b0;
   logic       rst_n = 1'b1;
   logic       cmp   = 1'bx;
-  logic [4:0] trim;
+  logic [5:0] trim;
   logic       sel_a;
   logic       sel_b;
   logic       det_en;
@@ -23,7 +23,7 @@ module sahbal_cal_reset_tb;
 
   // Comparator stand-in. Its output stays unknown until the first decision,
   // as a latch that has never been clocked would be.
-  always @(posedge cmp_clk) #2 cmp = sel_a ? (trim > 5'd13) : (trim <= 5'd13);
+  always @(posedge cmp_clk) #2 cmp = sel_a ? (trim > 6'd27) : (trim <= 6'd27);
 
   // ----------------------------------------------------------------------------
   // Unknown-output monitor

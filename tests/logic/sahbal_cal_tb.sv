@@ -5,16 +5,17 @@
 
 module sahbal_cal_tb;
 
-  localparam real G0          = 21.0;
+  localparam real G0          = 42.0;
   localparam real PERIOD      = 40.0;
   localparam real TOLERANCE   = 0.001;
   localparam int  CYCLE_LIMIT = 40;
-  localparam int  PULSES      = 10;
+  localparam int  BITS        = 6;
+  localparam int  PULSES      = 2 * BITS;
 
   logic       clk   = 1'b0;
   logic       rst_n = 1'b0;
   logic       cmp   = 1'b0;
-  logic [4:0] trim;
+  logic [5:0] trim;
   logic       sel_a;
   logic       sel_b;
   logic       det_en;
@@ -51,10 +52,10 @@ module sahbal_cal_tb;
   // codes. In table mode they are the behavioural model's answers at each code.
   bit  scripted      = 1'b0;
   bit  from_table    = 1'b0;
-  logic [31:0] first_table  = '0;
-  logic [31:0] second_table = '0;
+  logic [63:0] first_table  = '0;
+  logic [63:0] second_table = '0;
   bit  square_law    = 1'b0;
-  real balance       = 12.0;
+  real balance       = 24.0;
   real offset_db     = 0.0;
   int  target_first  = 0;
   int  target_second = 0;
@@ -99,26 +100,26 @@ module sahbal_cal_tb;
     int trial;
     logic decision;
     code = 0;
-    for (int position = 4; position >= 0; position--) begin
+    for (int position = BITS - 1; position >= 0; position--) begin
       trial = code | (1 << position);
-      expected_trial[5 * second_pass + 4 - position] = trial;
+      expected_trial[BITS * second_pass + BITS - 1 - position] = trial;
       decision = decide(trial, !second_pass);
       if (second_pass ? decision : !decision) code = trial;
     end
     return code;
   endfunction
 
-  // the pass codes with half a step added, their geometric mean in the law
-  // G0 + code, and the nearest code to it, an exact tie going to the lower code
+  // the pass codes with a step added, their geometric mean in the law
+  // G0 + code, and the nearest code to it
   function automatic int reference_mean(input int first, input int second);
     real target;
     real error;
     real best_error;
     int  best;
-    target     = $sqrt((G0 + first + 0.5) * (G0 + second + 0.5));
+    target     = $sqrt((G0 + first + 1.0) * (G0 + second + 1.0));
     best       = 0;
     best_error = (G0 - target) ** 2;
-    for (int code = 1; code < 32; code++) begin
+    for (int code = 1; code < 64; code++) begin
       error = (G0 + code - target) ** 2;
       if (error < best_error * (1.0 - 1e-9)) begin
         best       = code;
@@ -159,7 +160,7 @@ module sahbal_cal_tb;
     else begin
       if (!near($realtime, fall_time))
         fail("comparator clock rose off a falling clock edge");
-      if (pulse_count == 6) begin
+      if (pulse_count == BITS + 1) begin
         if (!near($realtime - select_time, 3.5 * PERIOD))
           fail($sformatf("no idle bit: first decision %0.1f ns after the swap",
                          $realtime - select_time));
@@ -167,17 +168,22 @@ module sahbal_cal_tb;
           fail("trim moved during the idle bit");
       end else if (!near($realtime - trim_time, 1.5 * PERIOD))
         fail($sformatf("comparator clock %0.1f ns after the trial code", $realtime - trim_time));
-      if (trim !== 5'(expected_trial[pulse_count - 1]))
+      if (trim !== 6'(expected_trial[pulse_count - 1]))
         fail($sformatf("trial %0d is code %0d, expected %0d", pulse_count, trim,
                        expected_trial[pulse_count - 1]));
-      if (pulse_count <= 5 && !(sel_a === 1'b1 && sel_b === 1'b0))
+      if (pulse_count <= BITS && !(sel_a === 1'b1 && sel_b === 1'b0))
         fail("first pass without sel_a alone");
-      if (pulse_count > 5 && !(sel_a === 1'b0 && sel_b === 1'b1))
+      if (pulse_count > BITS && !(sel_a === 1'b0 && sel_b === 1'b1))
         fail("second pass without sel_b alone");
       if (det_en !== 1'b1) fail("detectors off during a decision");
-      read_open = (pulse_count != 5 && pulse_count != PULSES);
+      read_open = (pulse_count != BITS && pulse_count != PULSES);
     end
   end
+
+  // clock edges that reach the controller's flops, through its gate
+  int gated_edges = 0;
+
+  always @(posedge dut.gated_clk) gated_edges++;
 
   always @(negedge cmp_clk)
     if (rst_n && !near($realtime - pulse_time, PERIOD))
@@ -188,7 +194,7 @@ module sahbal_cal_tb;
   // ----------------------------------------------------------------------------
 
   task automatic check_reset_state(input string when);
-    if (trim !== 5'd12 || det_en !== 1'b1 || sel_a !== 1'b1 || sel_b !== 1'b0 ||
+    if (trim !== 6'd24 || det_en !== 1'b1 || sel_a !== 1'b1 || sel_b !== 1'b0 ||
         cmp_clk !== 1'b0 || done !== 1'b0)
       fail($sformatf("%s: outputs trim %0d det_en %b sel %b%b cmp_clk %b done %b", when,
                      trim, det_en, sel_a, sel_b, cmp_clk, done));
@@ -213,7 +219,7 @@ module sahbal_cal_tb;
     int   second;
     int   expected;
     int   cycles;
-    logic [4:0] final_code;
+    logic [5:0] final_code;
 
     first    = reference_search(1'b0);
     second   = reference_search(1'b1);
@@ -238,18 +244,21 @@ module sahbal_cal_tb;
     final_code = trim;
     if (expect_cycles >= 0 && cycles != expect_cycles)
       fail($sformatf("%s: done after %0d cycles, the model expects %0d", name, cycles, expect_cycles));
-    if (expect_final >= 0 && final_code !== 5'(expect_final))
+    if (expect_final >= 0 && final_code !== 6'(expect_final))
       fail($sformatf("%s: final code %0d, the model expects %0d", name, final_code, expect_final));
-    if (final_code !== 5'(expected))
+    if (final_code !== 6'(expected))
       fail($sformatf("%s: final code %0d, expected %0d from passes %0d and %0d", name,
                      final_code, expected, first, second));
     if (sel_a !== 1'b0 || sel_b !== 1'b0 || det_en !== 1'b0 || cmp_clk !== 1'b0)
       fail($sformatf("%s: sel %b%b det_en %b cmp_clk %b after done", name, sel_a, sel_b,
                      det_en, cmp_clk));
 
-    // hold until the next reset
+    // hold until the next reset, with the controller's clock stopped
+    gated_edges = 0;
     repeat (12) @(posedge clk);
     #1;
+    if (gated_edges != 0)
+      fail($sformatf("%s: %0d clock edges reach the flops after done", name, gated_edges));
     if (trim !== final_code || done !== 1'b1 || det_en !== 1'b0 || sel_a !== 1'b0 ||
         sel_b !== 1'b0 || pulse_count != PULSES)
       fail($sformatf("%s: outputs moved after done", name));
@@ -283,12 +292,12 @@ module sahbal_cal_tb;
     from_table = 1'b0;
     scripted   = 1'b0;
     square_law = 1'b0;
-    balance   = 12.4;
+    balance   = 24.8;
     offset_db = 1.5;
     void'(reference_search(1'b0));
     void'(reference_search(1'b1));
     apply_reset();
-    wait (pulse_count == 7);
+    wait (pulse_count == BITS + 2);
     @(negedge clk);
     #7 rst_n = 1'b0;
     #1 check_reset_state("reset in the second pass");
@@ -342,32 +351,32 @@ module sahbal_cal_tb;
 
   initial begin
     // detector offsets about a typical balance
-    model_case("offset +1.5 dB", 12.4, 1.5);
-    model_case("offset -1.5 dB", 12.4, -1.5);
-    model_case("offset +2.9 dB", 12.4, 2.9);
-    model_case("offset -2.9 dB", 12.4, -2.9);
-    model_case("offset 0 dB", 12.4, 0.0);
+    model_case("offset +1.5 dB", 24.8, 1.5);
+    model_case("offset -1.5 dB", 24.8, -1.5);
+    model_case("offset +2.9 dB", 24.8, 2.9);
+    model_case("offset -2.9 dB", 24.8, -2.9);
+    model_case("offset 0 dB", 24.8, 0.0);
 
     // balances that drive a pass onto the end of the range
-    model_case("first pass clips at 31", 28.5, -2.9, 31, -1);
-    model_case("first pass clips at 0", 0.5, 2.9, 0, -1);
-    model_case("second pass clips at 31", 28.5, 2.9, -1, 31);
-    model_case("second pass clips at 0", 0.5, -2.9, -1, 0);
-    model_case("passes clip at 31 and 0", 12.0, -9.0, 31, 0);
+    model_case("first pass clips at 63", 57.0, -2.9, 63, -1);
+    model_case("first pass clips at 0", 1.0, 2.9, 0, -1);
+    model_case("second pass clips at 63", 57.0, 2.9, -1, 63);
+    model_case("second pass clips at 0", 1.0, -2.9, -1, 0);
+    model_case("passes clip at 63 and 0", 24.0, -9.0, 63, 0);
 
     // offsets as a voltage on square-law detectors
-    model_case("square-law offset +1.5 dB", 12.4, 1.5, -1, -1, 1'b1);
-    model_case("square-law offset -1.5 dB", 12.4, -1.5, -1, -1, 1'b1);
-    model_case("square-law offset +2.9 dB", 12.4, 2.9, -1, -1, 1'b1);
-    model_case("square-law offset -2.9 dB", 12.4, -2.9, -1, -1, 1'b1);
+    model_case("square-law offset +1.5 dB", 24.8, 1.5, -1, -1, 1'b1);
+    model_case("square-law offset -1.5 dB", 24.8, -1.5, -1, -1, 1'b1);
+    model_case("square-law offset +2.9 dB", 24.8, 2.9, -1, -1, 1'b1);
+    model_case("square-law offset -2.9 dB", 24.8, -2.9, -1, -1, 1'b1);
 
     interrupted_case();
 
     model_file_cases();
 
     // every pair of pass codes against the reference mean
-    for (int first = 0; first < 32; first++)
-      for (int second = 0; second < 32; second++)
+    for (int first = 0; first < 64; first++)
+      for (int second = 0; second < 64; second++)
         scripted_case(first, second);
 
     $display("cases = %0d", cases);
