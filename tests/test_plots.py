@@ -23,21 +23,21 @@ DRAWS = Path(__file__).resolve().parent / "cases" / "draws"
 # ------------------------------------------------------------------------------
 
 def test_trim_code_reads_trim0_as_the_least_bit():
-    assert plots.trim_code([1.2, 0.0, 0.0, 0.0, 0.0], 0.6) == 1
-    assert plots.trim_code([0.0, 0.0, 0.0, 0.0, 1.2], 0.6) == 16
-    assert plots.trim_code([1.1, 1.1, 0.1, 1.1, 0.1], 0.6) == 11
+    assert plots.trim_code([1.2, 0.0, 0.0, 0.0, 0.0, 0.0], 0.6) == 1
+    assert plots.trim_code([0.0, 0.0, 0.0, 0.0, 0.0, 1.2], 0.6) == 32
+    assert plots.trim_code([1.1, 1.1, 0.1, 1.1, 0.1, 0.1], 0.6) == 11
 
 
 def test_trim_codes_follow_the_pins():
-    bits = [[0.0, 1.2, 1.2], [0.0, 0.0, 1.2], [1.2, 1.2, 0.0], [1.2, 1.2, 1.2], [0.0, 0.0, 0.0]]
-    assert plots.trim_codes(bits, 0.6) == [12, 13, 11]
+    bits = [[0.0, 1.2, 1.2], [0.0, 0.0, 1.2], [0.0, 0.0, 0.0], [1.2, 1.2, 0.0], [1.2, 1.2, 1.2], [0.0, 0.0, 0.0]]
+    assert plots.trim_codes(bits, 0.6) == [24, 25, 19]
 
 
-def test_trim_codes_need_five_pins_of_one_length():
+def test_trim_codes_need_six_pins_of_one_length():
     with pytest.raises(measure.MeasureError):
-        plots.trim_codes([[0.0]] * 4, 0.6)
+        plots.trim_codes([[0.0]] * 5, 0.6)
     with pytest.raises(measure.MeasureError):
-        plots.trim_codes([[0.0], [0.0], [0.0], [0.0], [0.0, 1.0]], 0.6)
+        plots.trim_codes([[0.0], [0.0], [0.0], [0.0], [0.0], [0.0, 1.0]], 0.6)
 
 
 # ------------------------------------------------------------------------------
@@ -94,7 +94,7 @@ def test_draws_are_read_per_corner():
     "draw,trimmed_db,untrimmed_db,pass1,pass2,code\n0,0.1,0.0,12,12,12\n",
     "draw,untrimmed_db,trimmed_db,pass1,pass2,code\n0,0.1,zero,12,12,12\n",
     "draw,untrimmed_db,trimmed_db,pass1,pass2,code\n0,0.1,0.0,12,12\n",
-    "draw,untrimmed_db,trimmed_db,pass1,pass2,code\n0,0.1,0.0,12,12,32\n",
+    "draw,untrimmed_db,trimmed_db,pass1,pass2,code\n0,0.1,0.0,12,12,64\n",
     "draw,untrimmed_db,trimmed_db,pass1,pass2,code\n0,nan,0.0,12,12,12\n",
     "draw,untrimmed_db,trimmed_db,pass1,pass2,code\n0,0.1,0.0,12,12,12\n0,0.2,0.0,12,12,12\n",
     "draw,untrimmed_db,trimmed_db,pass1,pass2,code\n",

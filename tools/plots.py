@@ -20,7 +20,7 @@ import records  # noqa: E402
 CORNERS       = ("tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold")
 TONE_HZ       = 4.0e9
 BALANCE_SPAN  = 5e-9
-TRIM_BITS     = 5
+TRIM_BITS     = 6
 DRAWS_HEADER  = ["draw", "untrimmed_db", "trimmed_db", "pass1", "pass2", "code"]
 SIZE_IN       = (8.0, 5.0)
 DPI           = 100
@@ -84,16 +84,16 @@ def corner_label(name, conditions):
 # ------------------------------------------------------------------------------
 
 def trim_code(levels, threshold):
-    """The code that five pin voltages, trim0 first, stand for."""
+    """The code that the six pin voltages, trim0 first, stand for."""
     if len(levels) != TRIM_BITS:
         raise measure.MeasureError(f"{len(levels)} trim pins, not {TRIM_BITS}")
     return sum(1 << bit for bit, level in enumerate(levels) if level > threshold)
 
 
 def trim_codes(bits, threshold):
-    """The code at every time point from the five pin waveforms."""
+    """The code at every time point from the six pin waveforms."""
     if len(bits) != TRIM_BITS or len({len(values) for values in bits}) != 1:
-        raise measure.MeasureError("the trim pin waveforms are not five of one length")
+        raise measure.MeasureError(f"the trim pin waveforms are not {TRIM_BITS} of one length")
     return [trim_code(levels, threshold) for levels in zip(*bits)]
 
 
@@ -254,7 +254,7 @@ def calibration(run, folder, corner="tt", label=None):
         axes.axvline(released[0] * 1e9, color="tab:green", linestyle="--", label="reset released")
         axes.axvline(finished[0] * 1e9, color="tab:red", linestyle="--", label="done")
     upper.legend(fontsize=8, loc="lower right")
-    footnote = (f"Code from trim0..trim4 at VDDA/2. Imbalance 20 log10 |(OUTP - VX)/(OUTN - VX)| of the tone over "
+    footnote = (f"Code from trim0..trim5 at VDDA/2. Imbalance 20 log10 |(OUTP - VX)/(OUTN - VX)| of the tone over "
                 f"{BALANCE_SPAN * 1e9:g} ns windows. Netlist: {netlist_source(place)}. Run: {label or run}")
     save(canvas, folder / "calibration.png", footnote, run)
 
