@@ -211,6 +211,37 @@ def small_signal(code, header, netlist, folder):
     return figures
 
 
+def ac_balance(code, header, netlist, folder):
+    """The tank balance at 4 GHz from the AC at a code, run in a folder of its own."""
+    folder.mkdir(exist_ok=True)
+    log = simulate("ac", compose("ac.sp", header, netlist, code_params(code)), folder)
+    operating_point(f"ac at code {code}", log)
+    ac = measure.plot(measure.read_raw(folder / "ac.raw"), "AC")
+    frequency = [value.real for value in measure.vector(ac, "frequency")]
+    outp, outn, vx = (measure.at_frequency(frequency, measure.vector(ac, name), TONE_HZ)
+                      for name in ("v(outp)", "v(outn)", "v(xdut.vx)"))
+    return measure.db20((outp - vx) / (outn - vx))
+
+
+def unit_step_db(below, above, balance_below, balance_above):
+    """The balance's rise over one unit of the array, two codes of the half-unit LSB, from two codes about the
+    calibrated one. A larger code loads OUTN more, so the balance must rise with the code."""
+    if not above > below:
+        raise measure.MeasureError(f"codes {below} and {above} do not rise")
+    step = (balance_above - balance_below) * 2 / (above - below)
+    if not step > 0:
+        raise measure.MeasureError(f"the balance falls by {-step:.4f} dB a unit between codes {below} and {above}")
+    return step
+
+
+def residual(code, imbalance_db, header, netlist, folder):
+    """The imbalance after trim in units of the array's step at the code reached."""
+    below, above = max(code - 1, 0), min(code + 1, (1 << BITS) - 1)
+    balances = [ac_balance(neighbour, header, netlist, folder / f"code_{neighbour}") for neighbour in (below, above)]
+    step = unit_step_db(below, above, *balances)
+    return {"trim_unit_db": step, "residual_units": abs(imbalance_db) / step}
+
+
 # ------------------------------------------------------------------------------
 # Calibration transient
 # ------------------------------------------------------------------------------
@@ -329,6 +360,7 @@ def main():
     figures |= small_signal(code, header, netlist, folder)
     if "tone_imbalance_db" in figures:
         figures["imbalance_db"] = max(abs(figures["tone_imbalance_db"]), abs(figures["ac_imbalance_db"]))
+        figures |= residual(code, figures["imbalance_db"], header, netlist, folder)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if "vx_pass1_mv" in figures:

@@ -155,3 +155,15 @@ def test_errors_pass_a_singular_first_matrix_that_gmin_stepping_solves():
 ])
 def test_errors_still_catch_a_singular_matrix_left_unsolved(text):
     assert cal.problem(text)
+
+
+def test_unit_step_spans_two_codes_either_way():
+    assert cal.unit_step_db(23, 25, -0.1, 0.12) == pytest.approx(0.22)
+    assert cal.unit_step_db(62, 63, 1.0, 1.1) == pytest.approx(0.2)
+
+
+def test_unit_step_refuses_a_falling_balance_or_codes():
+    with pytest.raises(measure.MeasureError):
+        cal.unit_step_db(23, 25, 0.12, -0.1)
+    with pytest.raises(measure.MeasureError):
+        cal.unit_step_db(25, 23, -0.1, 0.12)
