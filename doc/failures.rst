@@ -72,6 +72,21 @@ otherwise.
    both at RF ground, and G2 to OUTN rose from 3.1 to 10.9 fF where M2's drain columns pass its gate
    contacts. At tt and code 12, with the coils and R1 unchanged, the worst NF went from 5.31 to 5.09 dB,
    the least gain from 15.25 to 15.60 dB and the worst S11 from -10.24 to -12.18 dB.
+   The first drawing's nets held src 241.0 fF (97.7 to outp, 82.7 to VSS), outp 116.2 fF, outn 71.5 fF
+   (68.4 to VSS, 3.1 to g2) and g2 104.6 fF (71.7 to VSS). The two drawings compare as below (bench
+   ``typ``, ``signoff sim --corner tt --samples 0``, core, trim array and decap extracted, the wires
+   from the core's edge to the coils' pads estimated at 10 fF on each of SRC, OUTP and OUTN).
+
+   ============================================ ============== ========================
+   Figure                                       First drawing  Buses on opposite sides
+   ============================================ ============== ========================
+   Least differential gain, 3.4 to 4.5 GHz (dB) 15.25          15.60
+   Differential gain at 4 GHz (dB)              17.78          17.86
+   Worst noise figure (dB)                      5.31           5.09
+   Worst S11 (dB)                               -10.24         -12.18
+   AC imbalance at 4 GHz (dB)                   -0.02          -0.10
+   M2's share of F - 1 at 3.4 GHz               1.56           1.43
+   ============================================ ============== ========================
 
 1.9 Noise figure at tt on the extracted core
    The stretch row asks 5 dB at tt on the extracted core. Three attempts were made, each at code 12 with
@@ -105,7 +120,7 @@ otherwise.
 
 1.11 M1 ran 20% below its replica ratio at low headroom
    The operating-point check stopped the typ bench at ss process with bcs passives, 0 C and VDDL at 0.72
-   V (1.39 against 1.76 mA), and the calibration of mismatch sample 5 at ss_cold (1.017 against 1.278
+   V (1.39 against 1.76 mA), twice in the crossing run of commit a235c09, and the calibration of mismatch sample 5 at ss_cold (1.017 against 1.278
    mA). M1 carried less than 32 times the diode replica at every corner, from 0.808 of the budget at
    ss_cold to 0.908 at ff_hot, for two reasons of about equal weight. L3's 3.3 ohm puts M1's source 4.7
    mV below VDDL at tt, which with the body effect costs 6 to 8%. The replica's VSD, which is its VSG,
@@ -117,7 +132,8 @@ otherwise.
    replica's larger VSD. xrdeg went from 30.8 to 34.4 um, so irep falls to 43 uA and VDDL still draws
    1.44 mA at tt. On the extracted core the ratio is 0.929 at ss_bcs, 0.943 at ss_cold, 1.009 to 1.021
    at tt, fs_cold and sf_hot, 1.070 at ff_hot and 1.097 at ff_wcs (typ bench), and ss_cold sample 5 reads
-   0.924. The AC imbalance at tt moved from 0.007 to 0.002 dB, and the irep loop's worst phase margin
+   0.924. That sample, which had stopped at the check on commit 8d354ec, calibrates to 0.044 dB in the
+   mismatch run of commit 403cbce. The AC imbalance at tt moved from 0.007 to 0.002 dB, and the irep loop's worst phase margin
    fell from 79.6 to 76.6 degrees (ff_hot).
 
 2 Trim array
@@ -161,6 +177,16 @@ otherwise.
    fixed cap was dropped, since the parasitics alone exceed what it was to add. The extracted array
    reads 147 fF at code 12 and 161 uS at code 0, against 57 fF and 102 uS on the schematic.
 
+2.6 The extracted array moved the balance six to eight codes
+   The drawn array holds 147 fF on OUTN at code 12 (tt, 4 GHz, extracted) against 89 fF for the first
+   cut's schematic. With the extracted array and decap, the calibration transient (bench ``cal``, outside
+   CI, lna_core still schematic) started 1.02 dB out of balance at code 12 and reached code 18 at tt, and
+   started 1.38 dB out and reached code 20 at ss_cold, against codes 13 and 17 in the calibration run
+   then recorded. Both still met every row, with 0.06 and 0.30 dB of imbalance after trim. Balance at
+   code 12 needed R1 and L2 re-centred for the larger OUTN capacitance, which the later centring of the
+   coils and R1 (1.9, 1.10) did: the fresh-clone CI run of commit b052ab0 starts 0.01 dB from balance at
+   code 12 at tt.
+
 3 Bias and servo
 ----------------
 
@@ -187,7 +213,7 @@ otherwise.
    30 % more slew for 4 degrees less margin (60.2 degrees at fs_cold), so three units were kept. The
    servo's phase margin is 63.7 to 69.0 degrees over the corners and start-up takes at most 3.6 us,
    but the OTA block deck (Rb, Cc and M2's gate as load) slews at 0.10 V/us at ss_cold and 0.14 V/us at
-   tt, against the plan's 0.2 V/us.
+   tt (0.10 to 0.22 V/us over the corners), against the plan's 0.2 V/us.
    Later the loop's phase margin was found to hold with a much smaller Cf, since the crossing stays
    well below the 3 MHz pole of Rb and Cc at M2's gate. With Cf at 15 pF the slew rate at ss_cold was
    0.15 V/us, at 10 pF 0.19 V/us, and at 8.5 pF it is 0.21 to 0.47 V/us over the corners, with a phase
@@ -195,7 +221,7 @@ otherwise.
 
 3.5 The bias current followed mismatch
    Five mismatch samples moved the stack current from 0.92 to 1.24 mA, and 20 seeds gave an irep
-   sigma of 8.9 % at tt. The 1:1 NMOS mirror of the beta multiplier (5u/1u at gm/Id 15) made a 3.8 %
+   sigma of 8.87 % at tt (commit bcf8257, loaded by the stand-in replica of its own deck). The 1:1 NMOS mirror of the beta multiplier (5u/1u at gm/Id 15) made a 3.8 %
    ratio error, which the loop passed to the current 2.4 times over at K = 4 in moderate inversion.
    xref to xsink at gm/Id 22 added 3.1 % and the pb copy into the reference 1.6 %. The NMOS pair is now
    8u/8u in four fingers at gm/Id 9, K is 8, the degeneration resistor is 1 um wide, the reference
@@ -402,10 +428,13 @@ otherwise.
    down from code 14 (settle deck: 0.06 mV at tt, at 1.7 mV/dB); both passes kept code 12, one step of
    0.22 dB below. This residue is not removed yet. The detector load rose to 30.8 fF off and 32.5 fF on
    (tt). The switches' junctions now swing about 0 V, and at -20 dBm a tone the two-tone products rose
-   3.5 dB per dB (tt), so ``iip3`` runs at -40 and -30 dBm, where they rise 3.03 dB per dB.
+   3.5 dB per dB (tt), so ``iip3`` runs at -40 and -30 dBm, where they rise 3.03 dB per dB. The 3.5 dB
+   per dB is from ``signoff sim signoff/sahbal.toml iip3 --corner tt --samples 0`` on commit ed173ed,
+   with levels of -30 and -20 dBm.
 
 6.6 Calibration ends below the balance on mismatch samples
-   In the recorded mismatch run (three corners, five samples each, core extracted) the final code lay
+   In the recorded mismatch run (``make mismatch`` on commit f8521be, three corners, five samples each,
+   core extracted, 2,502 s) the final code lay
    below the balance in 13 of 14 samples, and sf_hot sample 1 ended at 0.60 dB from 0.09 dB untrimmed,
    with passes of 3 and 24 and a final code of 9 where the balance is near 11.6. Two causes add up. Each
    pass's search keeps the highest code still below the balance, so a pass lands half a step low on
@@ -455,7 +484,10 @@ otherwise.
    over 15 ns, which leaves 1.75 mV at 55 ns in the detector deck but 0.004 mV at the first decision, 140
    ns after the swap. A 20u follower gave 1.31 mV with a slope of 1.51 mV/dB and 2.3 fF more load, and a
    26u one 1.15 mV with 2.5 to 6 fF more. Not mended: 1.2 mV needs about 8 um2 of follower, some 17 fF
-   more on each output.
+   more on each output. With the comparator's second stage (6.7), the pair-plus-comparator sigma over
+   the five corners fell from 3.35 to 4.56 mV on the circuit of commit f8521be to 2.0 to 2.1 mV on that
+   of commit 403cbce. In the mismatch run of commit 403cbce the pass codes lay 7 and 16 apart at worst,
+   against 3 and 24 on commit 8d354ec.
 
 6.9 Final code a step low where the balance lies on a code
    In the fresh-clone CI run of commit 0aae8e7 the nominal tt, ff_hot and sf_hot calibrations ended at
