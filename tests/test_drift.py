@@ -1,0 +1,284 @@
+# ==============================================================================
+# test_drift.py    decisions, imbalance and headers of the drift bench
+# ==============================================================================
+
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
+import drift  # noqa: E402
+import measure  # noqa: E402
+import sahbal_model as model  # noqa: E402
+
+CASES = Path(__file__).resolve().parent / "cases"
+HEADER = (CASES / "offset_header.spice").read_text()
+
+# AC at 4 GHz of bench drift at ss_cold, code 12 held and code 13 in pass 1
+HELD_RAW = CASES / "drift_ss_cold_held_12.raw"
+PASS1_RAW = CASES / "drift_ss_cold_pass1_13.raw"
+HELD_IMBALANCE_DB = -0.264476
+PASS1_RATIO_DB = 0.002313
+
+
+# ------------------------------------------------------------------------------
+# Comparator decision
+# ------------------------------------------------------------------------------
+
+def test_decision_is_high_when_detector_a_is_larger():
+    assert drift.decision(0.1 + 0.1j, 0.1) is True
+    assert drift.decision(0.1, 0.1 + 0.1j) is False
+
+
+def test_decision_takes_amplitude_not_phase():
+    assert drift.decision(-0.2j, 0.19) is True
+    assert drift.decision(0.19, -0.2j) is False
+    assert drift.decision(-1.0, 0.5) is True
+
+
+def test_decision_without_offset_is_low_on_a_tie():
+    assert drift.decision(0.3j, -0.3) is False
+
+
+@pytest.mark.parametrize("gates", [(0.0, 0.1), (0.1, 0.0), (float("nan"), 0.1), (0.1, float("inf"))])
+def test_decision_refuses_a_dead_gate(gates):
+    with pytest.raises(measure.MeasureError):
+        drift.decision(*gates)
+
+
+def test_passes_keep_on_opposite_decisions():
+    assert drift.keeps("pass1", False) and not drift.keeps("pass1", True)
+    assert drift.keeps("pass2", True) and not drift.keeps("pass2", False)
+
+
+# ------------------------------------------------------------------------------
+# Static search on a known balance
+# ------------------------------------------------------------------------------
+# OUTP is 1 V; OUTN follows (21 + crossing)/(21 + code), equal to OUTP at
+# the crossing. Pass 1 puts OUTP on detector A, pass 2 OUTN.
+
+class KnownRuns(drift.Runs):
+    def __init__(self, folder, crossing, swap_error_db=0.0):
+        super().__init__({}, "", folder)
+        self.crossing, self.swap_error_db = crossing, swap_error_db
+        self.tried = []
+
+    def ac(self, end, state, code):
+        self.tried.append((state, code))
+        outp = 1.0
+        outn = -(21 + self.crossing) / (21 + code)
+        if state == "pass2":
+            outp, outn = outn * 10 ** (self.swap_error_db / 20), outp
+        return 1e-3, {"frequency": [4e9 + 0j], "v(xdut.xdet.da)": [outp], "v(xdut.xdet.db)": [outn]}
+
+
+@pytest.fixture
+def rails(monkeypatch):
+    monkeypatch.setenv("SIGNOFF_VDDA", "1.2")
+    monkeypatch.setenv("SIGNOFF_VDD", "0.8")
+
+
+@pytest.mark.parametrize("crossing, code", [(13.4, 13), (12.6, 12), (11.01, 11), (0.3, 0), (30.5, 30)])
+def test_static_calibration_stops_below_the_crossing(rails, tmp_path, crossing, code):
+    runs = KnownRuns(tmp_path, crossing)
+    assert runs.static_calibration("cold") == (code, code, code)
+
+
+def test_static_passes_try_the_controller_codes(rails, tmp_path):
+    runs = KnownRuns(tmp_path, 13.4)
+    runs.static_calibration("hot")
+    top = 1 << (model.BITS - 1)
+    assert runs.tried[0] == ("pass1", top)
+    assert runs.tried[model.BITS] == ("pass2", top)
+    assert len(runs.tried) == 2 * model.BITS
+    assert [high for *_, high in runs.decisions[:2]] == [1, 0]
+
+
+def test_static_passes_split_and_meet_at_the_law_mean(rails, tmp_path):
+    # pass 2's detector A gets 1.5 dB more, so pass 2 stops well above pass 1
+    runs = KnownRuns(tmp_path, 12.6, swap_error_db=1.5)
+    first, second, code = runs.static_calibration("cold")
+    assert first == 12 and second > first + 1
+    assert code == model.law_mean(first, second)
+
+
+def test_decisions_are_written(rails, tmp_path):
+    runs = KnownRuns(tmp_path, 13.4)
+    runs.static_calibration("cold")
+    runs.write_decisions()
+    rows = (tmp_path / "decisions.csv").read_text().split("\n")
+    assert rows[0] == "end,state,code,da_over_db_db,decision"
+    assert rows[1].startswith(f"cold,pass1,{1 << (model.BITS - 1)},")
+    assert len(rows) == 2 + 2 * model.BITS
+
+
+# ------------------------------------------------------------------------------
+# Imbalance
+# ------------------------------------------------------------------------------
+
+def test_imbalance_known_answer_and_sign():
+    assert drift.tank_imbalance_db(2.0, -1.0, 0.0) == pytest.approx(6.0206, abs=1e-4)
+    assert drift.tank_imbalance_db(1.1, -0.4, 0.1) == pytest.approx(6.0206, abs=1e-4)
+    assert drift.tank_imbalance_db(-0.4, 1.1, 0.1) == pytest.approx(-6.0206, abs=1e-4)
+    assert drift.tank_imbalance_db(1j, -0.5j, 0.0) == pytest.approx(6.0206, abs=1e-4)
+
+
+def test_imbalance_refuses_outn_on_vx():
+    with pytest.raises(measure.MeasureError):
+        drift.tank_imbalance_db(1.0, 0.2, 0.2)
+
+
+def test_imbalance_from_a_run():
+    ac = measure.plot(measure.read_raw(HELD_RAW), "AC")
+    outp, outn, vx = (drift.at_tone(ac, name) for name in ("v(outp)", "v(outn)", "v(xdut.vx)"))
+    assert drift.tank_imbalance_db(outp, outn, vx) == pytest.approx(HELD_IMBALANCE_DB, abs=1e-5)
+
+
+def test_decision_from_a_run():
+    ac = measure.plot(measure.read_raw(PASS1_RAW), "AC")
+    da, db = drift.at_tone(ac, "v(xdut.xdet.da)"), drift.at_tone(ac, "v(xdut.xdet.db)")
+    assert measure.db20(da) - measure.db20(db) == pytest.approx(PASS1_RATIO_DB, abs=1e-5)
+    assert drift.decision(da, db) is True
+    assert drift.decision(db, da) is False
+
+
+# ------------------------------------------------------------------------------
+# Raw files
+# ------------------------------------------------------------------------------
+
+def test_garbled_raw_fails(tmp_path):
+    text = HELD_RAW.read_text()
+    cut = tmp_path / "cut.raw"
+    cut.write_text(text[:text.index("\t-1.85")])
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(cut)
+    bad = tmp_path / "bad.raw"
+    bad.write_text(text.replace("-1.853121011883143e+00", "-1.85x3e+00"))
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(bad)
+
+
+def test_missing_raw_fails(tmp_path):
+    with pytest.raises(measure.MeasureError):
+        measure.read_raw(tmp_path / "none.raw")
+
+
+def test_raw_without_the_tone_fails(tmp_path):
+    other = tmp_path / "other.raw"
+    other.write_text(HELD_RAW.read_text().replace("4.000000000000000e+09,0", "4.100000000000000e+09,0"))
+    with pytest.raises(measure.MeasureError):
+        drift.at_tone(measure.plot(measure.read_raw(other), "AC"), "v(outp)")
+
+
+def test_run_without_a_raw_fails_even_with_a_stale_one(rails, monkeypatch, tmp_path):
+    log = ("Doing analysis at TEMP = 85.000000 and TNOM = 27.000000\n"
+           "v(rfin) = 0\nv(xdut.vx) = 0.4\ni(vddl) = -1.5e-3\ni(vdda) = -2e-5\n"
+           "@n.xdut.xbias.xsink.xsink.nsg13_lv_nmos[ids] = -45e-6\n"
+           "v(sel_a) = 0\nv(sel_b) = 0\nv(det_en) = 0\n")
+    monkeypatch.setattr(drift.cal, "compose", lambda *arguments: "")
+    monkeypatch.setattr(drift.cal, "simulate", lambda *arguments: log)
+    (tmp_path / drift.RAW).write_text(HELD_RAW.read_text())
+    runs = drift.Runs({"hot": "header_hot.spice"}, "cells.spice", tmp_path)
+    with pytest.raises(measure.MeasureError, match="wrote no"):
+        runs.ac("hot", "held", 12)
+
+
+def test_run_refuses_a_pin_off_its_state(rails, monkeypatch, tmp_path):
+    log = ("Doing analysis at TEMP = 0.000000 and TNOM = 27.000000\n"
+           "v(rfin) = 0\nv(xdut.vx) = 0.4\ni(vddl) = -1.5e-3\ni(vdda) = -2e-5\n"
+           "@n.xdut.xbias.xsink.xsink.nsg13_lv_nmos[ids] = -45e-6\n"
+           "v(sel_a) = 1.2\nv(sel_b) = 0\nv(det_en) = 0\n")
+    monkeypatch.setattr(drift.cal, "compose", lambda *arguments: "")
+    monkeypatch.setattr(drift.cal, "simulate", lambda *arguments: log)
+    runs = drift.Runs({"cold": "header_cold.spice"}, "cells.spice", tmp_path)
+    with pytest.raises(measure.MeasureError, match="det_en"):
+        runs.ac("cold", "pass1", 12)
+
+
+# ------------------------------------------------------------------------------
+# Header at another temperature
+# ------------------------------------------------------------------------------
+
+def test_header_rewrite_changes_only_the_temperature():
+    hot = drift.header_at(HEADER, 85)
+    assert drift.header_temperature(HEADER) == 27
+    assert drift.header_temperature(hot) == 85
+    assert ".temp 85\n" in hot and ".temp 27" not in hot
+    assert [line for line in hot.split("\n") if not line.startswith(".temp")] == \
+           [line for line in HEADER.split("\n") if not line.startswith(".temp")]
+    assert drift.header_temperature(drift.header_at(HEADER, 0)) == 0
+
+
+def test_header_rewrite_takes_any_case():
+    assert drift.header_temperature(drift.header_at(HEADER.replace(".temp", ".TEMP"), 85)) == 85
+
+
+@pytest.mark.parametrize("text", [
+    HEADER.replace(".temp 27\n", ""),
+    HEADER + ".temp 85\n",
+    HEADER.replace(".temp 27", ".temperature 27"),
+    HEADER.replace(".temp 27", ".temp"),
+    HEADER.replace(".temp 27", ".temp warm"),
+    HEADER.replace(".temp 27", ".temp 0 85"),
+    HEADER.replace("reltol=1e-4", "reltol=1e-4 temp=50"),
+])
+def test_header_rewrite_refuses(text):
+    with pytest.raises(measure.MeasureError):
+        drift.header_at(text, 85)
+
+
+def test_headers_written_for_both_ends(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    paths = drift.write_headers(header, tmp_path)
+    assert drift.header_temperature(paths["cold"].read_text()) == drift.COLD_C == 0
+    assert drift.header_temperature(paths["hot"].read_text()) == drift.HOT_C == 85
+
+
+def test_headers_refuse_a_corner_at_another_temperature(monkeypatch, tmp_path):
+    header = tmp_path / "header.spice"
+    header.write_text(HEADER)
+    monkeypatch.setenv("SIGNOFF_TEMP", "85")
+    with pytest.raises(measure.MeasureError):
+        drift.write_headers(header, tmp_path)
+
+
+def test_log_temperature_check():
+    log = "Doing analysis at TEMP = 85.000000 and TNOM = 27.000000\n" * 2
+    drift.check_temperature("run", log, 85)
+    with pytest.raises(measure.MeasureError):
+        drift.check_temperature("run", log, 0)
+    with pytest.raises(measure.MeasureError):
+        drift.check_temperature("run", log + "Doing analysis at TEMP = 0.000000 and TNOM = 27.000000\n", 85)
+    with pytest.raises(measure.MeasureError):
+        drift.check_temperature("run", "no analysis\n", 85)
+
+
+# ------------------------------------------------------------------------------
+# Code pins
+# ------------------------------------------------------------------------------
+
+def test_code_pins_follow_the_model_width(monkeypatch):
+    assert drift.code_params(12) == {f"b{bit}": (12 >> bit) & 1 for bit in range(model.BITS)}
+    monkeypatch.setattr(model, "BITS", 6)
+    monkeypatch.setattr(model, "CODES", range(64))
+    assert drift.code_params(33) == {"b0": 1, "b1": 0, "b2": 0, "b3": 0, "b4": 0, "b5": 1}
+    with pytest.raises(measure.MeasureError):
+        drift.code_params(64)
+
+
+def test_code_pins_refuse_a_code_out_of_range():
+    with pytest.raises(measure.MeasureError):
+        drift.code_params(len(model.CODES))
+    with pytest.raises(measure.MeasureError):
+        drift.code_params(-1)
+
+
+def test_fixture_bits():
+    assert drift.fixture_bits(drift.FIXTURE.read_text()) == list(range(model.BITS))
+    assert drift.fixture_bits(".param b0=0 b1=0 b2=1\n.param b3=1 b4=0 b5=0\n") == list(range(6))
+    assert drift.fixture_bits("* no parameters\n") == []
