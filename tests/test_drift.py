@@ -105,6 +105,16 @@ def test_static_passes_split_and_meet_at_the_law_mean(rails, tmp_path):
     assert code == model.law_mean(first, second)
 
 
+def test_static_passes_follow_a_wider_code(rails, monkeypatch, tmp_path):
+    monkeypatch.setattr(model, "BITS", 6)
+    monkeypatch.setattr(model, "CODES", range(64))
+    runs = KnownRuns(tmp_path, 40.6)
+    first, second, _ = runs.static_calibration("cold")
+    assert (first, second) == (40, 40)
+    assert runs.tried[0] == ("pass1", 32) and runs.tried[6] == ("pass2", 32)
+    assert len(runs.tried) == 12
+
+
 def test_decisions_are_written(rails, tmp_path):
     runs = KnownRuns(tmp_path, 13.4)
     runs.static_calibration("cold")
