@@ -7,21 +7,22 @@ import argparse
 import math
 import os
 import re
+import resource
 import sys
 from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "model"))
 import cal  # noqa: E402
 import measure  # noqa: E402
-import sahbal_model as model  # noqa: E402
 
 COLD_C = 0
 HOT_C = 85
 ENDS = {"cold": COLD_C, "hot": HOT_C}
 OTHER = {"cold": "hot", "hot": "cold"}
 TONE_HZ = cal.TONE_HZ
+BITS = cal.BITS
+CODES = range(1 << BITS)
 DECK = "drift.sp"
 RAW = "drift.raw"
 FIXTURE = ROOT / "benches/rf_fixture.sp"
@@ -101,9 +102,9 @@ def fixture_bits(text):
 
 
 def code_params(code):
-    if code not in model.CODES:
+    if code not in CODES:
         raise measure.MeasureError(f"trim code {code} out of range")
-    return {f"b{bit}": (code >> bit) & 1 for bit in range(model.BITS)}
+    return {f"b{bit}": (code >> bit) & 1 for bit in range(BITS)}
 
 
 def decision(da, db):
@@ -117,6 +118,28 @@ def decision(da, db):
 def keeps(state, high):
     """Whether a pass keeps its trial bit: pass 1 on a low decision, pass 2 on a high one."""
     return high if state == "pass2" else not high
+
+
+def search(decide):
+    """The controller's pass: trial bits from the top; decide(code) says whether to keep the trial."""
+    code = 0
+    for position in reversed(range(BITS)):
+        trial = code | (1 << position)
+        if decide(trial):
+            code = trial
+    return code
+
+
+def law_mean(first, second):
+    """The controller's final code, whose 42 + code lies nearest the geometric mean of 43 + each pass.
+
+    The integer rule of rtl/sahbal_cal.sv: the count of codes c below 63 whose (85 + 2c)^2 the product
+    (86 + 2 first)(86 + 2 second) exceeds."""
+    for code in (first, second):
+        if code not in CODES:
+            raise measure.MeasureError(f"pass code {code} out of range")
+    product = (86 + 2 * first) * (86 + 2 * second)
+    return sum(1 for code in range(len(CODES) - 1) if product > (85 + 2 * code) ** 2)
 
 
 def tank_imbalance_db(outp, outn, vx):
@@ -134,6 +157,13 @@ def at_tone(ac, name):
 # ------------------------------------------------------------------------------
 # Runs
 # ------------------------------------------------------------------------------
+# The static calibration takes each decision from the small-signal amplitudes
+# at the detector gates, so it leaves out what the transient of bench cal
+# holds: the offset of the detector pair and comparator, the detectors' large-
+# signal response to the tone and the tone's own balance. Its code can
+# therefore differ from the transient's by a code or so at a corner (ss_cold
+# gave 12 against 13 on the five-bit trim), and make drift-transient
+# calibrates with the transient where that matters.
 
 class Runs:
     """AC runs at one code, state and temperature, each in the run folder under its own name."""
@@ -168,12 +198,12 @@ class Runs:
             self.decisions.append((end, state, code, measure.db20(da) - measure.db20(db), int(high)))
             return keeps(state, high)
 
-        return model.search(decide)
+        return search(decide)
 
     def static_calibration(self, end):
         first = self.static_pass(end, "pass1")
         second = self.static_pass(end, "pass2")
-        return first, second, model.law_mean(first, second)
+        return first, second, law_mean(first, second)
 
     def imbalance(self, end, code):
         supply, ac = self.ac(end, "held", code)
@@ -208,8 +238,8 @@ def main():
     folder = Path(cal.setting("SIGNOFF_DIR"))
 
     fixture = fixture_bits(FIXTURE.read_text())
-    if fixture != list(range(model.BITS)):
-        raise measure.MeasureError(f"rf_fixture.sp declares trim bits {fixture}, the model {model.BITS}")
+    if fixture != list(range(BITS)):
+        raise measure.MeasureError(f"rf_fixture.sp declares trim bits {fixture}, the controller {BITS}")
     headers = write_headers(header, folder)
     runs = Runs(headers, netlist, folder)
     figures, checks = {}, []
@@ -249,6 +279,9 @@ def main():
     figures["vddl_cold_ma"] = supply["cold", "cold"] * 1e3
     figures["vddl_hot_ma"] = supply["cold", "hot"] * 1e3
     figures["imbalance_db"] = max(abs(figures["cold_to_hot_db"]), abs(figures["hot_to_cold_db"]))
+
+    used = resource.getrusage(resource.RUSAGE_CHILDREN)
+    figures["cpu_s"] = used.ru_utime + used.ru_stime
 
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")

@@ -9,19 +9,17 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
-sys.path.insert(0, str(ROOT / "model"))
 import drift  # noqa: E402
 import measure  # noqa: E402
-import sahbal_model as model  # noqa: E402
 
 CASES = Path(__file__).resolve().parent / "cases"
 HEADER = (CASES / "offset_header.spice").read_text()
 
-# AC at 4 GHz of bench drift at ss_cold, code 12 held and code 13 in pass 1
-HELD_RAW = CASES / "drift_ss_cold_held_12.raw"
-PASS1_RAW = CASES / "drift_ss_cold_pass1_13.raw"
-HELD_IMBALANCE_DB = -0.264476
-PASS1_RATIO_DB = 0.002313
+# AC at 4 GHz of bench drift at ss_cold and 0 C, code 26 held and in pass 1
+HELD_RAW = CASES / "drift_ss_cold_held_26.raw"
+PASS1_RAW = CASES / "drift_ss_cold_pass1_26.raw"
+HELD_IMBALANCE_DB = -0.0330676
+PASS1_RATIO_DB = 0.0037054
 
 
 # ------------------------------------------------------------------------------
@@ -55,9 +53,46 @@ def test_passes_keep_on_opposite_decisions():
 
 
 # ------------------------------------------------------------------------------
+# Search and mean
+# ------------------------------------------------------------------------------
+
+def test_search_tries_six_bits_from_the_top():
+    tried = []
+
+    def decide(code):
+        tried.append(code)
+        return code <= 41
+
+    assert drift.search(decide) == 41
+    assert tried == [32, 48, 40, 44, 42, 41]
+
+
+@pytest.mark.parametrize("first, second, code", [
+    (24, 24, 25), (25, 25, 26), (0, 0, 1), (62, 62, 63), (63, 63, 63), (0, 63, 26), (63, 0, 26),
+    (20, 30, 26), (30, 20, 26), (23, 24, 24), (24, 23, 24),
+])
+def test_law_mean_follows_the_controller(first, second, code):
+    assert drift.law_mean(first, second) == code
+
+
+def test_law_mean_is_the_nearest_code_to_the_geometric_mean():
+    for first in drift.CODES:
+        for second in drift.CODES:
+            mean = ((43 + first) * (43 + second)) ** 0.5
+            nearest = min(drift.CODES, key=lambda code: abs(42 + code - mean))
+            assert drift.law_mean(first, second) == nearest
+
+
+@pytest.mark.parametrize("codes", [(-1, 10), (10, 64)])
+def test_law_mean_refuses_a_pass_out_of_range(codes):
+    with pytest.raises(measure.MeasureError):
+        drift.law_mean(*codes)
+
+
+# ------------------------------------------------------------------------------
 # Static search on a known balance
 # ------------------------------------------------------------------------------
-# OUTP is 1 V; OUTN follows (21 + crossing)/(21 + code), equal to OUTP at
+# OUTP is 1 V; OUTN follows (42 + crossing)/(42 + code), equal to OUTP at
 # the crossing. Pass 1 puts OUTP on detector A, pass 2 OUTN.
 
 class KnownRuns(drift.Runs):
@@ -69,7 +104,7 @@ class KnownRuns(drift.Runs):
     def ac(self, end, state, code):
         self.tried.append((state, code))
         outp = 1.0
-        outn = -(21 + self.crossing) / (21 + code)
+        outn = -(42 + self.crossing) / (42 + code)
         if state == "pass2":
             outp, outn = outn * 10 ** (self.swap_error_db / 20), outp
         return 1e-3, {"frequency": [4e9 + 0j], "v(xdut.xdet.da)": [outp], "v(xdut.xdet.db)": [outn]}
@@ -81,48 +116,40 @@ def rails(monkeypatch):
     monkeypatch.setenv("SIGNOFF_VDD", "0.8")
 
 
-@pytest.mark.parametrize("crossing, code", [(13.4, 13), (12.6, 12), (11.01, 11), (0.3, 0), (30.5, 30)])
-def test_static_calibration_stops_below_the_crossing(rails, tmp_path, crossing, code):
+@pytest.mark.parametrize("crossing, passes, code", [
+    (25.4, 25, 26), (24.6, 24, 25), (22.01, 22, 23), (0.3, 0, 1), (40.6, 40, 41), (62.5, 62, 63),
+])
+def test_static_calibration_stops_below_the_crossing(rails, tmp_path, crossing, passes, code):
     runs = KnownRuns(tmp_path, crossing)
-    assert runs.static_calibration("cold") == (code, code, code)
+    assert runs.static_calibration("cold") == (passes, passes, code)
 
 
 def test_static_passes_try_the_controller_codes(rails, tmp_path):
-    runs = KnownRuns(tmp_path, 13.4)
+    runs = KnownRuns(tmp_path, 25.4)
     runs.static_calibration("hot")
-    top = 1 << (model.BITS - 1)
-    assert runs.tried[0] == ("pass1", top)
-    assert runs.tried[model.BITS] == ("pass2", top)
-    assert len(runs.tried) == 2 * model.BITS
+    assert runs.tried[:6] == [("pass1", code) for code in (32, 16, 24, 28, 26, 25)]
+    assert runs.tried[6:] == [("pass2", code) for code in (32, 16, 24, 28, 26, 25)]
     assert [high for *_, high in runs.decisions[:2]] == [1, 0]
+    assert [high for *_, high in runs.decisions[6:8]] == [0, 1]
 
 
 def test_static_passes_split_and_meet_at_the_law_mean(rails, tmp_path):
     # pass 2's detector A gets 1.5 dB more, so pass 2 stops well above pass 1
-    runs = KnownRuns(tmp_path, 12.6, swap_error_db=1.5)
+    runs = KnownRuns(tmp_path, 24.6, swap_error_db=1.5)
     first, second, code = runs.static_calibration("cold")
-    assert first == 12 and second > first + 1
-    assert code == model.law_mean(first, second)
-
-
-def test_static_passes_follow_a_wider_code(rails, monkeypatch, tmp_path):
-    monkeypatch.setattr(model, "BITS", 6)
-    monkeypatch.setattr(model, "CODES", range(64))
-    runs = KnownRuns(tmp_path, 40.6)
-    first, second, _ = runs.static_calibration("cold")
-    assert (first, second) == (40, 40)
-    assert runs.tried[0] == ("pass1", 32) and runs.tried[6] == ("pass2", 32)
-    assert len(runs.tried) == 12
+    assert first == 24 and second > first + 2
+    assert code == drift.law_mean(first, second)
+    assert first < code < second
 
 
 def test_decisions_are_written(rails, tmp_path):
-    runs = KnownRuns(tmp_path, 13.4)
+    runs = KnownRuns(tmp_path, 25.4)
     runs.static_calibration("cold")
     runs.write_decisions()
     rows = (tmp_path / "decisions.csv").read_text().split("\n")
     assert rows[0] == "end,state,code,da_over_db_db,decision"
-    assert rows[1].startswith(f"cold,pass1,{1 << (model.BITS - 1)},")
-    assert len(rows) == 2 + 2 * model.BITS
+    assert rows[1].startswith("cold,pass1,32,")
+    assert len(rows) == 2 + 2 * 6
 
 
 # ------------------------------------------------------------------------------
@@ -162,11 +189,11 @@ def test_decision_from_a_run():
 def test_garbled_raw_fails(tmp_path):
     text = HELD_RAW.read_text()
     cut = tmp_path / "cut.raw"
-    cut.write_text(text[:text.index("\t-1.85")])
+    cut.write_text(text[:text.index("\t-1.80")])
     with pytest.raises(measure.MeasureError):
         measure.read_raw(cut)
     bad = tmp_path / "bad.raw"
-    bad.write_text(text.replace("-1.853121011883143e+00", "-1.85x3e+00"))
+    bad.write_text(text.replace("-1.808928254640344e+00", "-1.80x8e+00"))
     with pytest.raises(measure.MeasureError):
         measure.read_raw(bad)
 
@@ -193,7 +220,7 @@ def test_run_without_a_raw_fails_even_with_a_stale_one(rails, monkeypatch, tmp_p
     (tmp_path / drift.RAW).write_text(HELD_RAW.read_text())
     runs = drift.Runs({"hot": "header_hot.spice"}, "cells.spice", tmp_path)
     with pytest.raises(measure.MeasureError, match="wrote no"):
-        runs.ac("hot", "held", 12)
+        runs.ac("hot", "held", 24)
 
 
 def test_run_refuses_a_pin_off_its_state(rails, monkeypatch, tmp_path):
@@ -205,7 +232,7 @@ def test_run_refuses_a_pin_off_its_state(rails, monkeypatch, tmp_path):
     monkeypatch.setattr(drift.cal, "simulate", lambda *arguments: log)
     runs = drift.Runs({"cold": "header_cold.spice"}, "cells.spice", tmp_path)
     with pytest.raises(measure.MeasureError, match="det_en"):
-        runs.ac("cold", "pass1", 12)
+        runs.ac("cold", "pass1", 24)
 
 
 # ------------------------------------------------------------------------------
@@ -272,23 +299,18 @@ def test_log_temperature_check():
 # Code pins
 # ------------------------------------------------------------------------------
 
-def test_code_pins_follow_the_model_width(monkeypatch):
-    assert drift.code_params(12) == {f"b{bit}": (12 >> bit) & 1 for bit in range(model.BITS)}
-    monkeypatch.setattr(model, "BITS", 6)
-    monkeypatch.setattr(model, "CODES", range(64))
+def test_code_pins_are_six_bits():
+    assert drift.code_params(24) == {"b0": 0, "b1": 0, "b2": 0, "b3": 1, "b4": 1, "b5": 0}
     assert drift.code_params(33) == {"b0": 1, "b1": 0, "b2": 0, "b3": 0, "b4": 0, "b5": 1}
-    with pytest.raises(measure.MeasureError):
-        drift.code_params(64)
 
 
-def test_code_pins_refuse_a_code_out_of_range():
+@pytest.mark.parametrize("code", [-1, 64])
+def test_code_pins_refuse_a_code_out_of_range(code):
     with pytest.raises(measure.MeasureError):
-        drift.code_params(len(model.CODES))
-    with pytest.raises(measure.MeasureError):
-        drift.code_params(-1)
+        drift.code_params(code)
 
 
 def test_fixture_bits():
-    assert drift.fixture_bits(drift.FIXTURE.read_text()) == list(range(model.BITS))
-    assert drift.fixture_bits(".param b0=0 b1=0 b2=1\n.param b3=1 b4=0 b5=0\n") == list(range(6))
+    assert drift.fixture_bits(drift.FIXTURE.read_text()) == list(range(6))
+    assert drift.fixture_bits(".param b0=0 b1=0 b2=1\n.param b3=1 b4=0\n") == list(range(5))
     assert drift.fixture_bits("* no parameters\n") == []
