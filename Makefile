@@ -22,7 +22,7 @@ LOCKED    := $(or $(corner_$(CORNER)),$(CORNER))
 include rtl/cosim.mk
 include tests/logic/logic.mk
 
-.PHONY: all typ cal blocks layout pex plot plots crossings mismatch model model-cases model-records flow flow_figures powerup unit test clean
+.PHONY: all typ cal blocks layout pex plot plots crossings mismatch drift-transient model model-cases model-records flow flow_figures powerup unit test clean
 
 all: cosim
 
@@ -101,6 +101,17 @@ flow:
 
 flow_figures: flow
 	$(PYTHON) flow/figures.py $(FLOW_WORK)
+
+# Bench drift with each end's code from the calibration transient of bench
+# cal in place of the static search, about half an hour of one core a corner.
+DRIFT         := benches/drift/sahbal.toml
+DRIFT_CORNERS := ss_cold,ff_hot,sf_hot,fs_cold
+DRIFT_OUT     ?= build/drift
+DRIFT_FIGURES := --figure drift_transient=imbalance_db,cold_to_hot_db,hot_to_cold_db,residual_cold_db,residual_hot_db,code_cold,code_hot,static_code_cold,static_code_hot,tone_residual_cold_db,tone_residual_hot_db,cpu_s
+
+drift-transient: cosim pex
+	signoff sim $(DRIFT) drift_transient --corner $(DRIFT_CORNERS) --samples 0 -j $(JOBS) --out $(DRIFT_OUT); \
+	$(PYTHON) tools/sweep_table.py $(DRIFT_OUT) $(DRIFT_FIGURES) > $(DRIFT_OUT)/table.md
 
 # ------------------------------------------------------------------------------
 # Model records, outside CI
