@@ -161,6 +161,15 @@ otherwise.
    fixed cap was dropped, since the parasitics alone exceed what it was to add. The extracted array
    reads 147 fF at code 12 and 161 uS at code 0, against 57 fF and 102 uS on the schematic.
 
+2.6 A code found hot read 0.56 dB cold on the five-bit trim
+   With the code held, the imbalance at 4 GHz moves by about 0.3 dB between 0 and 85 C, and colder
+   makes OUTN the larger. The five-bit search kept each pass below its crossing, so the code found at
+   85 C left OUTN up to a unit (about 0.2 dB) too large, and the cold reading added the two. The first
+   runs of bench drift (extracted core and array, static search) read -0.49 to -0.56 dB at 0 C with
+   the code found at 85 C. The six-bit trim, with its half-unit LSB and a step added to each pass,
+   leaves 0.04 dB or less at the calibration temperature, and the same bench reads 0.25 to 0.33 dB at
+   ss_cold, ff_hot, sf_hot and fs_cold.
+
 3 Bias and servo
 ----------------
 
