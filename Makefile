@@ -48,7 +48,7 @@ blocks: pex
 # model on them.
 
 CORNERS        := tt ss_cold ff_hot sf_hot fs_cold
-MODEL_FIGURES  := --figure model=yield_pct,gain_error_db,model_gain_db,transistor_gain_db,code,pass1_code,pass2_code,worst_imbalance_db,clipped_pct,law_error_db,law_g0_codes,tone_shift_db,search_shift_db,detector_slope_mv_per_db,balance_sigma_db,step_sigma_pct,offset_mean_mv,offset_sigma_mv
+MODEL_FIGURES  := --figure model=yield_pct,gain_error_db,balance_error_db,nf_error_db,model_gain_db,transistor_gain_db,code,pass1_code,pass2_code,worst_imbalance_db,clipped_pct,law_g0_codes,detector_slope_mv_per_db,offset_sigma_mv,balance_gm1_r1,balance_gm2_r2,cancel_r1_over_rs
 
 model: cosim pex
 	signoff sim $(CONFIG) model --corner $(subst $(eval) ,$(comma),$(CORNERS)) --samples 0 -j $(JOBS) --out build/model; \

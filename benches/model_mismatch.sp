@@ -1,7 +1,9 @@
-sahbal branch balance at codes 0, 12 and 31, one mismatch sample
+sahbal branch balance at the trim's end and reset codes, one mismatch sample
 * ==============================================================================
 * model_mismatch.sp    balance and trim span of one mismatch sample
 * ==============================================================================
+* model/bench.py appends one AC at each code, set through the trim pins, and
+* writes model_mismatch_CODE.raw for each.
 
 .include rf_fixture.sp
 
@@ -14,22 +16,6 @@ RS      emf     rfin  50
 .control
 set filetype=ascii
 op
-let supply = v(vdda)
-set supply = "$&supply"
 print v(rfin) v(xdut.vx) i(vddl) i(vdda) @n.xdut.xbias.xsink.xsink.nsg13_lv_nmos[ids]
-foreach code 0 12 31
-  let bit = $code
-  alter vt0 dc = $supply * (bit % 2)
-  let bit = floor(bit / 2)
-  alter vt1 dc = $supply * (bit % 2)
-  let bit = floor(bit / 2)
-  alter vt2 dc = $supply * (bit % 2)
-  let bit = floor(bit / 2)
-  alter vt3 dc = $supply * (bit % 2)
-  let bit = floor(bit / 2)
-  alter vt4 dc = $supply * (bit % 2)
-  ac lin 12 3.4e9 4.5e9
-  write model_mismatch_{$code}.raw v(rfin) v(outp) v(outn) v(xdut.vx)
-end
 .endc
 .end

@@ -1,10 +1,10 @@
 sahbal tone balance against small-signal balance at one code
 * ==============================================================================
-* model_tone.sp    -25 dBm tone and AC balance, detectors off and on
+* model_tone.sp    -25 dBm tone and AC balance, detectors off
 * ==============================================================================
-* The code arrives as b0..b4. The AC and the tone run with the detectors off,
-* as after calibration; a second AC has them on with path A closed, as in the
-* first pass.
+* The code arrives as the trim pins' parameters. The AC and the tone run with
+* the detectors off, as after calibration; their difference is the tone's
+* compression, which the small-signal equations cannot give.
 
 .param tone_dbm=-25
 
@@ -19,17 +19,11 @@ RS      emf     rfin  50
 .control
 set filetype=ascii
 op
-let supply = v(vdda)
-set supply = "$&supply"
 print v(rfin) v(xdut.vx) i(vddl) i(vdda) @n.xdut.xbias.xsink.xsink.nsg13_lv_nmos[ids]
 ac lin 12 3.4e9 4.5e9
 write model_tone_off.raw v(rfin) v(outp) v(outn) v(xdut.vx)
 save v(rfin) v(outp) v(outn) v(xdut.vx)
 tran 10p 40n 0 10p
 write model_tone.raw v(rfin) v(outp) v(outn) v(xdut.vx)
-alter ven dc = $supply
-alter vsa dc = $supply
-ac lin 12 3.4e9 4.5e9
-write model_tone_on.raw v(rfin) v(outp) v(outn) v(xdut.vx)
 .endc
 .end
