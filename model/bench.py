@@ -477,7 +477,9 @@ def main():
     g0_codes, step_s = model.g0_codes(circuit)
     conditions = model.conditions(parameters, tone_band, check_code)
     s11_model = [model.db20(model.s11(parameters, band, "off", check_code)) for band in band_set]
-    capacitance = {"outp": parameters.c_outp, "outn": parameters.c_outn}
+    omega = tone_band.omega()
+    capacitance = {"outp": model.outp_shunt(parameters, tone_band, "off").imag / omega,
+                   "outn": model.outn_shunt(parameters, tone_band, "off", check_code).imag / omega}
 
     figures = {
         "yield_pct": model.yield_pct(results, LIMIT_DB),
@@ -525,8 +527,10 @@ def main():
         "gm2_ms": 1e3 * parameters.m2.gm,
         "gds2_ms": 1e3 * parameters.m2.gds,
         "r1_ohm": parameters.r1,
-        "c_outp_ff": 1e15 * capacitance["outp"],
-        "c_outn_ff": 1e15 * capacitance["outn"],
+        "c_outp_ff": 1e15 * parameters.c_outp,
+        "c_outn_ff": 1e15 * parameters.c_outn,
+        "c_outp_node_ff": 1e15 * capacitance["outp"],
+        "c_outn_node_ff": 1e15 * capacitance["outn"],
         "c_folded_ff": 1e15 * folded,
         "tank1_ohm": conditions["r1_ohm"],
         "tank2_ohm": conditions["r2_ohm"],

@@ -258,12 +258,10 @@ def z2(p, band, state, code, step_scale=1.0):
     return 1 / (outn_shunt(p, band, state, code, step_scale) + tank2_branch(p, omega) + outn_from_gate * miller)
 
 
-def vx_admittance(p, band, state, code, step_scale=1.0):
+def vx_admittance(p, omega, tank1, tank2):
     """VX to ground: the decap, and each tank's branch in series with its node's shunt."""
-    omega = band.omega()
     a, b = tank1_branch(p, omega), tank2_branch(p, omega)
-    return (1j * omega * p.c_vx + a * (1 - a * z1(p, band, state))
-            + b * (1 - b * z2(p, band, state, code, step_scale)))
+    return 1j * omega * p.c_vx + a * (1 - a * tank1) + b * (1 - b * tank2)
 
 
 @dataclass
@@ -290,7 +288,7 @@ def tanks(p, band, state, code, source, injection, step_scale=1.0):
     outp_current = (m1_transadmittance(p, omega) + 1j * omega * p.c_src_outp) * source + injection.outp
     outn_current = -outn_from_gate * (divider * source + gate_impedance * injection.g2) + injection.outn
     vx = ((a * tank1 * outp_current + b * tank2 * outn_current + injection.vx)
-          / vx_admittance(p, band, state, code, step_scale))
+          / vx_admittance(p, omega, tank1, tank2))
     outp = tank1 * (outp_current + a * vx)
     outn = tank2 * (outn_current + b * vx)
     g2 = divider * source + miller * outn + gate_impedance * injection.g2
@@ -309,10 +307,10 @@ def src_feedback(p, omega, nodes):
             + 1j * omega * p.c_c * nodes["g2"])
 
 
-def input_admittance(p, band, state, code, step_scale=1.0):
-    """The admittance at M1's source, with OUTP's and G2's answer to it."""
-    nodes = tanks(p, band, state, code, 1.0, Injection(), step_scale)
-    return src_own_admittance(p, band.omega()) - src_feedback(p, band.omega(), nodes)
+def input_admittance(p, band, state, code, step_scale=1.0, unit=None):
+    """The admittance at M1's source, with OUTP's and G2's answer to it (unit: the tanks per volt there)."""
+    unit = unit or tanks(p, band, state, code, 1.0, Injection(), step_scale)
+    return src_own_admittance(p, band.omega()) - src_feedback(p, band.omega(), unit)
 
 
 def input_network(p, omega):
@@ -336,13 +334,14 @@ def s11(p, band, state, code):
 
 def solve(p, band, state, code, emf=1.0, injection=None, step_scale=1.0):
     """Every node per the EMF and the injected currents."""
-    injection = injection or Injection()
     omega = band.omega()
     norton, source_admittance = input_network(p, omega)
-    inner = tanks(p, band, state, code, 0.0, injection, step_scale)
-    src = ((norton * emf + injection.src + src_feedback(p, omega, inner))
-           / (input_admittance(p, band, state, code, step_scale) + source_admittance))
-    nodes = tanks(p, band, state, code, src, injection, step_scale)
+    unit = tanks(p, band, state, code, 1.0, Injection(), step_scale)
+    inner = tanks(p, band, state, code, 0.0, injection, step_scale) if injection else dict.fromkeys(unit, 0j)
+    injected = injection.src if injection else 0j
+    src = ((norton * emf + injected + src_feedback(p, omega, inner))
+           / (input_admittance(p, band, state, code, step_scale, unit) + source_admittance))
+    nodes = {name: src * unit[name] + inner[name] for name in unit}
     series = 1j * omega * p.c_dc
     nodes["src"] = src
     nodes["rfin"] = (emf / SOURCE_OHM + series * src) / (1 / SOURCE_OHM + 1j * omega * p.c_rfin + series)
@@ -562,7 +561,7 @@ class Circuit:
 
 
 def search_amplitudes(circuit, step_scale, state):
-    """OUTP's and OUTN's tone amplitudes at every code in one pass's detector state, before the draw's offset."""
+    """OUTP's tone amplitude, its detector drop and the balance at every code in one pass's detector state."""
     key = ("search", step_scale, state)
     if key not in circuit._cache:
         p, band = circuit.parameters, circuit.band()
@@ -571,7 +570,8 @@ def search_amplitudes(circuit, step_scale, state):
         for code in CODES:
             nodes = solve(p, band, state, code, step_scale=step_scale)
             outp = circuit.outp_amplitude * abs(nodes["outp"]) / reference
-            found.append((outp, db20(nodes["outp"]) - db20(nodes["outn"]) + circuit.search_shift_db))
+            found.append((outp, circuit.detector.drop(outp),
+                          db20(nodes["outp"]) - db20(nodes["outn"]) + circuit.search_shift_db))
         circuit._cache[key] = found
     return circuit._cache[key]
 
@@ -589,10 +589,10 @@ def decisions(circuit, draw):
     answers = []
     for state, outp_on_a in (("pass1", True), ("pass2", False)):
         row = []
-        for outp, balance in search_amplitudes(circuit, draw.step_scale, state):
-            outn = outp / 10 ** ((balance + draw.balance_offset_db) / 20)
-            a, b = (outp, outn) if outp_on_a else (outn, outp)
-            row.append(comparator(circuit.detector, a, b, draw.offset_v))
+        for outp, outp_drop, balance in search_amplitudes(circuit, draw.step_scale, state):
+            outn_drop = circuit.detector.drop(outp / 10 ** ((balance + draw.balance_offset_db) / 20))
+            difference = outp_drop - outn_drop if outp_on_a else outn_drop - outp_drop
+            row.append(difference > draw.offset_v)
         answers.append(row)
     return answers[0], answers[1]
 

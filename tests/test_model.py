@@ -356,9 +356,10 @@ def test_worst_keeps_the_sign_in_either_order():
 TT = CASES / "model_parameters_tt.json"
 
 
-def test_recorded_corner_agrees_with_its_transistors():
-    circuit, _, corner = model.from_json(TT.read_text())
-    assert corner == "tt"
+@pytest.mark.parametrize("corner", ["tt", "ss_cold", "ff_hot", "sf_hot", "fs_cold"])
+def test_recorded_corner_agrees_with_its_transistors(corner):
+    circuit, _, name = model.from_json((CASES / f"model_parameters_{corner}.json").read_text())
+    assert name == corner
     differences = model.agreement(circuit)
     assert len(differences["gain"]) == 3
     assert max(abs(value) for value in differences["gain"]) < 0.5
