@@ -342,17 +342,18 @@ otherwise.
    misses by 0.72 to 0.82 dB.
 
 5.15 M1's gate held at AC ground put the model's gain 0.8 dB high
-   The first equations grounded M1's gate. Against the transistors at tt (code 11, core extracted) the
-   gain was 0.55, 0.82 and 0.64 dB high at 3.4, 4.0 and 4.5 GHz, OUTP 0.8 dB high, OUTN 0.7 dB low and
-   the balance 1.2 to 1.7 dB off. The 4 pF on the gate is 10 ohm at 4 GHz, and M1's Cgs with its overlap
-   (0.30 pF), its Cgd overlap and the wiring from OUTP (0.19 pF) move the gate with the source, so part
-   of vgs is lost and OUTP damps itself through gm. The model now folds the gate node into M1 as a
-   capacitive divider against the 4 pF and the wiring, and the gain came within 0.14 dB.
+   The first equations grounded M1's gate. In a trial against the AC of a tt calibration run (code 11,
+   core extracted) the gain was 0.55, 0.82 and 0.64 dB high at 3.4, 4.0 and 4.5 GHz, OUTP 0.8 dB high,
+   OUTN 0.7 dB low and the balance 1.2 to 1.7 dB off. The 4 pF on the gate is 10 ohm at 4 GHz, and M1's
+   Cgs with its overlap (0.30 pF), its Cgd overlap and the wiring from OUTP (0.19 pF) move the gate with
+   the source, so part of vgs is lost and OUTP damps itself through gm. The model now folds the gate
+   node into M1 as a capacitive divider against the 4 pF and the wiring, and the gain came within
+   0.14 dB.
 
 5.16 R1 from the resistor model's r_ac was 35 ohm short
    With R1 taken as ``r_ac`` of the r3_cmc model (462.6 ohm at tt) the model's OUTP sat 0.24 dB low and
    its balance 0.25 dB off at 4 GHz. ``r_ac`` leaves out the rppd's two contact resistances (17.5 ohm
-   each at 2 um), which ``r_dc`` holds; an AC deck of R1 alone gives 497.6 ohm, equal to ``r_dc``. With
+   each at 2 um), which ``r_dc`` holds; a small AC deck of R1 alone gives 497.6 ohm, equal to ``r_dc``. With
    ``r_dc`` for R1 and Rb the model lies within 0.04 dB in gain, 0.012 dB in balance and 0.06 dB in noise
    figure of the transistors at every corner.
 
