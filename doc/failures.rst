@@ -353,9 +353,9 @@ otherwise.
 5.16 R1 from the resistor model's r_ac was 35 ohm short
    With R1 taken as ``r_ac`` of the r3_cmc model (462.6 ohm at tt) the model's OUTP sat 0.24 dB low and
    its balance 0.25 dB off at 4 GHz. ``r_ac`` leaves out the rppd's two contact resistances (17.5 ohm
-   each at 2 um), which ``r_dc`` holds; a small AC deck of R1 alone gives 497.6 ohm, equal to ``r_dc``. With
-   ``r_dc`` for R1 and Rb the model lies within 0.04 dB in gain, 0.012 dB in balance and 0.06 dB in noise
-   figure of the transistors at every corner.
+   each at 2 um), which ``r_dc`` holds; a small AC deck of R1 alone gives 497.6 ohm, equal to
+   ``r_dc``. With ``r_dc`` for R1 and Rb the model lies within 0.04 dB in gain, 0.012 dB in balance and
+   0.06 dB in noise figure of the transistors at every corner.
 
 6 Detector path
 ---------------
