@@ -29,9 +29,6 @@ MISMATCH_ARRAY_CODES = (0, 12, 31)
 TONE_WINDOW_S = (20e-9, 40e-9)
 SETTLE_TOLERANCE_DB = 0.05
 CURVE_STEPS_DB = (-6, -4, -2, 0, 2, 4, 6)
-FINE_DECK = "blocks/trim_fine.sp"
-# until the fine unit's deck exists, its step is this share of the array's bit 0
-FINE_STANDIN_SHARE = 0.5
 DETECTOR_PINS = {"off": (0, 0, 0), "pass1": (1, 1, 0), "pass2": (1, 0, 1)}
 SIGNAL_NODES = ("rfin", "src", "g2", "outp", "outn", "vx", "irep")
 GROUND = "0"
@@ -80,21 +77,12 @@ def node_balance(nodes):
 # ------------------------------------------------------------------------------
 # Trim pins
 # ------------------------------------------------------------------------------
-# The circuit has the fine unit once the fixture drives six trim pins. Before
-# that, the model's fine unit is a stand-in and the transistors are set to
-# the array's part of a code.
+# b0 is the fine unit and b1 to b5 the array, as the controller drives them.
 
-def fine_in_circuit():
-    pins = len(re.findall(r"(?im)^\s*VT(\d+)\s", (ROOT / "benches/rf_fixture.sp").read_text()))
-    if pins not in (model.BITS - model.FINE_BITS, model.BITS):
-        raise measure.MeasureError(f"the fixture drives {pins} trim pins")
-    return pins == model.BITS
-
-
-def pin_params(code, fine):
+def pin_params(code):
     if code not in model.CODES:
         raise measure.MeasureError(f"trim code {code} out of range")
-    return cal.code_params(code if fine else code >> model.FINE_BITS)
+    return cal.code_params(code)
 
 
 def pin_lines(params, supply):
@@ -289,14 +277,11 @@ def trim_arrays(header, netlist, folder):
              [1e-15 * measure.printed(log, f"c_{tag}_ff_{code}") for code in model.ARRAY_CODES]) for tag in TAGS]
 
 
-def fine_units(arrays, header, netlist, folder):
-    """The fine unit off and on at each frequency (blocks/trim_fine.sp), or its stand-in."""
-    if not (cal.BENCHES / FINE_DECK).exists():
-        return [([0.0, FINE_STANDIN_SHARE * (g[1] - g[0])], [0.0, FINE_STANDIN_SHARE * (c[1] - c[0])])
-                for g, c in arrays], False
-    log = run(FINE_DECK, "trim_fine", header, netlist, folder)
+def fine_units(header, netlist, folder):
+    """The fine unit off and on at each frequency (blocks/trim_fine.sp)."""
+    log = run("blocks/trim_fine.sp", "trim_fine", header, netlist, folder)
     return [([1e-6 * measure.printed(log, f"g_fine_{tag}_us_{state}") for state in (0, 1)],
-             [1e-15 * measure.printed(log, f"c_fine_{tag}_ff_{state}") for state in (0, 1)]) for tag in TAGS], True
+             [1e-15 * measure.printed(log, f"c_fine_{tag}_ff_{state}") for state in (0, 1)]) for tag in TAGS]
 
 
 def detector_loads(header, netlist, folder):
@@ -311,12 +296,12 @@ def detector_loads(header, netlist, folder):
     return loads
 
 
-def tone_shift(code, fine, header, netlist, folder):
+def tone_shift(code, header, netlist, folder):
     """The tone's shifts from the small-signal balance and OUTP's tone amplitude (model_tone.sp).
 
     Both are differences within one deck at one code: the tone's compression, across the tanks
     and at the outputs against ground."""
-    log = run("model_tone.sp", "tone", header, netlist, folder, pin_params(code, fine))
+    log = run("model_tone.sp", "tone", header, netlist, folder, pin_params(code))
     cal.operating_point("tone", log)
     small = node_points(folder / "model_tone_off.raw")[FREQUENCIES.index(TONE_HZ)]
 
@@ -369,14 +354,14 @@ def offsets(common_v, header, netlist, folder):
     return totals
 
 
-def core_mismatch(fine, header, netlist, folder):
+def core_mismatch(header, netlist, folder):
     """Untrimmed balance and trim span over 20 seeds of the whole circuit (model_mismatch.sp)."""
     header_text = Path(header).read_text()
     supply = float(cal.setting("SIGNOFF_VDDA"))
     index = FREQUENCIES.index(TONE_HZ)
     lines = []
     for array_code in MISMATCH_ARRAY_CODES:
-        lines += pin_lines(pin_params(array_code << model.FINE_BITS, fine), supply)
+        lines += pin_lines(pin_params(array_code << model.FINE_BITS), supply)
         lines += ["ac lin 12 3.4e9 4.5e9", f"write model_mismatch_{array_code}.raw v(rfin) v(outp) v(outn) v(xdut.vx)"]
     balances, spans = [], []
     for seed in CORE_SEEDS:
@@ -395,9 +380,9 @@ def core_mismatch(fine, header, netlist, folder):
 # Check: the whole circuit's AC and .noise
 # ------------------------------------------------------------------------------
 
-def transistors(code, fine, header, netlist, folder):
+def transistors(code, header, netlist, folder):
     """Gain, tank balance, S11 and noise figure of the whole circuit at the code (benches/ac.sp, noise.sp)."""
-    params = pin_params(code, fine)
+    params = pin_params(code)
     log = run("ac.sp", "ac", header, netlist, folder, params)
     cal.operating_point("ac", log)
     points = node_points(folder / "ac.raw")
@@ -443,21 +428,18 @@ def main():
     parser.parse_args()
     header, netlist = cal.setting("SIGNOFF_HEADER"), cal.setting("SIGNOFF_NETLIST")
     folder = Path(cal.setting("SIGNOFF_DIR"))
-    fine = fine_in_circuit()
 
     parameters, folded = operating_point(header, netlist, folder)
     arrays = trim_arrays(header, netlist, folder)
-    fines, fine_deck = fine_units(arrays, header, netlist, folder)
-    if fine and not fine_deck:
-        raise measure.MeasureError(f"the circuit has the fine unit but {FINE_DECK} is missing")
+    fines = fine_units(header, netlist, folder)
     band_set = bands(arrays, fines, detector_loads(header, netlist, folder))
     tone_band = band_set[FREQUENCIES.index(TONE_HZ)]
 
     tone_code = tank_balance_code(parameters, tone_band)
-    tank_shift_db, search_shift_db, outp_amplitude = tone_shift(tone_code, fine, header, netlist, folder)
+    tank_shift_db, search_shift_db, outp_amplitude = tone_shift(tone_code, header, netlist, folder)
     detector, common_v = detector_curve(outp_amplitude, header, netlist, folder)
     offsets_v = offsets(common_v, header, netlist, folder)
-    balances_db, spans_db = core_mismatch(fine, header, netlist, folder)
+    balances_db, spans_db = core_mismatch(header, netlist, folder)
 
     circuit = model.Circuit(parameters=parameters, bands=band_set, tone_hz=TONE_HZ, detector=detector,
                             outp_amplitude=outp_amplitude, tone_code=tone_code, tone_shift_db=tank_shift_db,
@@ -469,17 +451,16 @@ def main():
     write_draws(folder / "draws.csv", results)
     worst = max(range(model.DRAWS), key=lambda number: model.imbalance_after_trim(results[number]))
 
-    check_code = nominal.code if fine else nominal.code & ~((1 << model.FINE_BITS) - 1)
-    circuit.check, s11_transistors = transistors(check_code, fine, header, netlist, folder)
+    circuit.check, s11_transistors = transistors(nominal.code, header, netlist, folder)
     differences = model.agreement(circuit)
     (folder / "parameters.json").write_text(model.to_json(circuit, spread, cal.setting("SIGNOFF_CORNER")))
 
     g0_codes, step_s = model.g0_codes(circuit)
-    conditions = model.conditions(parameters, tone_band, check_code)
-    s11_model = [model.db20(model.s11(parameters, band, "off", check_code)) for band in band_set]
+    conditions = model.conditions(parameters, tone_band, nominal.code)
+    s11_model = [model.db20(model.s11(parameters, band, "off", nominal.code)) for band in band_set]
     omega = tone_band.omega()
     capacitance = {"outp": model.outp_shunt(parameters, tone_band, "off").imag / omega,
-                   "outn": model.outn_shunt(parameters, tone_band, "off", check_code).imag / omega}
+                   "outn": model.outn_shunt(parameters, tone_band, "off", nominal.code).imag / omega}
 
     figures = {
         "yield_pct": model.yield_pct(results, LIMIT_DB),
@@ -501,9 +482,7 @@ def main():
         "code": nominal.code,
         "pass1_code": nominal.first,
         "pass2_code": nominal.second,
-        "check_code": check_code,
         "balance_code": tone_code,
-        "fine_in_circuit": int(fine),
         "worst_imbalance_db": model.imbalance_after_trim(results[worst]),
         "worst_draw": worst,
         "worst_offset_mv": 1e3 * samples[worst].offset_v,

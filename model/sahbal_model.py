@@ -692,10 +692,7 @@ def worst(differences):
 
 
 def agreement(circuit):
-    """The model less the transistors at the recorded code, at each recorded frequency.
-
-    The recorded code is the one whose trim admittance the transistors had: without the fine
-    unit in the circuit it is even, and the fine unit's stand-in is off."""
+    """The model less the transistors at the recorded code, at each recorded frequency."""
     check = circuit.check
     if check is None:
         raise ModelError("the parameters hold no transistor check")

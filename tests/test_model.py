@@ -512,13 +512,25 @@ def test_detector_loads_fail_on_a_missing_value(monkeypatch, tmp_path):
         bench.detector_loads("header", "netlist", tmp_path)
 
 
-def test_fine_unit_stand_in_is_half_the_array_step(monkeypatch, tmp_path):
-    monkeypatch.setattr(bench, "FINE_DECK", "blocks/absent_fine_unit.sp")
-    arrays = [([1e-4, 3e-4], [1e-13, 1.2e-13])] * 3
-    fines, from_deck = bench.fine_units(arrays, "header", "netlist", tmp_path)
-    assert not from_deck
-    assert fines[0][0] == pytest.approx([0.0, 1e-4])
-    assert fines[0][1] == pytest.approx([0.0, 1e-14])
+def fine_log(missing=None):
+    values = {f"{kind}_fine_{tag}_{unit}_{state}": scale * (1 + index) * state + (kind == "c")
+              for kind, unit, scale in (("g", "us", 70.0), ("c", "ff", 2.0))
+              for index, tag in enumerate(bench.TAGS) for state in (0, 1)}
+    return "\n".join(f"{name} = {value}" for name, value in values.items() if name != missing)
+
+
+def test_fine_unit_off_and_on_by_frequency(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "run", lambda *arguments, **keywords: fine_log())
+    fines = bench.fine_units("header", "netlist", tmp_path)
+    assert fines[0][0] == pytest.approx([0.0, 70e-6])
+    assert fines[2][0] == pytest.approx([0.0, 210e-6])
+    assert fines[1][1] == pytest.approx([1e-15, 5e-15])
+
+
+def test_fine_unit_reader_fails_on_a_missing_state(monkeypatch, tmp_path):
+    monkeypatch.setattr(bench, "run", lambda *arguments, **keywords: fine_log(missing="g_fine_4g0_us_1"))
+    with pytest.raises(measure.MeasureError):
+        bench.fine_units("header", "netlist", tmp_path)
 
 
 def test_spice_numbers():
@@ -592,8 +604,8 @@ def test_pin_lines_set_each_pin():
         bench.pin_lines({"trim0": 1}, 1.2)
 
 
-def test_array_pins_take_the_code_without_its_fine_bit():
-    assert bench.pin_params(25, fine=False) == bench.pin_params(24, fine=False)
-    assert bench.pin_params(24, fine=False) == {"b0": 0, "b1": 0, "b2": 1, "b3": 1, "b4": 0}
+def test_pins_take_the_whole_code_with_the_fine_bit_first():
+    assert bench.pin_params(25) == {"b0": 1, "b1": 0, "b2": 0, "b3": 1, "b4": 1, "b5": 0}
+    assert bench.pin_params(24) == {"b0": 0, "b1": 0, "b2": 0, "b3": 1, "b4": 1, "b5": 0}
     with pytest.raises(measure.MeasureError):
-        bench.pin_params(64, fine=False)
+        bench.pin_params(64)
