@@ -15,10 +15,10 @@ sahbal comparator offset by bisection, one mismatch sample
 VDDA    vdda     0        dc {vdda}
 
 * ------------------------------------------------------------------------------
-* Bias stand-in
+* Bias
 * ------------------------------------------------------------------------------
-XMPB    pb       pb       vdda vdda sg13_lv_pmos w=2u l=1u ng=1
-IPB     pb       0        2u
+* the top level's own bias core, drawn with its own mismatch in each sample
+XBIAS   vdda     0        nb pb  bias_core
 
 * ------------------------------------------------------------------------------
 * Comparator under bisection

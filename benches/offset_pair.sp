@@ -4,11 +4,12 @@ sahbal detector pair offset, one mismatch sample
 * ==============================================================================
 
 * ------------------------------------------------------------------------------
-* Supplies and bias stand-in
+* Supplies and bias
 * ------------------------------------------------------------------------------
+* pb comes from the top level's own bias core, so the pb units carry what
+* they carry in the circuit at each corner.
 VDDA    vdda     0        dc {vdda}
-XMPB    pb       pb       vdda vdda sg13_lv_pmos w=2u l=1u ng=1
-IPB     pb       0        2u
+XBIAS   vdda     0        nb pb  bias_core
 
 * ------------------------------------------------------------------------------
 * Detector pair at DC, reset state

@@ -3,6 +3,8 @@ comparator: decision time for 1 mV across the input common mode
 * comparator.sp    StrongARM decision time and input range
 * ==============================================================================
 
+.include ../../circuits/bias.spice
+
 .param cm1 = 0.1
 .param cm2 = 0.32
 .param cm3 = 0.6
@@ -16,11 +18,11 @@ vclk    clkin    0      pulse(0 {vdda} 20n 1n 1n 19n 40n)
 xbclk   clk      clkin  vdda_buf 0 sg13g2_buf_1
 
 * ------------------------------------------------------------------------------
-* Bias stand-in
+* Bias
 * ------------------------------------------------------------------------------
-* on the buffers' rail, so that idd_cmp_ua is the comparators' own
-xmpb    pb       pb     vdda_buf vdda_buf sg13_lv_pmos w=2u l=1u ng=1
-ipb     pb       0      2u
+* the top level's own bias core, on the buffers' rail, so that idd_cmp_ua is
+* the comparators' own
+xbias   vdda_buf 0      nb pb bias_core
 
 * ------------------------------------------------------------------------------
 * Inputs

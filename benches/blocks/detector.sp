@@ -4,6 +4,7 @@ detector path: swap, envelope detector pair and StrongARM
 * ==============================================================================
 
 .include ../../circuits/sahbal.spice
+.include ../../circuits/bias.spice
 
 .param arf    = 0.05
 .param fc     = 4g
@@ -20,6 +21,7 @@ detector path: swap, envelope detector pair and StrongARM
 * Supplies
 * ------------------------------------------------------------------------------
 vdet    vdda_det 0      {vdda}
+vbias   vdda_bias 0     {vdda}
 vdc     vmid     0      {vdd/2}
 
 * ------------------------------------------------------------------------------
@@ -77,10 +79,15 @@ csela   sel_a    0      50f
 cselb   sel_b    0      50f
 
 * ------------------------------------------------------------------------------
-* Bias stand-in
+* Bias
 * ------------------------------------------------------------------------------
-xmpb    pb       pb      vdda_det vdda_det sg13_lv_pmos w=2u l=1u ng=1
-ipb     pb       0       2u
+* The top level's own bias core, on a rail of its own so that idd_det_ua is
+* the detector path's current alone. A pb unit at half of VDDA reads the
+* unit current, as in the bias deck.
+xbias   vdda_bias 0      nb pb bias_core
+xpu     dpu      pb      vdda_bias vdda_bias sg13_lv_pmos w=2u l=1u ng=1
+vpu     dpu      vhalf   0
+vhalf   vhalf    0       {vdda/2}
 
 * ------------------------------------------------------------------------------
 * Detector path with its pin logic, read by one kit gate
@@ -89,7 +96,7 @@ xdet    swp swn pb sel_a sel_b det_en cmp_clk cmp vdda_det 0  sahbal_det
 xlq     cmpb     cmp     vdda_det 0 sg13g2_inv_1
 
 .control
-save v(xdet.deta) v(xdet.detb) i(vdet) v(outp) v(outn) i(vsenp) i(vsenn)
+save v(xdet.deta) v(xdet.detb) i(vdet) v(outp) v(outn) i(vsenp) i(vsenn) i(vpu)
 tran 10p 2300n 0 10p
 
 * ------------------------------------------------------------------------------
@@ -141,9 +148,11 @@ let outn_peak_mv  = 2*sqrt(vnc_on^2 + vns_on^2)/40e-9*1000
 meas tran vdeta_start avg v(xdet.deta) from=440n to=480n
 meas tran vdetb_start avg v(xdet.detb) from=440n to=480n
 meas tran idet        avg i(vdet) from=480n to=1200n
+meas tran ipu         avg i(vpu) from=440n to=480n
 let out_cm_v       = (vdeta_start + vdetb_start)/2
 let pair_offset_mv = (vdeta_start - vdetb_start)*1000
 let idd_det_ua     = -idet*1e6
+let pb_unit_ua     = ipu*1e6
 
 * ------------------------------------------------------------------------------
 * Slope over 1 dB about 45, 50 and 56 mV peak
@@ -176,7 +185,7 @@ let settle_swap_mv = abs(dsw55 - dswend)*1000
 
 print load_p_off_ff load_n_off_ff load_p_on_ff load_n_on_ff load_step_ff
 print g_p_off_us g_n_off_us g_p_on_us g_n_on_us outp_peak_mv outn_peak_mv
-print out_cm_v pair_offset_mv idd_det_ua
+print out_cm_v pair_offset_mv idd_det_ua pb_unit_ua
 print slope_45_mv_per_db slope_50_mv_per_db slope_56_mv_per_db
 print settle_up_mv settle_down_mv settle_mv settle_swap_mv
 .endc
