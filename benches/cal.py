@@ -22,6 +22,9 @@ TOLERANCE = 0.20
 SERVO_TOLERANCE_V = 0.02
 BAND = (3.4e9, 4.5e9)
 TONE_HZ = 4.0e9
+# trim0 is the half-unit LSB, so the reset code 24 is the array's code 12
+BITS = 6
+RESET_CODE = 24
 RELEASE_S = 50e-9
 UNTRIMMED_WINDOW_S = (25e-9, 45e-9)
 SETTLE_AFTER_DONE_S = 20e-9
@@ -156,9 +159,9 @@ def noise_groups(roles):
 # ------------------------------------------------------------------------------
 
 def code_params(code):
-    if not 0 <= code <= 31:
+    if not 0 <= code < 1 << BITS:
         raise measure.MeasureError(f"trim code {code} out of range")
-    return {f"b{bit}": (code >> bit) & 1 for bit in range(5)}
+    return {f"b{bit}": (code >> bit) & 1 for bit in range(BITS)}
 
 
 def small_signal(code, header, netlist, folder):
@@ -208,6 +211,37 @@ def small_signal(code, header, netlist, folder):
     return figures
 
 
+def ac_balance(code, header, netlist, folder):
+    """The tank balance at 4 GHz from the AC at a code, run in a folder of its own."""
+    folder.mkdir(exist_ok=True)
+    log = simulate("ac", compose("ac.sp", header, netlist, code_params(code)), folder)
+    operating_point(f"ac at code {code}", log)
+    ac = measure.plot(measure.read_raw(folder / "ac.raw"), "AC")
+    frequency = [value.real for value in measure.vector(ac, "frequency")]
+    outp, outn, vx = (measure.at_frequency(frequency, measure.vector(ac, name), TONE_HZ)
+                      for name in ("v(outp)", "v(outn)", "v(xdut.vx)"))
+    return measure.db20((outp - vx) / (outn - vx))
+
+
+def unit_step_db(below, above, balance_below, balance_above):
+    """The balance's rise over one unit of the array, two codes of the half-unit LSB, from two codes about the
+    calibrated one. A larger code loads OUTN more, so the balance must rise with the code."""
+    if not above > below:
+        raise measure.MeasureError(f"codes {below} and {above} do not rise")
+    step = (balance_above - balance_below) * 2 / (above - below)
+    if not step > 0:
+        raise measure.MeasureError(f"the balance falls by {-step:.4f} dB a unit between codes {below} and {above}")
+    return step
+
+
+def residual(code, imbalance_db, header, netlist, folder):
+    """The imbalance after trim in units of the array's step at the code reached."""
+    below, above = max(code - 1, 0), min(code + 1, (1 << BITS) - 1)
+    balances = [ac_balance(neighbour, header, netlist, folder / f"code_{neighbour}") for neighbour in (below, above)]
+    step = unit_step_db(below, above, *balances)
+    return {"trim_unit_db": step, "residual_units": abs(imbalance_db) / step}
+
+
 # ------------------------------------------------------------------------------
 # Calibration transient
 # ------------------------------------------------------------------------------
@@ -230,10 +264,10 @@ def calibration(header, netlist, folder):
               ("v(rfin)", "v(outp)", "v(outn)", "v(xdut.vx)", "v(clk)", "v(rst_n)", "v(done)")}
     level = 0.5 * supply_high
     before = time.index(next(moment for moment in time if moment >= UNTRIMMED_WINDOW_S[0]))
-    held = [measure.vector(run, name)[before] > level for name in ("v(trim2)", "v(trim3)", "v(det_en)")]
-    held += [measure.vector(run, name)[before] < level for name in ("v(trim0)", "v(trim1)", "v(trim4)")]
+    held = [measure.vector(run, name)[before] > level for name in ("v(trim3)", "v(trim4)", "v(det_en)")]
+    held += [measure.vector(run, name)[before] < level for name in ("v(trim0)", "v(trim1)", "v(trim2)", "v(trim5)")]
     if not all(held):
-        raise measure.MeasureError("reset does not hold code 12 with the detectors on before release")
+        raise measure.MeasureError(f"reset does not hold code {RESET_CODE} with the detectors on before release")
     figures = {"done_cycles": measure.done_cycles(time, signal["v(clk)"], signal["v(rst_n)"], signal["v(done)"], level)}
     finished = [moment for moment in measure.crossings(time, signal["v(done)"], level) if moment > RELEASE_S][0]
     start = finished + SETTLE_AFTER_DONE_S
@@ -260,7 +294,7 @@ def calibration(header, netlist, folder):
     supply = {rail: measure.average(time, measure.vector(run, f"i({rail})"), *window) for rail in ("vddl", "vdda")}
     figures["power_mw"] = -1e3 * (supply["vddl"] * float(os.environ["SIGNOFF_VDD"]) + supply["vdda"] * float(os.environ["SIGNOFF_VDDA"]))
 
-    bits = [measure.vector(run, f"v(trim{bit})") for bit in range(5)]
+    bits = [measure.vector(run, f"v(trim{bit})") for bit in range(BITS)]
     at_end = [values[time.index(next(moment for moment in time if moment >= window[1]))] for values in bits]
     code = sum(1 << bit for bit, value in enumerate(at_end) if value > level)
     if any(level * 0.4 < value < level * 1.6 for value in at_end):
@@ -326,6 +360,7 @@ def main():
     figures |= small_signal(code, header, netlist, folder)
     if "tone_imbalance_db" in figures:
         figures["imbalance_db"] = max(abs(figures["tone_imbalance_db"]), abs(figures["ac_imbalance_db"]))
+        figures |= residual(code, figures["imbalance_db"], header, netlist, folder)
     for name, value in figures.items():
         print(f"{name} = {value:.6g}")
     if "vx_pass1_mv" in figures:

@@ -46,10 +46,11 @@ def test_operating_point_needs_every_print():
 
 
 def test_code_pins():
-    assert cal.code_params(12) == {"b0": 0, "b1": 0, "b2": 1, "b3": 1, "b4": 0}
-    assert cal.code_params(17) == {"b0": 1, "b1": 0, "b2": 0, "b3": 0, "b4": 1}
-    with pytest.raises(measure.MeasureError):
-        cal.code_params(32)
+    assert cal.code_params(24) == {"b0": 0, "b1": 0, "b2": 0, "b3": 1, "b4": 1, "b5": 0}
+    assert cal.code_params(35) == {"b0": 1, "b1": 1, "b2": 0, "b3": 0, "b4": 0, "b5": 1}
+    for code in (-1, 64):
+        with pytest.raises(measure.MeasureError):
+            cal.code_params(code)
 
 
 def test_shared_node_check_takes_either_window():
@@ -154,3 +155,15 @@ def test_errors_pass_a_singular_first_matrix_that_gmin_stepping_solves():
 ])
 def test_errors_still_catch_a_singular_matrix_left_unsolved(text):
     assert cal.problem(text)
+
+
+def test_unit_step_spans_two_codes_either_way():
+    assert cal.unit_step_db(23, 25, -0.1, 0.12) == pytest.approx(0.22)
+    assert cal.unit_step_db(62, 63, 1.0, 1.1) == pytest.approx(0.2)
+
+
+def test_unit_step_refuses_a_falling_balance_or_codes():
+    with pytest.raises(measure.MeasureError):
+        cal.unit_step_db(23, 25, 0.12, -0.1)
+    with pytest.raises(measure.MeasureError):
+        cal.unit_step_db(25, 23, -0.1, 0.12)
