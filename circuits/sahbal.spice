@@ -39,11 +39,19 @@ XMIXN   outn vss   cap_cmim w=10u l=10u
 * always carries one closed switch and one detector input. Its load is then
 * the same during and after calibration, and da and db are never left
 * floating.
-
+*
+* sa and sb come from two cross-coupled NOR gates, so that one path's
+* switches open before the other's close. With sa from an OR gate and sb
+* from a buffer, sa fell one gate later than sb rose at the swap; for those
+* picoseconds xp and xn were shorted while they carry antiphase tones, which
+* left opposite charges of a few mV on the two follower gates. They faded
+* with the gate resistor's time constant, and 55 ns after the swap the pair
+* was still 1.9 mV from its settled difference (tt).
 .subckt sahbal_det outp outn pb sel_a sel_b det_en cmp_clk cmp vdda vss
 XISB    sbn sel_b       vdda vss  sg13g2_inv_1
-XBSA    sa  sel_a  sbn  vdda vss  sg13g2_or2_1
-XBSB    sb  sel_b       vdda vss  sg13g2_buf_1
+XNA     na  sel_a  sbn  vdda vss  sg13g2_nor2_1
+XBSA    sa  na     sb   vdda vss  sg13g2_nor2_1
+XBSB    sb  sbn    sa   vdda vss  sg13g2_nor2_1
 XBEN    en  det_en      vdda vss  sg13g2_buf_1
 XBCK    ck  cmp_clk     vdda vss  sg13g2_buf_1
 XBQ     cmp q           vdda vss  sg13g2_buf_1
