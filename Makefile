@@ -22,7 +22,7 @@ LOCKED    := $(or $(corner_$(CORNER)),$(CORNER))
 include rtl/cosim.mk
 include tests/logic/logic.mk
 
-.PHONY: all typ cal blocks layout pex plot plots crossings mismatch drift-transient model model-cases model-records flow flow_figures powerup unit test clean
+.PHONY: all typ cal blocks layout pex plot plots crossings mismatch drift-transient model model-cases model-records flow flow_figures flow-record powerup unit test clean
 
 all: cosim
 
@@ -101,6 +101,11 @@ flow:
 
 flow_figures: flow
 	$(PYTHON) flow/figures.py $(FLOW_WORK)
+
+# The routed controller's power after done, which bench cal adds to its power
+# figure, recorded in flow/power_after_done.txt.
+flow-record: flow
+	$(PYTHON) flow/figures.py $(FLOW_WORK) --record flow/power_after_done.txt
 
 # Bench drift with each end's code from the calibration transient of bench
 # cal in place of the static search, about half an hour of one core a corner.

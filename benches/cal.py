@@ -11,7 +11,9 @@ import sys
 from pathlib import Path
 
 sys.path.insert(0, str(Path(__file__).resolve().parent))
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "flow"))
 import measure  # noqa: E402
+import figures as flow_figures  # noqa: E402
 
 ROOT = Path(__file__).resolve().parent.parent
 BENCHES = ROOT / "benches"
@@ -292,7 +294,14 @@ def calibration(header, netlist, folder):
     figures["untrimmed_db"] = balance(UNTRIMMED_WINDOW_S)
 
     supply = {rail: measure.average(time, measure.vector(run, f"i({rail})"), *window) for rail in ("vddl", "vdda")}
-    figures["power_mw"] = -1e3 * (supply["vddl"] * float(os.environ["SIGNOFF_VDD"]) + supply["vdda"] * float(os.environ["SIGNOFF_VDDA"]))
+    figures["rails_power_mw"] = -1e3 * (supply["vddl"] * float(os.environ["SIGNOFF_VDD"]) + supply["vdda"] * float(os.environ["SIGNOFF_VDDA"]))
+    # The controller runs in d_cosim, so its own cells draw nothing here: the
+    # routed controller's power after done, from the flow's record, is added.
+    try:
+        figures["controller_after_done_uw"] = flow_figures.read_record()
+    except flow_figures.ReportError as error:
+        raise measure.MeasureError(str(error))
+    figures["power_mw"] = figures["rails_power_mw"] + 1e-3 * figures["controller_after_done_uw"]
 
     bits = [measure.vector(run, f"v(trim{bit})") for bit in range(BITS)]
     at_end = [values[time.index(next(moment for moment in time if moment >= window[1]))] for values in bits]
