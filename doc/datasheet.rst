@@ -1006,24 +1006,29 @@ margin of 0.2 ns, a 5% derate, each output loaded by the kit gate that it drives
 the routed netlist with one Liberty corner loaded at a time, and gives the power at the typical corner
 with the switching activity of a zero-delay simulation of one calibration. The flow's own ``make lvs``
 fails as installed and is left out. The bench ``flow`` (``make flow_figures``) prints the figures below
-from the flow's own reports. They come from ``signoff sim signoff/sahbal.toml flow`` on commit 13e0aef,
-2 minutes on two cores, on the five-bit controller before its clock gate was added.
+from the flow's own reports. They come from ``make flow-record`` on the six-bit controller with its clock
+gate (commit 15b7146), 3 minutes on two cores.
 
 =========================================== ===============================
 Figure                                      Value
 =========================================== ===============================
 Routing violations                          0
-Worst slack at slow_1p08V_125C              0.474 ns (hold; setup 1.921 ns)
-Worst slack at fast_1p32V_m40C              0.198 ns (hold; setup 2.549 ns)
-Power at typ_1p20V_25C over one calibration 88.1 uW
-Cells                                       754, of which 28 flip-flops
-Cell area, die                              7,718 um2, 192.5 by 192.5 um
+Worst slack at slow_1p08V_125C              0.479 ns (hold; setup 1.907 ns)
+Worst slack at fast_1p32V_m40C              0.197 ns (hold; setup 2.541 ns)
+Power at typ_1p20V_25C over one calibration 111 uW
+Power at typ_1p20V_25C after DONE           0.53 uW, clock gated
+Cells after synthesis                       944, of which 31 flip-flops and one clock gate
+Cell area, die                              9,520 um2, 213.2 by 213.2 um
 =========================================== ===============================
 
-In that controller the code mean unrolls into 31 comparisons against a 14-bit product, which make most of
-the cells ("sahbal design failures", section 4.3). The controller's power is that of its cells from VDDA,
-outside the transistor power row, which d_cosim cannot give. The flow now also gives the power over the
-100 cycles after DONE, with the clock gated, which has no recorded run in this datasheet.
+The code mean unrolls into comparisons against a product, which make most of the cells ("sahbal design
+failures", section 4.3). The clock reaches the flip-flops through the kit's latch-based clock gate
+``sg13g2_lgcp_1``, whose enable falls with DONE, so after calibration only the gate's own latch and the
+clock tree ahead of it switch. Without the gate, the five-bit controller's report (commit 13e0aef) gave
+88.1 uW over one calibration, about 59 uW of it sequential and clock-tree power that went on after DONE. The controller's power is that of its cells from VDDA, which d_cosim cannot give. Bench
+``cal`` adds the power after DONE, recorded by ``make flow-record`` in ``flow/power_after_done.txt``, to
+the rails' power in its power figure (section 6); the power during the 1.2 us of calibration is not in
+that figure.
 
 18 Not met and not checked
 ==========================

@@ -531,7 +531,20 @@ otherwise.
    holds, and the mismatch samples show the same step (tt samples 2 and 4). Not mended: a mean that adds
    a full step to passes that agree would put the code a step high whenever the balance lies just below a
    code, so the fix belongs in the search (a last decision at the half step), which the controller does
-   not make yet.
+   not make yet. Mended by the six-bit trim: the half-unit LSB halves the step near the balance, and
+   each pass adds one step to its code before the mean (section 2.7 and the datasheet's sequence).
+
+6.10 The pair took 1.9 mV 55 ns after the swap to settle
+   With the detector fixtures on the bias core, the detector deck (tt) settled to 0.10 mV 55 ns after a
+   2.5 dB step up or down but only to 1.90 mV 55 ns after the swap, with the same 2.5 dB between the
+   inputs. A deck that printed the follower gates every 20 ns showed them 3.9 mV apart, in opposite
+   directions, 13 ns after the swap, fading with the gate resistor's 15 ns. sa came from an OR gate of
+   sel_a and the inverse of sel_b and sb from a buffer, so at the swap sa fell one gate later than sb
+   rose, and for those picoseconds both switch pairs were closed: xp and xn, which carry antiphase
+   tones, shared their charge at whatever phase the tone had. Halving the gate resistor (0.71 mV),
+   doubling the followers' current (1.07 mV) or both (0.15 mV, with 9.5% less slope) only shortened the
+   fade. sa and sb now come from two cross-coupled NOR gates, so one path opens before the other closes,
+   and the same deck settles to 0.04 mV 55 ns after the swap with the slope unchanged.
 
 7 Model
 -------
