@@ -13,8 +13,10 @@ from pathlib import Path
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT / "benches"))
+sys.path.insert(0, str(ROOT / "model"))
 import cal  # noqa: E402
 import measure  # noqa: E402
+import sahbal_model  # noqa: E402
 
 COLD_C = 0
 HOT_C = 85
@@ -120,26 +122,16 @@ def keeps(state, high):
     return high if state == "pass2" else not high
 
 
-def search(decide):
-    """The controller's pass: trial bits from the top; decide(code) says whether to keep the trial."""
-    code = 0
-    for position in reversed(range(BITS)):
-        trial = code | (1 << position)
-        if decide(trial):
-            code = trial
-    return code
+# The controller's pass and mean are the model's, which follow rtl/sahbal_cal.sv.
+search = sahbal_model.search
 
 
 def law_mean(first, second):
-    """The controller's final code, whose 42 + code lies nearest the geometric mean of 43 + each pass.
-
-    The integer rule of rtl/sahbal_cal.sv: the count of codes c below 63 whose (85 + 2c)^2 the product
-    (86 + 2 first)(86 + 2 second) exceeds."""
-    for code in (first, second):
-        if code not in CODES:
-            raise measure.MeasureError(f"pass code {code} out of range")
-    product = (86 + 2 * first) * (86 + 2 * second)
-    return sum(1 for code in range(len(CODES) - 1) if product > (85 + 2 * code) ** 2)
+    """The controller's final code, whose 42 + code lies nearest the geometric mean of 43 + each pass."""
+    try:
+        return sahbal_model.law_mean(first, second)
+    except sahbal_model.ModelError as error:
+        raise measure.MeasureError(str(error)) from error
 
 
 def tank_imbalance_db(outp, outn, vx):

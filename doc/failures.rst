@@ -271,6 +271,15 @@ otherwise.
    gives. Power is now read with the activity of a zero-delay simulation of the routed netlist over one
    calibration, and the flow bench fails if any pin is left without it.
 
+4.5 The controller kept its clock after done
+   The FINISHED state was still clocked at 25 MHz. The flow's power report on the five-bit controller
+   (commit 13e0aef) gave 88.1 uW at the typical Liberty corner over one calibration, about 59 uW of it
+   sequential and clock-tree power that went on after done, and the power row counted the transistor
+   rails alone. The flip-flops now take their clock through the kit's latch-based clock gate
+   ``sg13g2_lgcp_1``, whose enable falls with DONE. ``make flow-record`` on the six-bit controller
+   (commit 15b7146) gives 0.53 uW after done at the typical corner, which bench ``cal`` adds to its
+   power figure, and the gated clock meets hold and setup at the slow and fast Liberty corners.
+
 5 Benches
 ---------
 
@@ -391,6 +400,12 @@ otherwise.
    each at 2 um), which ``r_dc`` holds; a small AC deck of R1 alone gives 497.6 ohm, equal to
    ``r_dc``. With ``r_dc`` for R1 and Rb the model lies within 0.04 dB in gain, 0.012 dB in balance and
    0.06 dB in noise figure of the transistors at every corner.
+
+5.17 CI stopped at pip under the image's own Python
+   With /usr/bin first on PATH and an empty HOME, ``python3`` is the operating system's own, which
+   refuses ``pip install`` (an externally managed environment), so ``.ci/run`` stopped before any
+   test. It now installs pytest and numpy as the Debian packages python3-pytest and python3-numpy
+   where pip is refused.
 
 6 Detector path
 ---------------

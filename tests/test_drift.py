@@ -210,11 +210,16 @@ def test_raw_without_the_tone_fails(tmp_path):
         drift.at_tone(measure.plot(measure.read_raw(other), "AC"), "v(outp)")
 
 
+def operating_log(temperature, sel_a):
+    """An ngspice log of the held state's operating point, at a temperature and sel_a in volts."""
+    return (f"Doing analysis at TEMP = {temperature:.6f} and TNOM = 27.000000\n"
+            "v(rfin) = 0\nv(xdut.vx) = 0.4\ni(vddl) = -1.5e-3\ni(vdda) = -2e-5\n"
+            "@n.xdut.xbias.xsink.xsink.nsg13_lv_nmos[ids] = -45e-6\n"
+            f"v(sel_a) = {sel_a}\nv(sel_b) = 0\nv(det_en) = 0\n")
+
+
 def test_run_without_a_raw_fails_even_with_a_stale_one(rails, monkeypatch, tmp_path):
-    log = ("Doing analysis at TEMP = 85.000000 and TNOM = 27.000000\n"
-           "v(rfin) = 0\nv(xdut.vx) = 0.4\ni(vddl) = -1.5e-3\ni(vdda) = -2e-5\n"
-           "@n.xdut.xbias.xsink.xsink.nsg13_lv_nmos[ids] = -45e-6\n"
-           "v(sel_a) = 0\nv(sel_b) = 0\nv(det_en) = 0\n")
+    log = operating_log(85, 0)
     monkeypatch.setattr(drift.cal, "compose", lambda *arguments: "")
     monkeypatch.setattr(drift.cal, "simulate", lambda *arguments: log)
     (tmp_path / drift.RAW).write_text(HELD_RAW.read_text())
@@ -224,10 +229,7 @@ def test_run_without_a_raw_fails_even_with_a_stale_one(rails, monkeypatch, tmp_p
 
 
 def test_run_refuses_a_pin_off_its_state(rails, monkeypatch, tmp_path):
-    log = ("Doing analysis at TEMP = 0.000000 and TNOM = 27.000000\n"
-           "v(rfin) = 0\nv(xdut.vx) = 0.4\ni(vddl) = -1.5e-3\ni(vdda) = -2e-5\n"
-           "@n.xdut.xbias.xsink.xsink.nsg13_lv_nmos[ids] = -45e-6\n"
-           "v(sel_a) = 1.2\nv(sel_b) = 0\nv(det_en) = 0\n")
+    log = operating_log(0, 1.2)
     monkeypatch.setattr(drift.cal, "compose", lambda *arguments: "")
     monkeypatch.setattr(drift.cal, "simulate", lambda *arguments: log)
     runs = drift.Runs({"cold": "header_cold.spice"}, "cells.spice", tmp_path)
