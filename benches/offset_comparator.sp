@@ -28,8 +28,13 @@ XBIAS   vdda     0        nb pb  bias_core
 * edge is enough; the decision takes under 3 ns.
 VCLK    clk_src  0        pwl(0 0 10n 0 11n {vdda})
 XBCLK   clk      clk_src  vdda 0 sg13g2_buf_1
-VINP    inp      0        dc {common}
-VINN    inn      0        dc {common}
+* 1 ohm behind each input source: with an ideal source straight on the
+* preamplifier's gate, ss_cold seed 8 of the model stopped one step's
+* transient at 6 fs with a time step too small on the source's branch.
+VINP    inps     0        dc {common}
+VINN    inns     0        dc {common}
+RINP    inps     inp      1
+RINN    inns     inn      1
 XCMP    inp inn clk q pb vdda 0 strongarm
 XLOADB  qb       q        vdda 0 sg13g2_inv_1
 

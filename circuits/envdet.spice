@@ -8,12 +8,12 @@
 * Gate bias
 * ------------------------------------------------------------------------------
 * in is the follower's gate; its coupling cap (600 fF) is in the swap block,
-* ahead of the switches. 24 kohm of rhigh to vss (16 to 32 kohm over the
-* corners), 15 ns with the coupling cap, and the DC path of the switches
-* too. 9.8 kohm put 80 uS of real load on each output and cost 5% of
-* the slope. The swap's charge injection then needs 100 ns to fade, which
-* the controller's idle cycles after the swap give.
-xrb     in     vss    vss       rhigh     w=0.5u l=7.35u
+* ahead of the switches. 8 kohm of rhigh to vss (5.3 to 10.7 kohm over the
+* corners), 5 ns with the coupling cap, and the DC path of the switches too.
+* The swap's charge injection leaves the gate a few mV off its DC, and on the
+* bias cell's own current at ss_cold 24 kohm (15 ns) still left 1.66 mV in
+* the pair 55 ns after the swap. Each output's real load is 125 uS.
+xrb     in     vss    vss       rhigh     w=0.5u l=2.4u
 
 * ------------------------------------------------------------------------------
 * Follower
@@ -23,11 +23,11 @@ xrb     in     vss    vss       rhigh     w=0.5u l=7.35u
 * offset, 1.4 mV sigma between the two at 4.8 um2, so W is as wide as the
 * load on the LNA outputs allows. L stays at 0.3 um because the inverted
 * channel's capacitance, which goes when the detectors turn off at done,
-* grows as I*L^2. W/L of 53 at 0.8 uA keeps it in weak inversion for slope.
+* grows as I*L^2. W/L of 53 at 1.6 uA keeps it in weak inversion for slope.
 xmf     vss    in     out    out    sg13_lv_pmos  w=16u  l=0.3u  ng=4
 
 * ------------------------------------------------------------------------------
-* Current source, 0.8 uA from the pb unit
+* Current source, 1.6 uA from the pb unit
 * ------------------------------------------------------------------------------
 * pb is the bias cell's own gate line and also sets irep, so a few mV on it
 * move M1's gate and kick VX. The strings hang on a local copy pbl behind
@@ -36,24 +36,21 @@ xmf     vss    in     out    out    sg13_lv_pmos  w=16u  l=0.3u  ng=4
 xrpb    pb     pbl    vdda      rppd      w=0.5u l=192u
 xcpb    pbl    vdda   cap_cmim  w=36.5u l=36.5u
 
-* Two strings of four series 1.6u/1u units, each string a fifth of the pb
-* unit's W/L, so 0.8 uA in all. Below 1 uA the slope rises and the load
-* change at done shrinks, while the hold node still settles within 55 ns.
-* The strings add about 0.37 mV to the pair's sigma. More area would cut
-* that a little and add to the kick at turn-off.
+* Two strings of two series 1.6u/1u units, each string two fifths of the pb
+* unit's W/L, so 1.6 uA in all (1.07 uA at ss_cold, where pb's unit carries
+* 1.33 uA). At 0.8 uA the hold node's 0.3 pF settled a 2.5 dB step to only
+* 0.21 mV in 55 ns at ss_cold; at 1.6 uA, 0.011 mV, for 12% less slope and
+* 0.9 fF more load change at done. The strings add about 0.5 mV to the
+* pair's sigma.
 xmu1    n1     pbl    vdda   vdda   sg13_lv_pmos  w=1.6u l=1u    ng=1
-xmu2    n2     pbl    n1     vdda   sg13_lv_pmos  w=1.6u l=1u    ng=1
-xmu3    n3     pbl    n2     vdda   sg13_lv_pmos  w=1.6u l=1u    ng=1
-xmu4    drn    pbl    n3     vdda   sg13_lv_pmos  w=1.6u l=1u    ng=1
+xmu2    drn    pbl    n1     vdda   sg13_lv_pmos  w=1.6u l=1u    ng=1
 xmu5    n5     pbl    vdda   vdda   sg13_lv_pmos  w=1.6u l=1u    ng=1
-xmu6    n6     pbl    n5     vdda   sg13_lv_pmos  w=1.6u l=1u    ng=1
-xmu7    n7     pbl    n6     vdda   sg13_lv_pmos  w=1.6u l=1u    ng=1
-xmu8    drn    pbl    n7     vdda   sg13_lv_pmos  w=1.6u l=1u    ng=1
+xmu6    drn    pbl    n5     vdda   sg13_lv_pmos  w=1.6u l=1u    ng=1
 
 * The strings' channel charge falls by a third when they go from zero VDS
 * (off) to saturation (on). A third of their gate area, inverted only while
 * en is high, takes that charge back at the same Vov, so pbl barely moves.
-xmcomp  en     pbl    en     vdda   sg13_lv_pmos  w=1.6u l=2.7u  ng=1
+xmcomp  en     pbl    en     vdda   sg13_lv_pmos  w=1.6u l=1.35u ng=1
 
 * ------------------------------------------------------------------------------
 * Enable
@@ -69,7 +66,7 @@ xnoff   out    enb    vss    vss    sg13_lv_nmos  w=0.3u l=0.13u ng=1
 * ------------------------------------------------------------------------------
 * Hold
 * ------------------------------------------------------------------------------
-* 100 fF, with the comparator's input about 0.2 pF, tau near 13 ns at 0.8 uA
+* 100 fF, with the comparator's input about 0.2 pF, tau near 7 ns at 1.6 uA
 xch     out    vss    cap_cmim  w=8.2u  l=8.2u
 
 .ends envdet

@@ -7,7 +7,7 @@
 * ------------------------------------------------------------------------------
 * Preamplifier, first stage
 * ------------------------------------------------------------------------------
-* The detector outputs are held by 0.3 pF charged at 0.8 uA, which cannot take
+* The detector outputs are held by 0.3 pF charged at 1.6 uA, which cannot take
 * the kickback of a latch pair that switches on and off every clock, so two
 * steady PMOS stages buffer them and give the latch a gain near 25. Both
 * tails are pb units, so in the top level gm follows the bias cell's rppd and
