@@ -561,6 +561,28 @@ otherwise.
    fade. sa and sb now come from two cross-coupled NOR gates, so one path opens before the other closes,
    and the same deck settles to 0.04 mV 55 ns after the swap with the slope unchanged.
 
+6.11 On the bias cell's own current the pair took 1.66 mV 55 ns after the swap at ss_cold
+   With the detector fixtures on the bias core and the swap pins from NOR gates, the detector deck
+   (circuits of commit 9f402ed) settled 55 ns after the swap to 0.037 (tt), 1.66 (ss_cold), 0.31
+   (ff_hot), 0.27 (sf_hot) and 1.13 mV (fs_cold), and 55 ns after a 2.5 dB step down to 0.208 mV at
+   ss_cold, against 0.2 mV. A copy of the ss_cold deck that saved the follower gates showed each gate
+   2.5 to 3 mV off its DC just after the swap, in opposite directions, fading with the gate resistor's
+   time constant (24 kohm of rhigh is about 32 kohm at ss_cold, 20 ns with the coupling cap), while the
+   follower's 0.53 uA at ss_cold recharged the hold node's 0.3 pF over about 17 ns. Trials at ss_cold
+   (residual after the swap, after a step down, slope at 45 mV, load change at done): 12 kohm, 0.88,
+   0.23 mV; 12 kohm and strings of three units, 0.41, 0.07 mV; 12 kohm and a 50 fF hold cap, 0.42,
+   0.07 mV; 12 kohm, strings of three and 50 fF, 0.195, 0.012 mV, 1.82 mV/dB; the same with 1 um
+   switches, 0.124 mV but 1.52 mV/dB; 12 kohm and strings of two, 0.194 mV; 8 kohm, strings of three
+   and 50 fF, 0.112 mV, 1.77 mV/dB; 12 kohm, strings of two and 50 fF, 0.123 mV, 1.72 mV/dB. The gate
+   resistor is now 8 kohm and the followers run at twice the current from strings of two units, with
+   the 100 fF hold cap kept: 0.056 mV after the swap and 0.011 mV after a step down at ss_cold, with
+   the slope at 45 mV 12% lower (1.85 against 2.11 mV/dB) and the load change at done 0.9 fF larger
+   (1.72 against 0.82 fF). The compensating device on pbl is a third of the strings' new area. Over the
+   five corners (detector, kick and offset benches on commit 516c7c7) every settling residual is 0.056 mV
+   or less, the slope at 45 mV fell most at the hot corners (1.22 at ff_hot against 1.49, 1.25 at
+   sf_hot against 1.50), the load change at done is 1.7 to 2.5 fF, the kick on VX at turn-off fell from
+   0.8 to 1.2 mV to 0.3 to 0.5 mV, and the pair-plus-comparator sigma fell from 1.77 to 1.24 to 1.31 mV.
+
 7 Model
 -------
 
@@ -594,3 +616,18 @@ otherwise.
    for. With the shorter transient one seed gave the same offset (0.0421 mV, 16 steps) in half the
    time.
 
+7.4 The model stopped at ss_cold on the bias cell's own current
+   With the detector fixtures on the bias core, the model's detector curve at ss_cold moved 0.10 mV
+   between 10 and 30 ns before the end of its last 100 ns level, over the 0.1 mV that the bench allows,
+   since the followers ran at 0.53 uA there; each level now lasts 200 ns, after which the same deck moved
+   by under 0.01 mV. The comparator's offset deck then stopped one bisection step of seed 8 at 6 fs with a
+   time step too small on the branch of the ideal source on the preamplifier's gate; 1 ohm behind each
+   input source removed it and left that seed's offset at -0.837 mV, as in the run with the failed step.
+
+7.5 A 10 ps step moved the tone's balance at the detectors by 0.2 dB
+   At tt on commit 516c7c7 the model stopped because the tone's balance at the detectors moved by
+   -0.081 dB between the two halves of its 20 ns window. Read in 4 ns windows it wandered between +0.14
+   and +0.34 dB, with VX's 4 GHz amplitude between 1.3 and 3.9 mV, and did so through an 80 ns run, so
+   it was no settling. With a 4 ps or 2 ps step the same deck gives a steady +0.05 dB at the detectors
+   and -0.016 to -0.018 dB across the tanks, against +0.11 and +0.02 dB at 10 ps. The tone deck now runs
+   at 2 ps.
