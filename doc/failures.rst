@@ -407,6 +407,16 @@ otherwise.
    test. It now installs pytest and numpy as the Debian packages python3-pytest and python3-numpy
    where pip is refused.
 
+5.18 With /usr/bin first on PATH the flow's activity run never saw done
+   The first fresh-clone run of ``.ci/run`` that way (commit 5090f28) installed pytest and numpy from
+   Debian and then failed rows ``logic_bench``, ``route`` and both slack rows: /usr/bin holds Debian's
+   Icarus Verilog 12, which does not take the controller bench's ``break`` and drives none of the
+   delayed nets of the kit cells' timing checks, so every flip-flop of the routed controller stayed
+   unclocked and the activity run stopped with no done within 200 cycles. The same netlist and bench
+   reach done in 1170 ns under the image's Icarus 13. ``.ci/run`` now puts the directory of the image's
+   EDA tools (where signoff lives) ahead of the rest of PATH and fails unless Icarus is 13 or later;
+   python3 stays the operating system's own.
+
 6 Detector path
 ---------------
 
