@@ -121,11 +121,11 @@ drift-transient: cosim pex
 # ------------------------------------------------------------------------------
 # Model records, outside CI
 # ------------------------------------------------------------------------------
-# Single-tone level records at the codes that calibration reached in the CI
-# run of 0aae8e7; override them with CODE_<corner>=N.
-CODE_tt      ?= 11
-CODE_ss_cold ?= 13
-CODE_ff_hot  ?= 11
+# Single-tone level records at the six-bit codes that calibration reached in
+# the fresh-clone CI run of d9f98d4; override them with CODE_<corner>=N.
+CODE_tt      ?= 24
+CODE_ss_cold ?= 27
+CODE_ff_hot  ?= 24
 
 model-records: pex
 	SAHBAL_CODE_tt=$(CODE_tt) SAHBAL_CODE_ss_cold=$(CODE_ss_cold) SAHBAL_CODE_ff_hot=$(CODE_ff_hot) \

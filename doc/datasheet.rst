@@ -121,9 +121,22 @@ half step or so below the balance across the tanks. One step is therefore added 
 code c is the one whose 42 + c lies nearest the geometric mean of 43 plus each pass's code. No tie can
 occur. The code is held until the next reset, and the controller's clock is gated off once DONE is set.
 
-The sequence and mean above are those of the RTL. Every transistor run in this datasheet was made before
-the half-unit bit was added, with the five-bit array alone, a reset code of 12 (codes 0 to 31) and a
-calibration of 26 cycles. Its codes are given in that count.
+The sequence and mean above are those of the RTL, and of every transistor run in sections 6, 8, 11.2,
+11.3, 14 and 15 and of the drift figures below. The power-up runs (section 9), the crossings (section 13)
+and the level records (section 16) were made before the half-unit bit was added, with the five-bit array
+alone, a reset code of 12 (codes 0 to 31) and a calibration of 26 cycles; their codes are given in that
+count.
+
+A trim holds over the temperature range of 0 to 85 C, checked at its two ends. Bench ``drift`` finds the code at one end of
+the range by the controller's search on the small-signal amplitudes, without offset, with the corner's
+process, rails and passives, holds it, and reads the imbalance at 4 GHz at the other end, both ways: at
+ss_cold, ff_hot, sf_hot and fs_cold the worse of the two readings is 0.245 to 0.348 dB (row ``drift``,
+at most 0.5 dB, in the CI run of section 6; README section 1.2). Colder makes OUTN relatively larger, by
+about 0.3 dB from 85 to 0 C at a held code, and the six-bit search leaves at most half a unit at the
+calibration temperature, so the two together stay inside the 0.5 dB of the imbalance row. Calibrate
+again with a reset pulse (RST_N low, then high; the controller's registers and DONE clear at once and
+the clock gate opens) whenever the part has left the operating conditions of section 4 or its rails have
+been off; each calibration takes 30 cycles, 1.2 us, with the 4 GHz tone on.
 
 Calibration after a real power-up was run at tt, ss_cold and ff_hot with both rails ramped from 0 V in
 1 us and in 100 us, each rail first, reset released 20 us after both rails reached 90% and the tone on
@@ -158,79 +171,79 @@ that calibration reaches at each corner.
    * - Differential gain of the 4 GHz tone after calibration (transient, controller co-simulated)
      - tt only
      - at least 12
-     - 18.453
+     - 18.254
      - tt
-     - 6.45
+     - 6.25
      - dB
      - extracted core
      - met
    * - Differential gain of the 4 GHz tone after calibration (transient, controller co-simulated)
      - five corners
      - at least 12
-     - 17.768
+     - 17.643
      - ss_cold
-     - 5.77
+     - 5.64
      - dB
      - extracted core
      - met
    * - Differential voltage gain from the input pin, least over 3.4 to 4.5 GHz, at the calibrated code
      - five corners
      - at least 12
-     - 15.886
+     - 15.819
      - ss_cold
-     - 3.89
+     - 3.82
      - dB
      - extracted core
      - met
    * - Noise figure from .noise on the differential output, worst over 3.4 to 4.5 GHz, at the calibrated code
      - five corners
      - at most 6
-     - 5.5899
-     - ff_hot
-     - 0.41
+     - 5.596
+     - sf_hot
+     - 0.404
      - dB
      - extracted core
      - met
    * - Input reflection S11, worst over 3.4 to 4.5 GHz, at the calibrated code
      - five corners
      - at most -7
-     - -10.041
+     - -10.268
      - ff_hot
-     - 3.04
+     - 3.27
      - dB
      - extracted core
      - met
    * - Output amplitude imbalance at 4 GHz after trim, magnitude (transient, controller co-simulated)
      - five corners
      - at most 0.5
-     - 0.24916
-     - ff_hot
-     - 0.251
+     - 0.084606
+     - ss_cold
+     - 0.415
      - dB
      - extracted core
      - met
    * - Output amplitude imbalance at 4 GHz after trim
      - 5 mismatch samples at tt
      - at most 0.5
-     - 0.23835
+     - 0.093098
      - tt sample 2
-     - 0.262
+     - 0.407
      - dB
      - extracted core
      - met
    * - Clock cycles of 25 MHz from reset release to calibration done
      - five corners
      - at most 40
-     - 26
+     - 30
      - tt
-     - 14
+     - 10
      - cycles
      - extracted core
      - met
    * - Total power on both rails after calibration
      - tt only
      - at most 2.4
-     - 1.1993
+     - 1.1989
      - tt
      - 1.2
      - mW
@@ -248,16 +261,16 @@ that calibration reaches at each corner.
    * - Model against transistors: magnitude of the difference in differential gain at 4 GHz
      - five corners
      - at most 0.5
-     - 7.229e-06
-     - ff_hot
-     - 0.5
+     - 0.048798
+     - ss_cold
+     - 0.451
      - dB
      - model and extracted core
      - met
    * - Phase margin of the shared-node servo loop
      - five corners
      - at least 45
-     - 60.558
+     - 60.557
      - fs_cold
      - 15.6
      - deg
@@ -275,7 +288,7 @@ that calibration reaches at each corner.
    * - Rails at 90% to bias current and shared node settled
      - five corners
      - at most 20
-     - 9.764
+     - 9.791
      - fs_cold
      - 10.2
      - us
@@ -284,7 +297,7 @@ that calibration reaches at each corner.
    * - Output amplitude imbalance at 4 GHz before trim, signed
      - tt only, stretch
      - no limit
-     - -0.010943
+     - -0.010656
      - tt
      - 
      - dB
@@ -293,18 +306,18 @@ that calibration reaches at each corner.
    * - Input third-order intercept
      - tt only, stretch
      - at least -14
-     - 8.085
+     - 8.791
      - tt
-     - 22.1
+     - 22.8
      - dBm
      - extracted core
      - met, stretch
    * - Noise figure, worst over the band
      - tt only, stretch
      - at most 5
-     - 5.1265
+     - 5.1338
      - tt
-     - -0.127
+     - -0.134
      - dB
      - extracted core
      - missed, stretch
@@ -338,41 +351,62 @@ that calibration reaches at each corner.
    * - Worst setup or hold slack at the slow Liberty corner, 5% derate
      - five corners
      - at least 0
-     - 0.474
+     - 0.479
      - tt
-     - 0.474
+     - 0.479
      - ns
      - routed controller
      - met
    * - Worst setup or hold slack at the fast Liberty corner, 5% derate
      - five corners
      - at least 0
-     - 0.198
+     - 0.197
      - tt
-     - 0.198
+     - 0.197
      - ns
      - routed controller
+     - met
+   * - Imbalance after trim over the trim array's unit step at the code reached, without mismatch
+     - five corners
+     - at most 0.5
+     - 0.37768
+     - ss_cold
+     - 0.122
+     - units
+     - extracted core
+     - met
+   * - Imbalance at 4 GHz, magnitude, with the code found at 0 C read at 85 C and the code found at 85 C read at 0 C
+     - five corners
+     - at most 0.5
+     - 0.34754
+     - ss_cold
+     - 0.152
+     - dB
+     - extracted core
      - met
 
 .. end of characteristics
 
-The power row counts both rails of the macro with the tone on after calibration. The controller runs in
-d_cosim, so its own logic power is not in that row, only the kit buffers on its pins. Its cells add
-88.1 uW from VDDA at the typical Liberty corner during calibration (section 17).
+The power row counts both rails of the macro with the tone on after calibration, plus the routed
+controller's power after done at the typical Liberty corner, 0.53 uW with its clock gated (``make
+flow-record``, commit 15b7146, section 17), which bench ``cal`` reads from ``flow/power_after_done.txt``.
+The controller runs in d_cosim, so its logic power during the 1.2 us of calibration, 111 uW from VDDA by
+the flow's report, is not in that row.
 
-Run: ``bash .ci/run`` in a fresh clone of commit b052ab0 (31 minutes on eight cores), whose
-``signoff run signoff/sahbal.toml`` ended in SIGNOFF PASS. The model rows come from the model bench of
-the same run at each corner.
+Run: ``bash .ci/run`` in a fresh clone of commit d9f98d4 with /usr/bin first on PATH, an empty HOME
+and Debian's python3-pytest and python3-numpy removed beforehand, so that pip was refused and ``.ci/run``
+installed both from Debian (25 minutes on eight cores). Every configuration ended in SIGNOFF PASS. The
+model rows come from the model bench of the same run at each corner.
 
-The untrimmed imbalance at code 12 before reset release is reported, with no limit: -0.279 to +0.001 dB over
-the five corners. The stretch rows (IIP3 and noise figure at tt) gate nothing. The noise figure stretch
-row is missed by 0.13 dB (section 18).
+The untrimmed imbalance at code 24 before reset release is reported, with no limit: -0.273 to -0.0001 dB
+over the five corners. The stretch rows (IIP3 and noise figure at tt) gate nothing. The noise figure stretch row
+is missed by 0.13 dB (section 18).
 
 7 Curves
 ========
 
 The curves below are drawn by ``tools/plots.py`` (``make plots``). Figures 1 to 4 come from the run named
-in section 6, Figure 5 from ``make model`` on commit 7296808.
+in section 6, Figure 5 from ``make model`` on commit 4c25eb9.
 
 .. figure:: gain.png
    :width: 100%
@@ -402,34 +436,41 @@ in section 6, Figure 5 from ``make model`` on commit 7296808.
 8 Calibration at each corner
 ============================
 
-The calibration transients of the run in section 6 (bench ``cal``, core extracted) calibrate every
-corner and every mismatch sample in 26 cycles, and the tone's imbalance after trim lies within 0.016 dB
-of the AC result at the code reached. At tt, ff_hot and sf_hot the balance falls within 0.03 dB of
-code 12, both passes keep code 11, and the final code stays a step low, 0.21 to 0.25 dB after trim. At
-ss_cold, whose balance lies near code 13.2, both passes reach 13. The five mismatch samples at tt end
-with at most 0.238 dB of imbalance, from passes as far apart as 9 and 15.
+The calibration transients of the run in section 6 (bench ``cal``, core extracted, six-bit trim)
+calibrate every corner and every mismatch sample in 30 cycles, and the tone's imbalance after trim lies
+within 0.012 dB of the AC result at the code reached. Without mismatch both passes agree at every
+corner, on code 23 (26 at ss_cold), and with the step added to each the final code is 24 (27 at
+ss_cold). The residual after trim, the larger of the tone's and the AC imbalance over the array's unit
+step at the code reached, is 0.04 to 0.38 units (row ``trim_residual``, at most 0.5), the largest at
+ss_cold with 0.085 dB. The five mismatch samples at tt end within 0.093 dB, from passes as far apart as
+19 and 29. README section 1.1 gives every figure of each run.
 
 The calibration was also run at sf_hot with the tone at -35 dBm in place of -25 dBm
 (``SAHBAL_TONE_DBM=-35 signoff sim signoff/sahbal.toml cal --corner sf_hot --samples 0``, commit
-ed173ed, core extracted). It again reaches code 12 in both passes, with a tone imbalance of 0.056 dB
+ed173ed, core extracted, five-bit trim). It again reaches code 12 in both passes, with a tone imbalance of 0.056 dB
 against the AC's 0.028 dB. At -25 dBm the two are 0.022 and 0.028 dB. Before the repair of the detector
 load the tone and AC figures differed by 0.07 to 0.21 dB, always with OUTP the larger.
 
 The AC at the calibrated code of the same runs gives the gain ripple below, the greatest less the least
-differential gain from the input pin over 3.4 to 4.5 GHz. The peak lies at 3.95 to 4.0 GHz. The 2 dB
-aimed at is met at every corner, by 0.01 dB at ss_cold and fs_cold. At code 12 the typ bench gives
-2.06 dB at ss_cold and 2.04 dB at fs_cold ("sahbal design failures", section 1.10).
+differential gain from the input pin over 3.4 to 4.5 GHz. The peak lies at 3.95 to 4.05 GHz. The 2 dB
+aimed at is met at every corner, by 0.04 dB at fs_cold and 0.07 dB at ss_cold. At the five-bit reset
+code 12 the typ bench gave 2.06 dB at ss_cold and 2.04 dB at fs_cold ("sahbal design failures",
+section 1.10).
 
-=========== ============== ============
-Run         Code reached   Ripple (dB)
-=========== ============== ============
-tt          11             1.92
-ss_cold     13             1.99
-ff_hot      11             1.66
-sf_hot      11             1.74
-fs_cold     12             1.99
-tt samples  11 and 12      1.88 to 1.99
-=========== ============== ============
+=========== ============ =========== ==========
+Run         Code reached Ripple (dB) Peak (GHz)
+=========== ============ =========== ==========
+tt          24           1.86        4.00
+ss_cold     27           1.93        3.95
+ff_hot      24           1.61        4.05
+sf_hot      24           1.70        4.00
+fs_cold     24           1.96        4.00
+tt sample 1 24           1.87        4.00
+tt sample 2 25           1.75        4.00
+tt sample 3 24           1.89        4.00
+tt sample 4 24           1.80        4.00
+tt sample 5 24           1.91        4.00
+=========== ============ =========== ==========
 
 The calibration transient is run with ``reltol=1e-4``. A looser tolerance halves its time but moves the
 tone gain by 0.24 dB ("sahbal design failures", section 5.7).
@@ -540,9 +581,9 @@ section 13.
 The two-tone bench (``iip3``) first finds the code of least small-signal imbalance at 4 GHz, as the
 calibration would, then runs two tones 10 MHz apart at -40 and -30 dBm each and once with no input. It
 reports an intercept only where both third-order products rise 2.7 to 3.3 dB per dB and stand 20 dB above
-the floor of the run with no input, and fails otherwise. In the fresh-clone CI run of commit 0aae8e7 it
-found code 12, slopes of 3.05 on both sides, products 23.3 to 24.3 dB above the floor at -40 dBm and an
-IIP3 of 8.09 dBm (tt, core extracted). The levels lie 10 dB below those of the first bench, because the
+the floor of the run with no input, and fails otherwise. In the CI run of section 6 it found code 24,
+slopes of 3.03 and 3.08, products 22.0 to 22.8 dB above the floor at -40 dBm and an IIP3 of 8.79 dBm
+(tt, core extracted). The levels lie 10 dB below those of the first bench, because the
 products rose 3.5 dB per dB at -20 dBm once the detectors' switches sat at 0 V ("sahbal design failures",
 section 6.5).
 
@@ -617,42 +658,50 @@ sel_b is low, so each output carries one closed switch and one detector input du
 calibration. The detectors' 600 fF coupling caps sit ahead of the 2 um swap switches (in
 ``circuits/swap.spice``), so every switch passes the tone at the detector gates' DC of 0 V with the full
 VDDA on its gate, and OUTP's and OUTN's different DC levels give the two outputs' paths no different
-losses. The followers are 16u/0.3u at 0.8 uA. The detectors' current sources and the comparator's
-preamplifier tails hang on filtered copies of pb, so turning the detectors on and off leaves pb, and with
-it M1's gate and VX, nearly still.
+losses. The swap pins come from two cross-coupled NOR gates, so one path opens before the other closes.
+The followers are 16u/0.3u at 1.6 uA at tt (1.07 uA at ss_cold), on 8 kohm gate resistors. The
+detectors' current sources and the comparator's preamplifier tails hang on filtered copies of pb, so
+turning the detectors on and off leaves pb, and with it M1's gate and VX, nearly still.
 
 The detector, kick and offset figures below come from
-``signoff sim signoff/sahbal.toml offset detector kick --corner tt,ss_cold,ff_hot,sf_hot,fs_cold --samples 0 -j 3``
-and the comparator deck (``signoff sim signoff/sahbal.toml comparator --corner CORNER --samples 0``, one
-corner a run) on the circuits of commit 403cbce (schematic, the detector deck feeding the path from ideal
-4 GHz tanks). The slope is that of the difference of the two detector outputs per dB on one input. Load
-is the capacitance that each output sees with the detectors off (after done) and on.
+``signoff sim signoff/sahbal.toml detector kick --corner tt,ss_cold,ff_hot,sf_hot,fs_cold --samples 0 -j 4``,
+``signoff sim signoff/sahbal.toml offset --corner tt,ss_cold,ff_hot,sf_hot,fs_cold --samples 0 -j 2`` and
+the comparator deck (``signoff sim signoff/sahbal.toml comparator --corner CORNER --samples 0``, one corner
+a run, on commit 606e2bc, whose comparator and bias netlists are those of 516c7c7), on the circuits of
+commit 516c7c7, schematic. Every fixture of the detector path takes pb from the bias cell's own
+core (``bias_core`` in ``circuits/bias.spice``), so each pb unit carries what it carries in the circuit at
+that corner (the pb unit column). The detector deck feeds the path from ideal 4 GHz tanks. The slope is
+that of the difference of the two detector outputs per dB on one input. Settling is the difference's
+distance from its value 160 ns later, 55 ns after a 2.5 dB step up or down on one input and 55 ns after
+the swap with 2.5 dB between the inputs. Load is the capacitance that each output sees with the
+detectors off (after done) and on.
 
-======= =================== =================== =================== ============================== ============================ ==================
-Corner  Slope 45 mV (mV/dB) Slope 50 mV (mV/dB) Slope 56 mV (mV/dB) Settle 55 ns after 2.5 dB (mV) Settle 55 ns after swap (mV) Load off / on (fF)
-======= =================== =================== =================== ============================== ============================ ==================
-tt      1.87                2.25                2.74                0.057                          1.60                         31.8 / 33.1
-ss_cold 2.03                2.43                2.95                0.036                          2.00                         31.0 / 32.3
-ff_hot  1.51                1.83                2.25                0.082                          0.34                         31.9 / 33.0
-sf_hot  1.50                1.82                2.23                0.086                          0.24                         30.9 / 31.9
-fs_cold 2.07                2.49                3.01                0.039                          1.10                         32.0 / 33.5
-======= =================== =================== =================== ============================== ============================ ==================
+======= =================== =================== =================== ================================== ====================== ================== ============ =================
+Corner  Slope 45 mV (mV/dB) Slope 50 mV (mV/dB) Slope 56 mV (mV/dB) Settle after 2.5 dB up / down (mV) Settle after swap (mV) Load off / on (fF) pb unit (uA) Path current (uA)
+======= =================== =================== =================== ================================== ====================== ================== ============ =================
+tt      1.63                1.98                2.42                0.006 / 0.006                      0.013                  30.5 / 32.7        1.69         14.4
+ss_cold 1.85                2.23                2.72                0.011 / 0.011                      0.056                  29.8 / 31.5        1.33         11.3
+ff_hot  1.22                1.49                1.85                0.003 / 0.025                      0.007                  30.2 / 32.6        2.34         20.1
+sf_hot  1.25                1.53                1.89                0.004 / 0.027                      0.003                  29.2 / 31.1        1.97         16.0
+fs_cold 1.85                2.24                2.72                0.026 / 0.006                      0.012                  31.0 / 33.2        1.56         14.0
+======= =================== =================== =================== ================================== ====================== ================== ============ =================
 
-The residue 55 ns after the swap comes from the switches' charge on the gates, which fades over about
-15 ns. The first decision after the swap comes 140 ns later.
+The plan's budget for the settling is 0.2 mV both ways 55 ns after a code change or the swap, which
+every corner meets ("sahbal design failures", sections 6.10 and 6.11). The first decision after the swap
+comes 140 ns after it.
 
 The kick bench (whole top level, no tone) gives the peak deviation of VX from its settled value when the
 detectors turn off and on and when the swap changes state, listed below.
 
-========= =================== ================== ============
-Corner    Detectors off (mV)  Detectors on (mV)  Swap (mV)
-========= =================== ================== ============
-tt        1.00                0.16               0.16
-ss_cold   0.84                0.15               0.20
-ff_hot    1.11                0.38               0.15
-sf_hot    0.78                0.27               0.16
-fs_cold   1.18                0.14               0.15
-========= =================== ================== ============
+======= ================== ================= =========
+Corner  Detectors off (mV) Detectors on (mV) Swap (mV)
+======= ================== ================= =========
+tt      0.39               0.15              0.33
+ss_cold 0.40               0.27              0.26
+ff_hot  0.32               0.15              0.40
+sf_hot  0.28               0.10              0.26
+fs_cold 0.47               0.24              0.39
+======= ================== ================= =========
 
 11.3 Offset and comparator
 --------------------------
@@ -666,16 +715,17 @@ comparator's current. The table below comes from the runs of section 11.2.
 ======= ================= =============== ===================== ========= =================== ========== =================== ====================== =======================
 Corner  Offset sigma (mV) Pair sigma (mV) Comparator sigma (mV) Mean (mV) Slope 45 mV (mV/dB) Sigma (dB) Mean + 3 sigma (dB) Decision for 1 mV (ns) Comparator current (uA)
 ======= ================= =============== ===================== ========= =================== ========== =================== ====================== =======================
-tt      2.03              1.69            0.86                  -0.28     1.86                1.09       3.4                 1.47                   12.6
-ss_cold 2.00              1.67            0.83                  -0.26     2.03                0.98       3.1                 2.59                   11.1
-ff_hot  2.12              1.73            0.99                  -0.32     1.51                1.40       4.4                 1.15                   13.8
-sf_hot  2.08              1.72            0.89                  -0.28     1.50                1.39       4.3                 1.89                   12.3
-fs_cold 2.01              1.68            0.85                  -0.28     2.07                0.97       3.0                 1.17                   12.9
+tt      1.26              1.08            0.64                  -0.21     1.63                0.77       2.5                 1.42                   11.0
+ss_cold 1.25              1.08            0.65                  -0.23     1.85                0.68       2.1                 2.15                   8.4
+ff_hot  1.30              1.09            0.63                  -0.20     1.22                1.06       3.3                 1.17                   15.2
+sf_hot  1.31              1.09            0.65                  -0.19     1.25                1.04       3.3                 1.88                   12.1
+fs_cold 1.24              1.08            0.63                  -0.23     1.85                0.67       2.1                 1.13                   10.8
 ======= ================= =============== ===================== ========= =================== ========== =================== ====================== =======================
 
-Mean plus 3 sigma lies inside the trim range of about 3.9 dB on either side of the balance code at tt,
-ss_cold and fs_cold, and outside it at ff_hot and sf_hot, where the slope is least. Those two stay open
-(section 18).
+The pair-plus-comparator sigma of 1.24 to 1.31 mV meets the plan's 2 mV at every corner, and mean plus
+3 sigma, 2.1 to 3.3 dB, lies inside the trim range of about 3.9 dB on either side of the balance code
+at every corner. In dB at 45 mV the sigma is 0.67 to 0.77 dB at tt, ss_cold and fs_cold, within the
+plan's 0.8 dB, and 1.04 and 1.06 dB at sf_hot and ff_hot, where the slope is least (section 18).
 
 11.4 Bias cell
 --------------
@@ -873,65 +923,90 @@ low, about 0.24 dB. At ss_cold, whose balance lies near code 13.2, every run rea
 15 Behavioural model
 ====================
 
-``model/sahbal_model.py`` is the behavioural model. M2 drives its current into OUTN, whose impedance is
-its tank, M2's drain and the detector load in parallel with the trim array, a shunt admittance from OUTN
-to ground with the array's own conductance and capacitance per code. OUTN thus follows 1/(Y0 + Y(code)).
-The trim's extra current at OUTN reaches every other node through its transimpedance from OUTN: OUTP
-through the shared node and the input pin through M1. The detectors compare the outputs' amplitudes
-against ground through their transfer curve, the comparator trips at the pair's and its own offset, and
-the controller's two passes, swap and mean are those of ``rtl/sahbal_cal.sv``. The balance that the
-passes see is the one at the detectors, with the tone's compression and the detectors' load. The
-imbalance judged after trim is the worse of the small-signal and the tone balance across the tanks, as in
-the cal bench.
+``model/sahbal_model.py`` writes the balun as its small-signal equations at each frequency, on six
+nodes: the pin RFIN, M1's source SRC, M2's gate G2, OUTP, OUTN and the shared node VX. M1's gate, which
+its 4 pF holds only near AC ground, is folded into M1 as a capacitive divider against the 4 pF and the
+wiring ("sahbal design failures", section 5.15).
 
-The command bench ``model`` (``model/bench.py``, ``make model`` for all five corners) takes every parameter
-from the block runs below at the corner that signoff gives, with the drawn blocks extracted, and fails
-when any run fails.
+- Input: the admittance at SRC is M1's gm + gmb + gds with its capacitances, beside L3 to VDDL, Cdc to
+  the pad and RFIN, and M2's gate through Cc; S11 comes from the pin's impedance against 50 ohm.
+- OUTP: M1's (gm + gmb) times the source voltage, into Z1, which is L1 with a coil loss of Q 10 at
+  4 GHz in parallel with R1, the node's capacitance, M1's output conductance, the 150 fF mixer load and
+  the detector path's load in its state.
+- OUTN: M2's gm times the Cc divider's share of the source voltage, into Z2, which is L2 with its loss,
+  the node's capacitance, M2's output conductance, the mixer and detector loads and the trim array's
+  admittance at the code (array and fine unit).
+- VX: both tanks' return currents onto the decap and the servo's node.
+- Conditions: balance wants gm1·R1 = gm2·R2, cancellation gm2·R2 = R1/Rs; both are printed from the
+  same parameters.
+- Noise: the drain noise of M1 and M2, the thermal noise of R1, Rb, the coils' loss and the source,
+  each a current into the same equations, give the noise figure on the differential output.
+
+One solve of those nodal equations gives the differential gain, the balance across the tanks, the match
+and the noise figure. Nothing is fitted: M1's and M2's operating points (gm, gmb, gds, the intrinsic and
+overlap capacitances, the junctions and the drain noise) come from the core's operating point in the
+whole circuit, the coils and capacitors from their subcircuits, R1 and Rb from the resistor model's
+``r_dc`` ("sahbal design failures", section 5.16), and the trim, fine-unit and detector loads from their
+decks, each at the corner that signoff gives. The detectors compare the outputs' amplitudes against
+ground through the detector curve, the comparator trips at the pair's and its own offset, and the
+controller's two passes, swap and mean are those of ``rtl/sahbal_cal.sv``.
+
+The command bench ``model`` (``model/bench.py``, ``make model`` for all five corners) runs the decks
+below and fails when any of them fails.
 
 ============== ======================================================== ============================================================================================================================================================
 Run            Deck                                                     Gives
 ============== ======================================================== ============================================================================================================================================================
-Core sweep     `benches/model_core.sp`                                  OUTP, OUTN, VX and RFIN per volt of the source's EMF at all 32 codes (3.4, 4.0 and 4.5 GHz), and each node's response to a unit current into OUTN at code 12
-Trim array     `benches/blocks/trim.sp`                                 the array's conductance and capacitance at every code
-Tone           `benches/model_tone.sp`                                  the -25 dBm tone's balance less the small-signal one, across the tanks and at the detectors (detectors on against off), and OUTP's tone amplitude
-Detector curve `benches/model_detector.sp`                              the detector output from 6 dB below to 6 dB above OUTP's tone amplitude
-Offsets        `benches/offset_pair.sp`, `benches/offset_comparator.sp` pair and comparator offset over the offset bench's 20 fixed seeds
-Core mismatch  `benches/model_mismatch.sp`                              balance at code 12 and the span from code 0 to 31 over 20 fixed seeds (201 to 220)
-Agreement      `benches/ac.sp`                                          the transistors' differential gain at 4 GHz at the model's code
+Operating point `benches/model_op.sp`                                   M1's and M2's operating points, R1, Rb and every capacitor of the netlist, detectors off
+Trim array     `benches/blocks/trim.sp`, `benches/blocks/trim_fine.sp`  the array's and the fine unit's conductance and capacitance at every code, 3.4, 4.0 and 4.5 GHz
+Detector loads `benches/model_loads.sp`                                 each output's load by the detector path off, in pass 1 and in pass 2
+Tone           `benches/model_tone.sp`                                  the -25 dBm tone's balance less the small-signal one, across the tanks and at the detectors, and OUTP's tone amplitude
+Detector curve `benches/model_detector.sp`                              the detector output from 6 dB below to 6 dB above OUTP's tone amplitude, 200 ns a level
+Offsets        `benches/offset_pair.sp`, `benches/offset_comparator.sp` pair and comparator offset over the offset bench's 20 fixed seeds, biased from the bias cell
+Core mismatch  `benches/model_mismatch.sp`                              balance at array code 12 and the span from code 0 to 31 over 20 fixed seeds (201 to 220)
+Check          `benches/ac.sp`, `benches/noise.sp`                      the whole circuit's differential gain, balance, S11 and noise figure at the model's code
 ============== ======================================================== ============================================================================================================================================================
 
-The model then draws 500 fixed-seed Gaussian samples of the untrimmed balance, the trim span and the
-total detector offset, runs the calibration on each and prints ``yield_pct``, the share within 0.6 dB
-after trim, with the worst draw and the share of passes that end on code 0 or 31 (``clipped_pct``). It
-writes the draws to ``draws.csv`` and its parameters to ``parameters.json`` in the run folder. Comparator
-noise, which no bench measures, is not modelled, nor is the swap switches' mismatch at 4 GHz, since the
-offset bench takes the pair at DC. The table below comes from ``make model JOBS=5`` on commit 7296808
-(five-bit trim, decap, trim array and LNA core extracted, other blocks schematic), 12 minutes for the
-five corners on eight cores shared with other runs. Figure 5 shows the draws.
+The whole circuit's AC and ``.noise`` are only the check: ``gain_error_db`` (row ``model_gain``) is the
+worst difference in differential gain over 3.4, 4.0 and 4.5 GHz at the model's calibrated code, and the
+bench prints the worst differences in balance, noise figure and S11 beside it. With M2's gm taken 20%
+low in a copy of the tt parameters of the run below, the model's gain leaves the recorded transistor AC
+by 0.71 to 0.83 dB over the three frequencies (``tests/test_model.py``), so the check can fail. The model then draws 500 fixed-seed Gaussian
+samples of the untrimmed balance, the trim span and the total detector offset, calibrates each and
+prints ``yield_pct``, the share within 0.6 dB after trim, with the worst draw and the share of passes
+that end on code 0 or 63 (``clipped_pct``). It writes the draws to ``draws.csv`` and its parameters to
+``parameters.json`` in the run folder. Comparator noise, which no bench measures, is not modelled, nor
+is the swap switches' mismatch at 4 GHz, since the offset bench takes the pair at DC.
 
-======= ========= =============== =============== ========== ================== ========== ========= ================================ ========== ========================= ============== ================= ==================
-Corner  Yield (%) Worst draw (dB) Its offset (mV) Its passes Passes clipped (%) Model code Gain (dB) Difference from transistors (dB) G0 (steps) Slope at the tone (mV/dB) OUTP tone (mV) Offset sigma (mV) Balance sigma (dB)
-======= ========= =============== =============== ========== ================== ========== ========= ================================ ========== ========================= ============== ================= ==================
-tt      100       0.301           -4.25           7, 18      0                  11         18.502    2e-06                            26.8       3.87                      68.3           2.03              0.030
-ss_cold 100       0.284           -0.04           12, 12     0                  12         17.935    2e-08                            27.0       3.77                      64.5           2.00              0.035
-ff_hot  100       0.291           3.54            18, 7      0                  11         19.039    7e-06                            27.7       3.47                      71.2           2.12              0.031
-sf_hot  100       0.281           -5.00           5, 22      0                  11         18.469    7e-06                            30.1       3.23                      68.4           2.08              0.041
-fs_cold 100       0.296           -0.04           11, 11     0                  11         18.593    4e-06                            25.0       4.22                      68.6           2.01              0.031
-======= ========= =============== =============== ========== ================== ========== ========= ================================ ========== ========================= ============== ================= ==================
+The table below comes from ``signoff sim signoff/sahbal.toml model --corner
+tt,ss_cold,ff_hot,sf_hot,fs_cold --samples 0 -j 5`` (what ``make model`` runs) on commit 4c25eb9 (six-bit
+trim, decap, trim array and LNA core extracted, other blocks schematic), about 10 minutes for the five
+corners on five cores. The gain error is the model's differential gain less the transistors' at each of
+the three frequencies; the balance, noise-figure and S11 errors are the worst over them. The
+transistors' code is that of bench ``cal`` in the CI run of section 6. Figure 5 shows the draws.
 
-Both model rows hold at every corner. Against the swept AC the model lies within 0.00003 dB in balance
-and gain at every code and frequency (``law_error_db``), so its gain agrees with the transistors' AC at
-its own code to 0.00001 dB. That agreement tests the trim law, the array's admittance from the trim
-deck set into OUTN's node, and not the transistors' gain itself, which the model takes from the AC at
-code 12. The worst draws are of two kinds: offsets of 3.5 to 5 mV, whose passes lie 11 to 17 codes
-apart, and draws whose passes agree a few hundredths of a dB below a code's balance ("sahbal design
-failures", section 6.9). The calibration amplitude at OUTP is 64 to 71 mV, not the 45 mV of the plan's
-budget, and there the detector's slope is 3.2 to 4.2 mV/dB, so the offset of 2.0 to 2.1 mV sigma is 0.48
-to 0.64 dB. OUTN's own conductance is 25 to 30 steps, not the 21 of the controller's table. For the
-worst draws' passes (5 and 22 at sf_hot) that moves the mean by a fifth of a step. At ss_cold and
-fs_cold the transistors' calibration (fresh-clone CI of commit 0aae8e7) ends a step higher than the
-model's nominal draw, 13 and 12, where the detectors' balance at that code is +0.035 and +0.095 dB,
-which a total offset of 0.13 and 0.4 mV turns.
+======= ========= =============== =================================== ================== ============= =================== ================= ====== ====== ======= ========================= =================
+Corner  Yield (%) Worst draw (dB) Gain error 3.4 / 4.0 / 4.5 GHz (dB) Balance error (dB) NF error (dB) Model code (passes) Transistors' code gm1 R1 gm2 R2 R1 / Rs Slope at the tone (mV/dB) Offset sigma (mV)
+======= ========= =============== =================================== ================== ============= =================== ================= ====== ====== ======= ========================= =================
+tt      100       0.240           -0.033 / -0.007 / +0.038            0.008              0.052         24 (23, 23)         24                4.35   4.16   3.72    3.66                      1.26
+ss_cold 100       0.188           -0.034 / +0.004 / +0.049            0.012              0.051         26 (25, 25)         27                4.08   3.89   4.07    3.76                      1.25
+ff_hot  100       0.266           -0.032 / -0.015 / +0.025            0.002              0.055         24 (23, 23)         24                4.64   4.51   3.31    3.01                      1.30
+sf_hot  100       0.258           -0.030 / -0.004 / +0.038            0.004              0.055         24 (23, 23)         24                4.31   4.16   3.61    2.92                      1.31
+fs_cold 100       0.252           -0.035 / -0.010 / +0.038            0.010              0.049         24 (23, 23)         24                4.41   4.20   3.76    4.08                      1.24
+======= ========= =============== =================================== ================== ============= =================== ================= ====== ====== ======= ========================= =================
+
+Both model rows hold at every corner. The equations give the transistors' differential gain within
+0.049 dB at each of 3.4, 4.0 and 4.5 GHz, their balance within 0.012 dB, their noise figure within
+0.056 dB and their S11 within 0.18 dB (ff_hot), with no fitted factor. The balance condition gm1·R1 =
+gm2·R2 holds within 3 to 5% at every corner, with R1 and R2 the tanks' real parts at 4 GHz (165 to 211
+ohm with every load), so the trim's reset code lands near the balance. The cancellation condition
+gm2·R2 = R1/Rs holds within 4% at ss_cold and misses by 12 to 15% at tt, sf_hot and fs_cold and by 36%
+at ff_hot, where gm2 is highest and R1 lowest; M1's noise is then not fully cancelled, and the worst
+noise figures lie at ff_hot and sf_hot (section 6). Every one of the 500 draws lies within 0.27 dB after trim, and
+no pass ends on code 0 or 63. The model's nominal code equals the transistors' at tt, ff_hot, sf_hot
+and fs_cold and lies one step below at ss_cold, where the transistors' passes reach 26 and the model's
+25. At the calibration amplitude at OUTP (67 to 73 mV) the detector's slope is 2.9 to 4.1 mV/dB, so
+the offset of 1.24 to 1.31 mV sigma is 0.30 to 0.45 dB.
 
 The controller bench stands around the model. ``tests/cases/model_parameters_CORNER.json`` keep each
 corner's parameters from that run (``make model-cases``, generated), and each run of the bench has
@@ -950,8 +1025,9 @@ offset's mean moves to -9.7 mV at tt, 28% of the passes end on code 0 or 31 and 
 ================
 
 ``make model-records`` runs bench ``records`` (``benches/records.py`` with ``benches/records.sp``) at tt,
-ss_cold and ff_hot with the pins held at the code that calibration reached there (11, 13 and 11 in the
-CI runs of the five-bit trim, which ``CODE_tt=`` and so on override). One transient for each of 3.4, 4.0
+ss_cold and ff_hot with the pins held at the code that calibration reached there: by default the six-bit
+codes 24, 27 and 24 of the CI run of section 6, which ``CODE_tt=`` and so on override. The records below
+were made on the five-bit trim at its codes 11, 13 and 11. One transient for each of 3.4, 4.0
 and 4.5 GHz steps a single tone from -45 to 0 dBm of available power, 20 ns a level, and takes each
 level's phasors at OUTP, OUTN, VX and RFIN over its last 10 ns, after checking that two 5 ns windows
 agree. The model of compression is an odd cubic fitted over -45 to -30 dBm, which gives an IIP3, and the
@@ -1037,16 +1113,14 @@ Every binding row of section 6 is met. The points below are missed or were not c
 
 - The noise figure stretch row (at most 5 dB at tt) is missed: 5.13 dB at the calibrated code. Three
   resizings of the core are recorded in "sahbal design failures", sections 1.7 to 1.9. M2 still gives
-  1.48 of F - 1 = 2.26 at 3.4 GHz. The row gates nothing.
+  1.47 of F - 1 = 2.26 at 3.4 GHz. The row gates nothing.
 - The detector path misses three of the plan's own budgets, which are no rows of the specification:
-  the offset at 45 mV (mean plus 3 sigma of 4.4 dB at ff_hot against the trim range of 3.9 dB), the
-  slope at 45 mV (1.50 to 2.07 mV/dB against 2.5) and the load's step at done (1.0 to 1.5 fF against
-  1 fF). At the calibration tone's own amplitude (64 to 71 mV at OUTP) the slope is 3.2 to 4.2 mV/dB,
-  and the model keeps every one of its 500 draws within 0.6 dB at every corner.
-- In the five-bit runs, where the balance lies a few hundredths of a dB above a code, both passes keep
-  the code below and the final code stays a step low, 0.21 to 0.25 dB after trim (tt, ff_hot, sf_hot).
-  The imbalance row holds. The six-bit search adds a step to each pass and halves the step, and has no
-  transistor run recorded in this datasheet yet.
+  the offset's sigma in dB at 45 mV (1.06 dB at ff_hot and 1.04 dB at sf_hot against 0.8 dB, though
+  mean plus 3 sigma stays inside the trim range at every corner), the slope at 45 mV (1.22 to
+  1.85 mV/dB against 2.5) and the load (31.1 to 33.2 fF with the detectors on against 30 fF, and a step
+  of 1.7 to 2.5 fF at done against none). At the calibration tone's own
+  amplitude (67 to 73 mV at OUTP) the slope is 2.9 to 4.1 mV/dB, and the model keeps every one of its
+  500 draws within 0.27 dB after trim at every corner.
 - Noise is from .noise at the calibrated code with the detectors off. ngspice has no periodic noise
   analysis, so the comparator's noise during calibration is neither simulated nor in the model.
 - The model takes the detector pair's offset at DC. The swap switches' mismatch at 4 GHz, which differs

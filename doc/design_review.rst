@@ -253,3 +253,76 @@ the fix and the run that covers it.
      - None; it is under a step. The model searches on the balance against ground and judges the
        tank balance, as the circuit does.
      - Bench ``model``; bench ``cal`` at every corner.
+
+4 Review of the built specification
+-----------------------------------
+
+The fourth round read the built specification, with every row met, as at a design review: the netlists,
+the calibration, model, detector and offset benches, the controller, the layout script and the sign-off
+configurations. Each case below names the failing case, its severity, the fix and the run that covers
+it.
+
+.. list-table:: Cases of the review of the built specification
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - S1
+     - The model took every node's voltage from the whole circuit's AC at code 12 and compared its gain
+       with the same circuit's AC: a linear identity, 7e-6 dB at every corner, that no error in its
+       physics could break.
+     - high
+     - The model is the balun's equations (input admittance, each branch's gm and tank, the trim's
+       admittance per code, cancellation against balance, noise from each device and load), its
+       parameters from block runs; the whole circuit's AC and ``.noise`` at the calibrated code are only
+       the check ("sahbal design failures", sections 5.14 to 5.16).
+     - Bench ``model`` at five corners on commit 4c25eb9 (``make model``): gain within 0.049 dB of the
+       transistors at 3.4, 4.0 and 4.5 GHz, balance within 0.012 dB, noise figure within 0.056 dB, yield
+       100%; row ``model_gain`` in CI; the unit test that takes M2's gm 20% low in the tt parameters and
+       sees the check miss by 0.71 to 0.83 dB.
+   * - S2
+     - The detector, offset, comparator and model detector fixtures fed pb from a fixed 2 uA at every
+       corner, while the bias cell's pb unit carries 1.33 uA at ss_cold and 2.34 uA at ff_hot.
+     - medium
+     - Every detector-path fixture includes the bias cell's core from ``circuits/bias.spice``. On that
+       bias the pair settled to only 1.9 mV 55 ns after the swap; the swap pins now come from
+       cross-coupled NOR gates, so one path opens before the other closes. ss_cold still kept 1.66 mV
+       through the gate resistor's and the hold node's time constants, so the gate resistor is now
+       8 kohm and the followers run at 1.6 uA ("sahbal design failures", sections 6.10 and 6.11).
+     - Detector, kick, offset and comparator benches at five corners on commit 516c7c7 (datasheet,
+       section 11.2): every settling residual 0.056 mV or less; bench ``model``.
+   * - S3
+     - The five-bit search ended a step below a balance that lay on a code (-0.21 to -0.25 dB at tt,
+       ff_hot and sf_hot), and with the code held the imbalance moved about 0.3 dB between 0 and 85 C,
+       so a part trimmed hot read up to 0.56 dB cold.
+     - medium
+     - A sixth, half-unit trim bit, and a step added to each pass's code before the mean ("sahbal
+       design failures", sections 2.7 and 6.9). The datasheet states the span over which a trim holds
+       and that a reset pulse calibrates again.
+     - Row ``drift`` (the code found at one end of 0 to 85 C read at the other, at the four extreme
+       corners) and row ``trim_residual`` (at most half a unit after trim at five corners), both in CI
+       (fresh-clone CI run of commit d9f98d4: drift 0.245 to 0.348 dB, residual 0.04 to 0.38 units);
+       ``make mismatch`` (MISMATCH_RESULT).
+   * - S4
+     - The controller's clock ran at 25 MHz after done, about 59 uW of sequential and clock-tree power
+       that the power row did not count.
+     - low
+     - The kit's clock gate ``sg13g2_lgcp_1`` stops the clock with DONE; bench ``cal`` adds the routed
+       controller's power after done at the typical corner to its power figure ("sahbal design
+       failures", section 4.5).
+     - ``make flow-record`` (0.53 uW after done; slack 0.479 ns hold and 1.907 ns setup at the slow
+       corner, 0.197 and 2.541 ns at the fast one); rows of the flow and the power row in CI.
+   * - S5
+     - With the operating system's own python3 first on PATH, ``.ci/run`` stopped at ``pip install
+       pytest`` (an externally managed environment).
+     - low
+     - ``.ci/run`` installs pytest and numpy from Debian's packages where pip is refused ("sahbal design
+       failures", section 5.17).
+     - ``bash .ci/run`` in a fresh clone of commit d9f98d4 with /usr/bin first on PATH, an empty HOME and
+       both Debian packages removed beforehand: pip refused, apt installed both, and every configuration
+       ended in SIGNOFF PASS in 25 minutes. The same run on commit 5090f28 had found Debian's Icarus 12
+       ahead of the image's ("sahbal design failures", section 5.18).
