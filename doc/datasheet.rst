@@ -322,7 +322,7 @@ that calibration reaches at each corner.
      - extracted core
      - missed, stretch
    * - Failed checks of the self-checking controller bench
-     - five corners
+     - one run
      - at most 0
      - 0
      - tt
@@ -331,7 +331,7 @@ that calibration reaches at each corner.
      - RTL, Icarus
      - met
    * - Controller outputs unknown after reset, Icarus
-     - five corners
+     - one run
      - at most 0
      - 0
      - tt
@@ -340,7 +340,7 @@ that calibration reaches at each corner.
      - RTL, Icarus
      - met
    * - Routing violations after the OpenROAD flow
-     - five corners
+     - one run
      - at most 0
      - 0
      - tt
@@ -349,7 +349,7 @@ that calibration reaches at each corner.
      - routed controller
      - met
    * - Worst setup or hold slack at the slow Liberty corner, 5% derate
-     - five corners
+     - one run
      - at least 0
      - 0.479
      - tt
@@ -358,7 +358,7 @@ that calibration reaches at each corner.
      - routed controller
      - met
    * - Worst setup or hold slack at the fast Liberty corner, 5% derate
-     - five corners
+     - one run
      - at least 0
      - 0.197
      - tt
@@ -376,7 +376,7 @@ that calibration reaches at each corner.
      - extracted core
      - met
    * - Imbalance at 4 GHz, magnitude, with the code found at 0 C read at 85 C and the code found at 85 C read at 0 C
-     - five corners
+     - ss_cold, ff_hot, sf_hot and fs_cold, 0 and 85 C
      - at most 0.5
      - 0.34754
      - ss_cold

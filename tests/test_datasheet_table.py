@@ -15,6 +15,8 @@ TABLE = """| Row | Limit | Worst | Unit | Where | Least | Greatest | Status |
 | Noise figure, worst over the band | at most 6 | 5.59 | dB | ff_hot | 4.89 | 5.59 | met on the schematic |
 | Differential gain, typical | at least 12 | 18.45 | dB | tt | 18.45 | 18.45 | met on the schematic |
 | Model: share of draws | at least 99 | 97 | % | ss_cold | 97 | 100 | missed |
+| Imbalance with the code found at 0 C read at 85 C | at most 0.5 | 0.35 | dB | ss_cold | 0.24 | 0.35 | met on the schematic |
+| Routing violations after the OpenROAD flow | at most 0 | 0 |  | tt | 0 | 0 | met |
 """
 
 
@@ -30,6 +32,8 @@ def test_rows_take_conditions_and_source():
     assert entries[0][1] == "five corners" and entries[0][7] == "extracted core" and entries[0][8] == "met"
     assert entries[1][0] == "Differential gain" and entries[1][1] == "tt only"
     assert entries[2][7] == "model" and entries[2][8] == "missed"
+    assert entries[3][1] == "ss_cold, ff_hot, sf_hot and fs_cold, 0 and 85 C"
+    assert entries[4][1] == "one run" and entries[4][7] == "routed controller"
 
 
 def test_garbled_table_fails():

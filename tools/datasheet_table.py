@@ -61,8 +61,18 @@ def status(text):
     return text.replace(" (stretch)", ", stretch")
 
 
+def corners(about):
+    """Where a row runs, when not at the five corners: the digital rows run once, the drift row at the
+    four extreme corners, each run at both ends of the temperature range."""
+    if source(about) in ("RTL, Icarus", "routed controller"):
+        return "one run"
+    if "read at 85 C" in about:
+        return "ss_cold, ff_hot, sf_hot and fs_cold, 0 and 85 C"
+    return "five corners"
+
+
 def entry(row):
-    parameter, conditions = row["Row"], "five corners"
+    parameter, conditions = row["Row"], corners(row["Row"])
     for ending, words in CONDITIONS.items():
         if parameter.endswith(ending):
             parameter, conditions = parameter[:-len(ending)], words
