@@ -888,37 +888,40 @@ before the replica's source resistor was added ("sahbal design failures", sectio
 
 ``make mismatch`` runs the cal bench at tt, ss_cold and sf_hot with five fixed-seed mismatch samples each
 and tabulates the imbalance with the codes of both passes (``build/mismatch/table.md``). The figures below
-come from ``make mismatch JOBS=4`` in a clean clone of commit 403cbce (core extracted, five-bit trim),
-about 80 minutes on eight cores shared with ``make crossings`` and other runs.
+come from ``make mismatch JOBS=8`` on commit d9f98d4's circuits and benches (six-bit trim, core extracted,
+detectors on the bias cell's own current), about 37 minutes on eight cores with nothing else running.
+The residual is the reported imbalance over the array's unit step at the final code, as in row
+``trim_residual``, which judges the runs without mismatch only.
 
-================ ========================= ========== ========== =================== ================= =============
-Run              Untrimmed at code 12 (dB) Pass codes Final code Tone imbalance (dB) AC imbalance (dB) Reported (dB)
-================ ========================= ========== ========== =================== ================= =============
-tt               -0.011                    11, 11     11         -0.245              -0.229            0.245
-tt sample 1      -0.053                    9, 15      12         -0.055              -0.039            0.055
-tt sample 2      -0.001                    13, 9      11         -0.238              -0.223            0.238
-tt sample 3      0.013                     12, 11     12         0.013               0.026             0.026
-tt sample 4      0.001                     12, 10     11         -0.235              -0.219            0.235
-tt sample 5      -0.005                    13, 10     12         -0.005              0.008             0.008
-ss_cold          -0.279                    13, 13     13         -0.049              -0.034            0.049
-ss_cold sample 1 -0.323                    10, 16     13         -0.093              -0.075            0.093
-ss_cold sample 2 -0.265                    14, 11     13         -0.035              -0.020            0.035
-ss_cold sample 3 -0.259                    13, 12     13         -0.025              -0.008            0.025
-ss_cold sample 4 -0.267                    13, 12     13         -0.033              -0.017            0.033
-ss_cold sample 5 -0.276                    14, 11     13         -0.044              -0.030            0.044
-sf_hot           0.001                     11, 11     11         -0.214              -0.199            0.214
-sf_hot sample 1  -0.044                    7, 16      12         -0.049              -0.031            0.049
-sf_hot sample 2  0.011                     14, 9      12         0.009               0.023             0.023
-sf_hot sample 3  0.013                     12, 11     12         0.011               0.026             0.026
-sf_hot sample 4  0.008                     13, 10     12         0.007               0.019             0.019
-sf_hot sample 5  -0.001                    13, 9      11         -0.218              -0.204            0.218
-================ ========================= ========== ========== =================== ================= =============
+================ ========================= ========== ========== =================== ================= ============= ================
+Run              Untrimmed at code 24 (dB) Pass codes Final code Tone imbalance (dB) AC imbalance (dB) Reported (dB) Residual (units)
+================ ========================= ========== ========== =================== ================= ============= ================
+tt               -0.011                    23, 23     24         -0.011              -0.003            0.011         0.05
+tt sample 1      -0.017                    22, 25     24         -0.016              -0.005            0.016         0.07
+tt sample 2      -0.028                    19, 29     25         0.085               0.093             0.093         0.43
+tt sample 3      0.024                     22, 24     24         0.023               0.032             0.032         0.14
+tt sample 4      -0.018                    22, 25     24         -0.020              -0.011            0.020         0.09
+tt sample 5      0.023                     21, 26     24         0.023               0.033             0.033         0.15
+ss_cold          -0.273                    26, 26     27         0.073               0.085             0.085         0.38
+ss_cold sample 1 -0.287                    24, 28     27         0.062               0.076             0.076         0.35
+ss_cold sample 2 -0.285                    22, 31     27         0.053               0.064             0.064         0.29
+ss_cold sample 3 -0.242                    25, 27     27         0.104               0.115             0.115         0.52
+ss_cold sample 4 -0.278                    24, 27     26         -0.056              -0.045            0.056         0.25
+ss_cold sample 5 -0.248                    23, 29     27         0.098               0.110             0.110         0.49
+sf_hot           -0.000                    23, 23     24         -0.001              0.007             0.007         0.04
+sf_hot sample 1  -0.007                    22, 25     24         -0.006              0.004             0.006         0.03
+sf_hot sample 2  -0.014                    17, 32     25         0.086               0.097             0.097         0.49
+sf_hot sample 3  0.037                     21, 25     24         0.034               0.043             0.043         0.21
+sf_hot sample 4  -0.004                    21, 26     24         -0.008              0.003             0.008         0.04
+sf_hot sample 5  0.030                     20, 27     24         0.030               0.037             0.037         0.18
+================ ========================= ========== ========== =================== ================= ============= ================
 
-Every run finishes and meets the imbalance row, and the worst is the nominal tt run, 0.245 dB after trim.
-The pass codes lie 7 and 16 apart at worst. Where the balance falls within a few hundredths of a dB of a
-code, as at tt, sf_hot and their samples 2, 4 and 5 (untrimmed within 0.011 dB at code 12), each pass
-keeps the code below it about half the time, and the mean of passes that land low together stays a step
-low, about 0.24 dB. At ss_cold, whose balance lies near code 13.2, every run reaches code 13.
+Every run finishes in 30 cycles and meets the imbalance row; the worst is ss_cold sample 3, 0.115 dB
+after trim. The pass codes lie 17 and 32 apart at worst (sf_hot sample 2), and the mean of the two
+still lands within 0.097 dB of the balance there. Two samples at ss_cold (3 and 5) end just over and
+just under half a unit (0.52 and 0.49), where the offset and the mean leave the final code one fine step
+from the balance. On the five-bit trim (commit 403cbce) the same bench left up to 0.245 dB, with the
+nominal tt run and three samples a step low ("sahbal design failures", section 6.9).
 
 15 Behavioural model
 ====================

@@ -306,7 +306,8 @@ it.
      - Row ``drift`` (the code found at one end of 0 to 85 C read at the other, at the four extreme
        corners) and row ``trim_residual`` (at most half a unit after trim at five corners), both in CI
        (fresh-clone CI run of commit d9f98d4: drift 0.245 to 0.348 dB, residual 0.04 to 0.38 units);
-       ``make mismatch`` on commit d9f98d4 (datasheet, section 14).
+       ``make mismatch`` on commit d9f98d4: all 18 runs within 0.115 dB after trim (datasheet, section
+       14).
    * - S4
      - The controller's clock ran at 25 MHz after done, about 59 uW of sequential and clock-tree power
        that the power row did not count.
