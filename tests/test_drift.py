@@ -15,11 +15,35 @@ import measure  # noqa: E402
 CASES = Path(__file__).resolve().parent / "cases"
 HEADER = (CASES / "offset_header.spice").read_text()
 
-# AC at 4 GHz of bench drift at ss_cold and 0 C, code 26 held and in pass 1
-HELD_RAW = CASES / "drift_ss_cold_held_26.raw"
-PASS1_RAW = CASES / "drift_ss_cold_pass1_26.raw"
+# AC at 4 GHz of bench drift at ss_cold and 0 C with code 26, held and in pass 1,
+# typed in from that run's raw files (commit c08550f); each test writes them.
+NODES = ("v(rfin)", "v(outp)", "v(outn)", "v(xdut.vx)", "v(xdut.xdet.da)", "v(xdut.xdet.db)")
+HELD = (complex(4.863298225193786e-01, -4.605750255445794e-02),
+        complex(1.902094085574324e+00, -2.216019618188112e-01),
+        complex(-1.808928254640344e+00, 6.119126539243750e-01),
+        complex(1.215738307870462e-03, -2.357761958683394e-02),
+        complex(1.616315287711479e+00, -6.338860095918373e-01),
+        complex(-1.448628552400502e+00, 9.556399748732055e-01))
+PASS1 = (complex(4.857644299868726e-01, -4.586181331087844e-02),
+         complex(1.892740181536926e+00, -2.287397836023612e-01),
+         complex(-1.797956442215629e+00, 6.176322025085926e-01),
+         complex(1.099551038209538e-03, -2.350572355944454e-02),
+         complex(1.590002915917718e+00, -6.568472503776392e-01),
+         complex(-1.417453620102674e+00, 9.735803979093320e-01))
 HELD_IMBALANCE_DB = -0.0330676
 PASS1_RATIO_DB = 0.0037054
+
+
+def ac_raw(path, values, frequency=4.0e9):
+    """An ngspice ASCII raw file of one AC point with the drift deck's vectors."""
+    lines = ["Title: sahbal small signal at 4 ghz in one controller state", "Plotname: AC Analysis",
+             "Flags: complex", f"No. Variables: {len(NODES) + 1}", "No. Points: 1", "Variables:",
+             "\t0\tfrequency\tfrequency"]
+    lines += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(NODES, 1)]
+    lines += ["Values:", f" 0\t{frequency:.15e},{0.0:.15e}"]
+    lines += [f"\t{value.real:.15e},{value.imag:.15e}" for value in values]
+    path.write_text("\n".join(lines) + "\n\n")
+    return path
 
 
 # ------------------------------------------------------------------------------
@@ -168,14 +192,14 @@ def test_imbalance_refuses_outn_on_vx():
         drift.tank_imbalance_db(1.0, 0.2, 0.2)
 
 
-def test_imbalance_from_a_run():
-    ac = measure.plot(measure.read_raw(HELD_RAW), "AC")
+def test_imbalance_from_a_run(tmp_path):
+    ac = measure.plot(measure.read_raw(ac_raw(tmp_path / "held.raw", HELD)), "AC")
     outp, outn, vx = (drift.at_tone(ac, name) for name in ("v(outp)", "v(outn)", "v(xdut.vx)"))
     assert drift.tank_imbalance_db(outp, outn, vx) == pytest.approx(HELD_IMBALANCE_DB, abs=1e-5)
 
 
-def test_decision_from_a_run():
-    ac = measure.plot(measure.read_raw(PASS1_RAW), "AC")
+def test_decision_from_a_run(tmp_path):
+    ac = measure.plot(measure.read_raw(ac_raw(tmp_path / "pass1.raw", PASS1)), "AC")
     da, db = drift.at_tone(ac, "v(xdut.xdet.da)"), drift.at_tone(ac, "v(xdut.xdet.db)")
     assert measure.db20(da) - measure.db20(db) == pytest.approx(PASS1_RATIO_DB, abs=1e-5)
     assert drift.decision(da, db) is True
@@ -187,7 +211,7 @@ def test_decision_from_a_run():
 # ------------------------------------------------------------------------------
 
 def test_garbled_raw_fails(tmp_path):
-    text = HELD_RAW.read_text()
+    text = ac_raw(tmp_path / "held.raw", HELD).read_text()
     cut = tmp_path / "cut.raw"
     cut.write_text(text[:text.index("\t-1.80")])
     with pytest.raises(measure.MeasureError):
@@ -204,8 +228,7 @@ def test_missing_raw_fails(tmp_path):
 
 
 def test_raw_without_the_tone_fails(tmp_path):
-    other = tmp_path / "other.raw"
-    other.write_text(HELD_RAW.read_text().replace("4.000000000000000e+09,0", "4.100000000000000e+09,0"))
+    other = ac_raw(tmp_path / "other.raw", HELD, frequency=4.1e9)
     with pytest.raises(measure.MeasureError):
         drift.at_tone(measure.plot(measure.read_raw(other), "AC"), "v(outp)")
 
@@ -222,7 +245,7 @@ def test_run_without_a_raw_fails_even_with_a_stale_one(rails, monkeypatch, tmp_p
     log = operating_log(85, 0)
     monkeypatch.setattr(drift.cal, "compose", lambda *arguments: "")
     monkeypatch.setattr(drift.cal, "simulate", lambda *arguments: log)
-    (tmp_path / drift.RAW).write_text(HELD_RAW.read_text())
+    ac_raw(tmp_path / drift.RAW, HELD)
     runs = drift.Runs({"hot": "header_hot.spice"}, "cells.spice", tmp_path)
     with pytest.raises(measure.MeasureError, match="wrote no"):
         runs.ac("hot", "held", 24)
