@@ -417,6 +417,12 @@ otherwise.
    EDA tools (where signoff lives) ahead of the rest of PATH and fails unless Icarus is 13 or later;
    python3 stays the operating system's own.
 
+5.19 The offset bench stopped at every corner once its fixture took the bias core
+   The first offset run with the detector fixture on the bias cell (commit 606e2bc) stopped at all five
+   corners with ``unknown subckt ... bias_core`` in its slope deck: the bench's cell list in
+   ``signoff/sahbal.toml`` named the detector path's cells but not ``bias``, so the netlist that signoff
+   wrote for it had no bias core. The list now names ``bias``.
+
 6 Detector path
 ---------------
 
