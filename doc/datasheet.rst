@@ -95,11 +95,16 @@ fs_cold  fs      0.88      1.32      0      typical
 5 Start-up and calibration
 ==========================
 
-RST_N must stay low until 20 us after both rails have reached 90%. The bias and the shared node settle
-within 9.8 us of the later rail at every corner and ramp (section 6). While RST_N is low the controller
-holds code 24 (TRIM4 and TRIM3 high), the detectors on and SEL_A high. After release the sequence below
-runs on the 25 MHz clock. Each trial code is set on a rising edge, the comparator is clocked on the next
-falling edge and its decision is read on the rising edge after that.
+With rail ramps of up to 100 us, RST_N must stay low until 20 us after both rails have reached 90%. For
+the 1 us and 100 us ramps of section 10, the bias and the shared node settle within 9.8 us of the later
+rail at 90%, at every corner. VX is held at half of VDDL, so with a slower ramp it follows VDDL until
+the ramp ends, and 20 us after 90% can come before that end (a 1 ms ramp with VDDL last reaches its
+final value 100 us after 90%). With ramps slower than 100 us RST_N must therefore stay low until 20 us
+after both rails have reached their final values. In the runs of section 10 the bias and the shared node
+settle within 3.3 us of the later rail's final value; ramps slower than 100 us were not run (section 9).
+While RST_N is low the controller holds code 24 (TRIM4 and TRIM3 high), the detectors on and SEL_A high.
+After release the sequence below runs on the 25 MHz clock. Each trial code is set on a rising edge, the
+comparator is clocked on the next falling edge and its decision is read on the rising edge after that.
 
 ============================== =========== ===========================================
 Step                           Cycles      Action
@@ -114,12 +119,13 @@ Total                          30          1.2 us
 ============================== =========== ===========================================
 
 The two passes land on either side of the balance by the detectors' and comparator's offset, and the
-mean cancels it. OUTN follows 1/(42 + code) in half units, and the detectors are close to square law, so
-the mean is geometric. Each pass keeps the code below its crossing, half a step low on average, and the
-detectors, which compare the outputs against ground with their own load on, put the crossing a further
-half step or so below the balance across the tanks. One step is therefore added to each pass: the final
-code c is the one whose 42 + c lies nearest the geometric mean of 43 plus each pass's code. No tie can
-occur. The code is held until the next reset, and the controller's clock is gated off once DONE is set.
+mean cancels it. The controller takes OUTN to follow 1/(42 + code) in half units, and the detectors are
+close to square law, so the mean is geometric. Each pass keeps the code below its crossing, half a step
+low on average, and the detectors, which compare the outputs against ground with their own load on, put
+the crossing a further half step or so below the balance across the tanks. One step is therefore added
+to each pass: the final code c is the one whose 42 + c lies nearest the geometric mean of 43 plus each
+pass's code. No tie can occur. The code is held until the next reset, and the controller's clock is
+gated off once DONE is set.
 
 The sequence and mean above are those of the RTL, and of every transistor run in sections 6, 8, 11.2,
 11.3, 14 and 15 and of the drift figures below. The power-up runs (section 9), the crossings (section 13)
@@ -398,9 +404,11 @@ and Debian's python3-pytest and python3-numpy removed beforehand, so that pip wa
 installed both from Debian (25 minutes on eight cores). Every configuration ended in SIGNOFF PASS. The
 model rows come from the model bench of the same run at each corner.
 
-The untrimmed imbalance at code 24 before reset release is reported, with no limit: -0.273 to -0.0001 dB
-over the five corners. The stretch rows (IIP3 and noise figure at tt) gate nothing. The noise figure stretch row
-is missed by 0.13 dB (section 18).
+Every imbalance in this datasheet is the balance across the tanks at 4 GHz, (V(OUTP) - V(VX)) /
+(V(OUTN) - V(VX)), as benches ``cal`` and ``drift`` and the model take it, not the ratio of the
+outputs against ground at the pins. The untrimmed imbalance at code 24 before reset release is
+reported, with no limit: -0.273 to -0.0001 dB over the five corners. The stretch rows (IIP3 and noise
+figure at tt) gate nothing. The noise figure stretch row is missed by 0.13 dB (section 18).
 
 7 Curves
 ========
@@ -722,10 +730,11 @@ sf_hot  1.31              1.09            0.65                  -0.19     1.25  
 fs_cold 1.24              1.08            0.63                  -0.23     1.85                0.67       2.1                 1.13                   10.8
 ======= ================= =============== ===================== ========= =================== ========== =================== ====================== =======================
 
-The pair-plus-comparator sigma of 1.24 to 1.31 mV meets the plan's 2 mV at every corner, and mean plus
-3 sigma, 2.1 to 3.3 dB, lies inside the trim range of about 3.9 dB on either side of the balance code
-at every corner. In dB at 45 mV the sigma is 0.67 to 0.77 dB at tt, ss_cold and fs_cold, within the
-plan's 0.8 dB, and 1.04 and 1.06 dB at sf_hot and ff_hot, where the slope is least (section 18).
+The pair-plus-comparator sigma of 1.24 to 1.31 mV meets the plan's 2 mV at every corner; mean plus 3
+sigma is 2.1 to 3.3 dB. No bench measures the trim range on either side of the calibrated code, so these
+figures are not compared with it. In dB at 45 mV the sigma is 0.67 to 0.77 dB at tt, ss_cold and
+fs_cold, within the plan's 0.8 dB, and 1.04 and 1.06 dB at sf_hot and ff_hot, where the slope is least
+(section 18).
 
 11.4 Bias cell
 --------------
@@ -1118,12 +1127,12 @@ Every binding row of section 6 is met. The points below are missed or were not c
   resizings of the core are recorded in "sahbal design failures", sections 1.7 to 1.9. M2 still gives
   1.47 of F - 1 = 2.26 at 3.4 GHz. The row gates nothing.
 - The detector path misses three of the plan's own budgets, which are no rows of the specification:
-  the offset's sigma in dB at 45 mV (1.06 dB at ff_hot and 1.04 dB at sf_hot against 0.8 dB, though
-  mean plus 3 sigma stays inside the trim range at every corner), the slope at 45 mV (1.22 to
-  1.85 mV/dB against 2.5) and the load (31.1 to 33.2 fF with the detectors on against 30 fF, and a step
-  of 1.7 to 2.5 fF at done against none). At the calibration tone's own
-  amplitude (67 to 73 mV at OUTP) the slope is 2.9 to 4.1 mV/dB, and the model keeps every one of its
-  500 draws within 0.27 dB after trim at every corner.
+  the offset's sigma in dB at 45 mV (1.06 dB at ff_hot and 1.04 dB at sf_hot against 0.8 dB; the trim
+  range on either side of the calibrated code is not measured), the slope at 45 mV (1.22 to 1.85 mV/dB
+  against 2.5) and the load (31.1 to 33.2 fF with the detectors on against 30 fF, and a step of 1.7 to
+  2.5 fF at done against none). At the calibration tone's own amplitude (67 to 73 mV at OUTP) the slope
+  is 2.9 to 4.1 mV/dB, and the model keeps every one of its 500 draws within 0.27 dB after trim at every
+  corner.
 - Noise is from .noise at the calibrated code with the detectors off. ngspice has no periodic noise
   analysis, so the comparator's noise during calibration is neither simulated nor in the model.
 - The model takes the detector pair's offset at DC. The swap switches' mismatch at 4 GHz, which differs
@@ -1132,3 +1141,4 @@ Every binding row of section 6 is met. The points below are missed or were not c
   resistance and the coils are not extracted, and the top level's routes to the coils are estimated.
 - The controller's LVS was not run, because the flow's own LVS step fails as installed.
 - No phase-balance trim is built. The specification leaves it for later.
+

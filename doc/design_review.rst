@@ -327,3 +327,9 @@ it.
        both Debian packages removed beforehand: pip refused, apt installed both, and every configuration
        ended in SIGNOFF PASS in 25 minutes. The same run on commit 5090f28 had found Debian's Icarus 12
        ahead of the image's ("sahbal design failures", section 5.18).
+   * - S6
+     - Reset rule failed for ramps over 100 us; no bench measured the stated 3.9 dB trim range;
+       imbalance was not defined as across tanks.
+     - low
+     - Rule narrowed, range withdrawn, imbalance defined.
+     - Datasheet sections 5, 6, 11.3, 18; README 1.1.

@@ -76,11 +76,12 @@ Run: bash .ci/run (make test, then signoff run on each configuration in signoff/
 ### 1.1 Calibration at each corner
 
 The calibration transients of the run above (bench `cal`, core extracted, six-bit trim) give the figures
-below at each corner and for the five fixed-seed mismatch samples at tt. The untrimmed imbalance is taken
-at code 24 before reset release, the trimmed one after done; the residual is the larger of the tone's and
-the AC imbalance at the code reached over the array's unit step there (row `trim_residual`, at most 0.5).
-VX is the largest distance from its settled value in the first pass and in the measuring window. Power is
-both rails plus the routed controller's 0.53 uW after done.
+below at each corner and for the five fixed-seed mismatch samples at tt. Every imbalance here and in 1.2
+is the balance across the tanks at 4 GHz, (OUTP - VX)/(OUTN - VX), not the ratio at the pins. The
+untrimmed imbalance is taken at code 24 before reset release, the trimmed one after done; the residual
+is the larger of the tone's and the AC imbalance at the code reached over the array's unit step there
+(row `trim_residual`, at most 0.5). VX is the largest distance from its settled value in the first pass
+and in the measuring window. Power is both rails plus the routed controller's 0.53 uW after done.
 
 | Run | Untrimmed (dB) | Code (pass 1, pass 2) | Tone imbalance (dB) | AC imbalance (dB) | Residual (units) | Cycles | Tone gain (dB) | Least gain (dB) | Worst NF (dB) | Worst S11 (dB) | Power (mW) | VX pass 1 / window (mV) |
 |---|---|---|---|---|---|---|---|---|---|---|---|---|
