@@ -95,16 +95,16 @@ fs_cold  fs      0.88      1.32      0      typical
 5 Start-up and calibration
 ==========================
 
-With rail ramps of up to 100 us, RST_N must stay low until 20 us after both rails have reached 90%. For
+With rail ramps of up to 100 us, RST_N must stay low until 20 us after both rails have reached 90%: for
 the 1 us and 100 us ramps of section 10, the bias and the shared node settle within 9.8 us of the later
 rail at 90%, at every corner. VX is held at half of VDDL, so with a slower ramp it follows VDDL until
 the ramp ends, and 20 us after 90% can come before that end (a 1 ms ramp with VDDL last reaches its
-final value 100 us after 90%). With ramps slower than 100 us RST_N must therefore stay low until 20 us
-after both rails have reached their final values. In the runs of section 10 the bias and the shared node
-settle within 3.3 us of the later rail's final value; ramps slower than 100 us were not run (section 9).
-While RST_N is low the controller holds code 24 (TRIM4 and TRIM3 high), the detectors on and SEL_A high.
-After release the sequence below runs on the 25 MHz clock. Each trial code is set on a rising edge, the
-comparator is clocked on the next falling edge and its decision is read on the rising edge after that.
+final value 100 us after 90%). With a slower ramp RST_N must therefore stay low until 20 us after both
+rails have reached their final values; in the runs of section 10 the bias and the shared node settle
+within 3.3 us of the later rail's final value, and no slower ramp was run (section 9). While RST_N is
+low the controller holds code 24 (TRIM4 and TRIM3 high), the detectors on and SEL_A high. After release
+the sequence below runs on the 25 MHz clock. Each trial code is set on a rising edge, the comparator is
+clocked on the next falling edge and its decision is read on the rising edge after that.
 
 ============================== =========== ===========================================
 Step                           Cycles      Action
